@@ -1,0 +1,46 @@
+BLOCKS := latch_10mv
+BENCHES := offset delay energy
+NAME ?= latch_10mv
+
+THURL := tclsh bin/thurl
+XSCHEM := xschem -n -s -q -x --rcfile build/xschem/xschemrc
+
+export OMP_NUM_THREADS := 1
+
+.PHONY: all views test unit measure signoff $(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) update-views clean
+
+all: signoff
+
+# VIEWS
+views: views-$(NAME)
+
+$(BLOCKS:%=views-%): views-%:
+	$(THURL) schematic $* build/xschem
+	mkdir -p build/netlist build/benches
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice build/xschem/$*.sch
+	for bench in $(BENCHES); do \
+		$(XSCHEM) -o build/benches -N $*_$$bench.spice build/xschem/tb_$*_$$bench.sch || exit 1; \
+	done
+	$(THURL) layout $* build/layout build/gds
+
+update-views:
+	for name in $(BLOCKS); do $(THURL) schematic $$name xschem || exit 1; done
+
+# SIGN-OFF
+signoff: $(BLOCKS:%=signoff-%)
+
+$(BLOCKS:%=signoff-%): signoff-%: views-%
+	signoff run signoff/$*.toml
+
+# TESTS
+unit:
+	tclsh tests/all.tcl
+
+measure: $(BLOCKS:%=views-%)
+	tclsh tests/measure.tcl
+
+test: unit measure signoff
+	@tclsh tests/summary.tcl
+
+clean:
+	rm -rf build

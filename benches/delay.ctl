@@ -1,0 +1,27 @@
+.csparam supply = {vdd}
+.control
+let half = supply/2
+let upper = 0
+let lower = 0
+let tdec = 0
+
+* INP above INN: OUTP rises
+alter vinp dc = 0.91
+tran 10p 27n 0 20p
+meas tran t_clock_high when v(CLK)=$&half rise=2
+meas tran t_outp_high when v(OUTP)=$&half rise=2
+let upper = t_outp_high - t_clock_high
+
+* INP below INN: OUTN rises
+alter vinp dc = 0.89
+tran 10p 27n 0 20p
+meas tran t_clock_high when v(CLK)=$&half rise=2
+meas tran t_outn_high when v(OUTN)=$&half rise=2
+let lower = t_outn_high - t_clock_high
+
+let tdec = upper*1e9
+if lower > upper
+  let tdec = lower*1e9
+end
+echo tdec = $&tdec
+.endc

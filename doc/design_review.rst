@@ -1,0 +1,95 @@
+Design review findings
+======================
+
+The architecture plan was reviewed once before any design work. These are its findings, with the failing case that each one described, the fix that the plan carries, and the test or run of this project that covers it. A row whose test belongs to a block or a Thurl step that is not built yet says so. Cases from the second review of the plan follow the first table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - The inverter on A drove OUTN, so with INP 10 mV above INN the OUTP output stayed low. The offset ramp would have seen a high first decision and reported about -700 mV, and the delay bench would have waited for an edge that never came.
+     - high
+     - OUTP is driven from A and OUTN from A'. The offset bench voids a ramp whose first decision is high.
+     - tests/measure.test: sense-1 (INP 50 mV above INN gives OUTP high on the first decision), sense-2 (swapped outputs void the offset run), sense-3 (a last decision that is low voids the run); tests/schematic.test: schematic-block-4.
+   * - DR2
+     - An offset row with samples and no corner list runs at tt only, so a narrow sigma of 27 mV at ss would have passed unseen.
+     - high
+     - The locked offset rows of spread_comparator list tt, ss and ff.
+     - Not covered yet: spread_comparator is not built.
+   * - DR3
+     - The 10 mV pair sized as one 1.2 um device and split four ways gave 0.30 um units, under the 0.42 um minimum. Each unit is also its own mismatch draw.
+     - high
+     - Sizes are given per unit (at least 0.42 um wide), the side's sigma is sigma(unit)/sqrt(n), and the layout draws exactly the sized units.
+     - tests/sizing.test: sizing-limit-1 to sizing-limit-5 and sizing-design-1; the latch_10mv offset row. The sizer that rejects such a target comes with Thurl's fit and sizer, not built yet.
+   * - DR4
+     - Equation 14 with equal current factors put the M5/M6 term of the wide mode 1.43 times too high, and six times too high with S low, and took its operating point from a schematic written only after sizing.
+     - high
+     - Each device's own current factor or gm, operating points from a nominal deck of every candidate in both settings of S.
+     - Not covered yet: the equation 14 sizer is not built.
+   * - DR5
+     - The fourfold M5/M6 fault rested on 44 mV from 20 samples; at a true 48 mV a 40-sample run misses it a third of the time.
+     - high
+     - Search margins (wide at 62 mV or more, fourfold variant at 42 mV or less) and a 200-sample fault-margin run.
+     - Not covered yet: spread_comparator is not built.
+   * - DR6
+     - A 40-sample sigma has an 11% standard error, so an accurate latch can fail its window by chance and a poor one can pass.
+     - high
+     - The 1000-sample run is the proof of record. The locked windows are unchanged.
+     - Partly: the 40-sample offset row of latch_10mv runs in CI. The residual false-fail rate of the 40-sample row is not fixed and stays stated in the plan. The 1000-sample run comes with the prediction table, not built yet.
+   * - DR7
+     - A 5 mV gate source with the 1 mV ramp read M5's 0.8 mV shift as 0 or 1 mV, and the expected sign was wrong.
+     - medium
+     - A dedicated bench with a 0.05 mV final ramp, plus and minus delta, the expected change -delta times dVos/dVth.
+     - Partly: the sign convention is tested on the latch by offset-shift-1 and offset-shift-2 (a source with V(gate) = V(pin) + 20 mV moves vos by -20 mV on INP and +20 mV on INN). The sensitivity bench is not built yet.
+   * - DR8
+     - An ideal pulse source takes back the clock energy on its falling edge, and ngspice gives a delivering supply a negative current, so the literal integral was about -45 fJ.
+     - medium
+     - CLK comes through a two-inverter driver of kit devices on its own supply, and the energy is minus the integral of v times i of both supplies.
+     - tests/measure.test: energy-1 (positive figure) and energy-calibration-1 (100 fF on the driver output adds 324 fJ within 10% at tt).
+   * - DR9
+     - With a toggle zone of plus or minus 1.5 mV a 1 mV window of plus or minus 5 mV could end low and void the run, and the three ramps needed more cycles than budgeted.
+     - medium
+     - Final window of plus or minus 10 mV (20 steps of 1 mV), each later window moved once by its own width before the run is voided.
+     - tests/measure.test: ramp-window-1 (a second window that starts above the trip is moved once and finds it) and ramp-window-2 (no trip after the move voids the run). The time of one sample is in doc/latch_10mv.md.
+   * - DR10
+     - The planted faults edit the sizing file or the layout generator, but the sign-off reads the built netlist and GDS, and a fault rebuilt by the whole make would run the sign-off inside itself.
+     - medium
+     - ``make views NAME=...`` rebuilds the schematic, netlists and layout of one block and nothing else.
+     - Partly: the target exists and the sign-off of latch_10mv uses it. No fault is listed yet, because the faults belong to spread_comparator.
+   * - DR11
+     - At a wide sigma of 107 mV the mean of 40 samples has 17 mV of standard error, so the stretch row on the mean fails about half the time.
+     - medium
+     - The datasheet quotes the mean from 1000 samples, and every statistic names its sample count.
+     - Not covered yet: spread_comparator and the datasheet are not built.
+   * - DR12
+     - Reported that the nfet_01v8 card has oxide and voff mismatch and no geometry factor, so a fit at 2 uA would over-predict.
+     - refuted
+     - No change to the design. The report read the older cards; the combined library that every simulation here loads has a threshold term only, with the geometry factor on the nfet term.
+     - The hand check of the fit against the card comes with Thurl's fit, not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SR1
+     - The port table called OUTP and OUTN complements and gave no valid window. In the circuit both outputs fall low about half a nanosecond after CLK falls and stay low through reset, so an encoder that registers OUTP on the next rising edge, as a model built from the table would allow, reads 0 from every comparator. No row catches it, because the offset bench reads 4 ns after the rising edge.
+     - high
+     - The port table in the README states that both outputs are low while CLK is low and that a decision can be captured from the clock edge plus tdec until CLK falls.
+     - tests/measure.test: reset-outputs-1 (decision held at 9.8 ns, both outputs below 10% of VDD at 12 ns and 14.9 ns). The behavioural model and the datasheet are not built yet; the rule is written into their rows in signoff/pending.

@@ -1,0 +1,118 @@
+package require tcltest
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here bench.tcl]
+
+set cases [file join $here cases benches]
+set ramp_center "    let start = trip - step*(count - 1)/2\n"
+
+# NOMINAL OFFSET
+lassign [bench::run offset_nominal [bench::deck latch_10mv_offset {}]] code output
+set nominal [bench::figure $output vos]
+
+test offset-nominal-1 {the nominal latch trips within a ramp step of INN} -body {
+    list $code [expr {abs($nominal) <= 1.0}]
+} -result {0 1}
+
+# SENSE
+test sense-1 {INP 50 mV above INN gives OUTP high on the first decision} -body {
+    lassign [bench::run sense [bench::deck latch_10mv_delay {{0 0.91} {0 0.95}} \
+        [bench::read_file $cases/sense.ctl]]] code output
+    list $code [expr {[bench::figure $output first_outp] > 1.6}] [expr {[bench::figure $output first_outn] < 0.2}]
+} -result {0 1 1}
+
+test sense-2 {a ramp whose first decision is high voids the run, as with swapped outputs} -body {
+    lassign [bench::run void_high [bench::deck latch_10mv_offset {{xdut CLK INP INN OUTP OUTN} {xdut CLK INP INN OUTN OUTP}}]] code output
+    list $code [string match "*ramp 0 from 0.2 V starts high*so the run is void*" $output] [dict exists [bench::figures $output] vos]
+} -result {1 1 0}
+
+test sense-3 {a ramp whose last decision is low voids the run} -body {
+    lassign [bench::run void_low [bench::deck latch_10mv_offset {{Vinn INN 0 0.9} {Vinn INN 0 1.7}}]] code output
+    list $code [string match "*ramp 0 from 0.2 V ends low*so the run is void*" $output] [dict exists [bench::figures $output] vos]
+} -result {1 1 0}
+
+# SHIFTED INPUTS
+test offset-shift-1 {20 mV in series with INP, V(gate) = V(INP) + 20 mV, moves vos by -20 mV} -body {
+    lassign [bench::run shift_inp [bench::deck latch_10mv_offset \
+        {{xdut CLK INP INN} {Vshift GATE INP 0.02\nxdut CLK GATE INN}}]] code output
+    set moved [expr {[bench::figure $output vos] - $nominal}]
+    list $code [expr {abs($moved + 20) <= 1.0}] $moved
+} -match glob -result {0 1 *}
+
+test offset-shift-2 {20 mV in series with INN, V(gate) = V(INN) + 20 mV, moves vos by +20 mV} -body {
+    lassign [bench::run shift_inn [bench::deck latch_10mv_offset \
+        {{xdut CLK INP INN} {Vshift GATE INN 0.02\nxdut CLK INP GATE}}]] code output
+    set moved [expr {[bench::figure $output vos] - $nominal}]
+    list $code [expr {abs($moved - 20) <= 1.0}] $moved
+} -match glob -result {0 1 *}
+
+# RAMP WINDOWS
+test ramp-window-1 {a second window that starts above the trip is moved once and still finds it} -body {
+    lassign [bench::run ramp_edge [bench::deck latch_10mv_offset \
+        [list $ramp_center "$ramp_center[bench::read_file $cases/ramp_shift_edge.ctl]"]]] code output
+    list $code [string match "*ramp 1 from * V starts high*" $output] \
+        [expr {abs([bench::figure $output vos] - $nominal) <= 1.0}]
+} -result {0 1 1}
+
+test ramp-window-2 {a window with no trip even after its move voids the run} -body {
+    lassign [bench::run ramp_void [bench::deck latch_10mv_offset \
+        [list $ramp_center "$ramp_center[bench::read_file $cases/ramp_shift_void.ctl]"]]] code output
+    list $code [string match "*ramp 1 has no trip point in its window so the run is void*" $output] \
+        [dict exists [bench::figures $output] vos]
+} -result {1 1 0}
+
+# DELAY
+# A 5 mV shift makes one overdrive 15 mV and the other 5 mV, so the slower side is known.
+proc delay_sides {label edits} {
+    lassign [bench::run $label [bench::deck latch_10mv_delay $edits]] code output
+    set clock [regexp -all -inline -line {^t_clock_high\s*=\s*(\S+)} $output]
+    set upper [expr {[bench::figure $output t_outp_high] - [lindex $clock 1]}]
+    set lower [expr {[bench::figure $output t_outn_high] - [lindex $clock 3]}]
+    list $code $upper $lower [bench::figure $output tdec]
+}
+
+test delay-worst-1 {tdec is the slower side when OUTN is slower} -body {
+    lassign [delay_sides delay_inp {{xdut CLK INP INN} {Vshift GATE INP 0.005\nxdut CLK GATE INN}}] code upper lower tdec
+    list $code [expr {$lower > $upper}] [expr {abs($tdec - $lower*1e9) < 1e-3}]
+} -result {0 1 1}
+
+test delay-worst-2 {tdec is the slower side when OUTP is slower} -body {
+    lassign [delay_sides delay_inn {{xdut CLK INP INN} {Vshift GATE INN 0.005\nxdut CLK INP GATE}}] code upper lower tdec
+    list $code [expr {$upper > $lower}] [expr {abs($tdec - $upper*1e9) < 1e-3}]
+} -result {0 1 1}
+
+# ENERGY
+lassign [bench::run energy_nominal [bench::deck latch_10mv_energy {}]] code output
+set energy [bench::figure $output e_decision]
+
+test energy-1 {the energy a decision is printed as a positive figure} -body {
+    list $code [expr {$energy > 0}]
+} -result {0 1}
+
+test energy-calibration-1 {100 fF on the clock driver output adds C VDD^2 = 324 fJ within 10%} -body {
+    lassign [bench::run energy_calibration [bench::deck latch_10mv_energy \
+        {{xdut CLK INP INN} {Ccal CLK 0 100f\nxdut CLK INP INN}}]] code output
+    set added [expr {[bench::figure $output e_decision] - $energy}]
+    list $code [expr {abs($added - 324.0) <= 32.4}] $added
+} -match glob -result {0 1 *}
+
+# OUTPUTS DURING RESET
+test reset-outputs-1 {the decision holds until CLK falls, then both outputs are low through reset} -body {
+    lassign [bench::run reset [bench::deck latch_10mv_delay {} [bench::read_file $cases/reset.ctl]]] code output
+    set values [bench::figures $output]
+    list $code \
+        [expr {[dict get $values decided_outp] > 1.6 && [dict get $values decided_outn] < 0.2}] \
+        [expr {[dict get $values reset_outp] < 0.18 && [dict get $values reset_outn] < 0.18}] \
+        [expr {[dict get $values late_outp] < 0.18 && [dict get $values late_outn] < 0.18}]
+} -result {0 1 1 1}
+
+# FIGURE PARSER
+test figures-1 {a garbled figure value fails} -body {
+    bench::figures "vos = 1.2.3\n"
+} -returnCodes error -result {figure vos has the garbled value '1.2.3'}
+
+test figures-2 {a missing figure fails} -body {
+    bench::figure "zone = 0\n" vos
+} -returnCodes error -result {the run printed no vos}
+
+cleanupTests

@@ -1,0 +1,59 @@
+namespace eval thurl::benches {
+    variable kinds {offset delay energy}
+}
+
+proc thurl::benches::fet {name type w d g s b} {
+    list sky130_fd_pr/$type.sym \
+        "name=$name\nL=0.15\nW=$w\nnf=1\nmult=1\nmodel=$type\nspiceprefix=X" \
+        [list D $d G $g S $s B $b]
+}
+
+proc thurl::benches::source {name value plus {minus 0}} {
+    list vsource.sym "name=$name value=\"[thurl::schematic::quote $value]\"" [list p $plus m $minus]
+}
+
+# Supplies, the clock source and its two-inverter driver on its own supply, output loads
+proc thurl::benches::common {} {
+    list \
+        [source Vdd {{vdd}} VDD] \
+        [source Vdrv {{vdd}} VDRV] \
+        [source Vck {pulse(0 {vdd} 5n 50p 50p 4.95n 10n)} CK0] \
+        [fet MD1 nfet_01v8 0.42 CK1 CK0 0 0] \
+        [fet MD2 pfet_01v8 0.84 CK1 CK0 VDRV VDRV] \
+        [fet MD3 nfet_01v8 0.42 CLK CK1 0 0] \
+        [fet MD4 pfet_01v8 0.84 CLK CK1 VDRV VDRV] \
+        [list capa.sym "name=Cp value=5f m=1" {p OUTP m 0}] \
+        [list capa.sym "name=Cn value=5f m=1" {p OUTN m 0}] \
+        [source Vinn 0.9 INN]
+}
+
+proc thurl::benches::inputs {kind} {
+    switch -- $kind {
+        offset {
+            list \
+                [source Vstart 0.2 RSTART] \
+                [source Vstep 0.05 RSTEP] \
+                [list bsource.sym \
+                    "name=Binp VAR=V FUNC=\"v(RSTART) + v(RSTEP)*(time - 5n)/10n\" m=1" \
+                    {p INP m 0}]
+        }
+        delay {
+            list [source Vinp 0.91 INP]
+        }
+        energy {
+            list [source Vinp "pulse(0.89 0.91 2n 100p 100p 9.9n 20n)" INP]
+        }
+        default {
+            error "unknown bench '$kind'"
+        }
+    }
+}
+
+proc thurl::benches::write {directory block ports kind control_path} {
+    set channel [open $control_path]
+    set control [read $channel]
+    close $channel
+    thurl::schematic::testbench [file join $directory tb_${block}_$kind.sch] \
+        $block $ports [concat [common] [inputs $kind]] $control \
+        "designs/$block.tcl and benches/$kind.ctl"
+}

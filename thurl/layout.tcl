@@ -1,0 +1,34 @@
+namespace eval thurl::layout {}
+
+proc thurl::layout::write_units {path block topology ports units} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# Written by thurl layout from designs/$block.tcl"
+    puts $channel "set block $block"
+    puts $channel "set topology $topology"
+    puts $channel "set ports {$ports}"
+    puts $channel "set units {"
+    foreach unit $units {
+        puts $channel "    {$unit}"
+    }
+    puts $channel "}"
+    close $channel
+}
+
+# Magic in batch, with the kit's startup file
+proc thurl::layout::run {units_path layout_directory gds_directory} {
+    global env
+    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set generator [file join $thurl::root layout generator.tcl]
+    foreach path [list $rcfile $generator $units_path] {
+        if {![file exists $path]} {
+            error "thurl layout: $path is missing"
+        }
+    }
+    file mkdir $layout_directory $gds_directory
+    set env(THURL_UNITS) $units_path
+    set env(THURL_LAYOUT_DIR) $layout_directory
+    set env(THURL_GDS_DIR) $gds_directory
+    exec magic -dnull -noconsole -rcfile $rcfile $generator \
+        < /dev/null > [file join $layout_directory magic.log] 2>@1
+}

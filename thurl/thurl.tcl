@@ -1,0 +1,71 @@
+package require Tcl 8.6
+package provide thurl 0.1
+
+namespace eval thurl {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+foreach part {circuit sizing schematic benches layout} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+
+proc thurl::design {name} {
+    variable root
+    thurl::sizing::read [file join $root designs $name.tcl]
+}
+
+# SCHEMATIC
+proc thurl::schematic_command {name directory} {
+    variable root
+    set design [design $name]
+    set topology [dict get $design topology]
+    set ports [thurl::circuit::ports $topology]
+    set source designs/$name.tcl
+    thurl::schematic::block [file join $directory $name.sch] $ports \
+        [thurl::circuit::units $topology [dict get $design devices]] $source
+    thurl::schematic::symbol [file join $directory $name.sym] $ports $source
+    foreach kind $thurl::benches::kinds {
+        thurl::benches::write $directory $name $ports $kind \
+            [file join $root benches $kind.ctl]
+    }
+    thurl::schematic::xschemrc [file join $directory xschemrc]
+}
+
+# LAYOUT
+proc thurl::layout_command {name layout_directory gds_directory} {
+    set design [design $name]
+    set topology [dict get $design topology]
+    set units_path [file join $layout_directory $name.units.tcl]
+    thurl::layout::write_units $units_path $name $topology \
+        [thurl::circuit::ports $topology] \
+        [thurl::circuit::units $topology [dict get $design devices]]
+    thurl::layout::run $units_path $layout_directory $gds_directory
+}
+
+proc thurl::main {arguments} {
+    set usage "usage: thurl schematic NAME ?DIR? | thurl layout NAME ?LAYOUT_DIR GDS_DIR?"
+    lassign $arguments command name
+    if {$name eq ""} {
+        error $usage
+    }
+    switch -- $command {
+        schematic {
+            lassign $arguments - - directory
+            if {$directory eq ""} {
+                set directory xschem
+            }
+            schematic_command $name $directory
+        }
+        layout {
+            lassign $arguments - - layout_directory gds_directory
+            if {$layout_directory eq ""} {
+                set layout_directory build/layout
+                set gds_directory build/gds
+            }
+            layout_command $name $layout_directory $gds_directory
+        }
+        default {
+            error $usage
+        }
+    }
+}

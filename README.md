@@ -1,0 +1,40 @@
+# Thurl
+
+Thurl sizes StrongARM comparators for the comparator bank of a stochastic flash ADC on the sky130 process. It takes a target offset spread, sizes the latch with the square-law offset analysis of "A Comparator with Controllable Offset Voltage Variation for Stochastic Flash ADC" (Sakaguchi and Komatsu), and writes the xschem schematics, symbols and testbenches and the Magic layout of each block. Every block is judged by the sign-off command `signoff` on its extracted netlist, over corners and mismatch.
+
+## Blocks
+
+| block | state | what it is |
+|---|---|---|
+| latch_10mv | built | plain StrongARM latch sized for a 10 mV offset sigma |
+| latch_30mv | not built yet | the same latch sized for a 30 mV offset sigma |
+| spread_comparator | not built yet | the latch with the spread-control bit S |
+
+The measured figures of latch_10mv and the run that made them are in doc/latch_10mv.md. Items that are not met or not built yet are listed in signoff/pending, and failing test cases in tests/misses.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| CLK | input | evaluate while high, reset while low; 100 MHz, 50% duty |
+| INP | input | signal input |
+| INN | input | reference input, 0.9 V |
+| OUTP | output | high after evaluation when INP exceeds INN plus the offset |
+| OUTN | output | high after evaluation when INP is below INN plus the offset |
+| VDD, VSS | supply | 1.8 V nominal |
+
+OUTP and OUTN are complements only while CLK is high and the decision has been made. A decision can be captured from the clock edge plus the delay (tdec) until CLK falls. While CLK is low the latch nodes are precharged and both outputs are low, so a register that samples OUTP at the next rising edge of CLK reads 0. The decision must be captured on the falling edge of CLK or by a latch that is transparent while CLK is high.
+
+The offset is Vos = V(INP) at the trip point minus V(INN).
+
+## Commands
+
+    make            # schematics, netlists, layouts and the sign-off runs of every block
+    make test       # unit tests, measurement checks, then everything that make does
+    make views NAME=latch_10mv   # schematic, netlist and layout of one block only
+
+`tclsh bin/thurl schematic NAME [DIR]` writes the block schematic, its symbol, its testbenches and an xschemrc into DIR (xschem/ by default). `tclsh bin/thurl layout NAME` draws the layout into build/layout and build/gds. `make update-views` refreshes the committed schematics in xschem/, which the sign-off holds equal to the rebuilt ones. To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/latch_10mv.sch`.
+
+## Tools
+
+The project needs tclsh 8.6 with tcllib, GNU make, ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs tcllib with apt-get when it is missing and runs `make test` with an empty HOME. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
