@@ -46,12 +46,12 @@ test schematic-block-2 {one kit transistor for every unit, none with a multiplie
 
 test schematic-block-3 {the input pair units connect as the plan says} -body {
     set text [netlist latch_10mv {--tcl {set top_is_subckt 1}}]
-    regexp -all -inline -line {^XMn[12]_\d \S+ \S+ \S+ \S+} $text
+    lsort [regexp -all -inline -line {^XMn[12]_\d \S+ \S+ \S+ \S+} $text]
 } -result {{XMn1_1 B INP tail VSS} {XMn1_2 B INP tail VSS} {XMn2_1 Bp INN tail VSS} {XMn2_2 Bp INN tail VSS}}
 
 test schematic-block-4 {the output inverter on A drives OUTP} -body {
     set text [netlist latch_10mv {--tcl {set top_is_subckt 1}}]
-    regexp -all -inline -line {^XMo[np]1_1 \S+ \S+} $text
+    lsort [regexp -all -inline -line {^XMo[np]1_1 \S+ \S+} $text]
 } -result {{XMon1_1 OUTP A} {XMop1_1 OUTP A}}
 
 # TESTBENCHES

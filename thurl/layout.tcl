@@ -29,6 +29,21 @@ proc thurl::layout::run {units_path layout_directory gds_directory} {
     set env(THURL_UNITS) $units_path
     set env(THURL_LAYOUT_DIR) $layout_directory
     set env(THURL_GDS_DIR) $gds_directory
-    exec magic -dnull -noconsole -rcfile $rcfile $generator \
-        < /dev/null > [file join $layout_directory magic.log] 2>@1
+    set reader [interp create -safe]
+    set channel [open $units_path]
+    set failed [catch {$reader eval [read $channel]; $reader eval {set block}} block]
+    close $channel
+    interp delete $reader
+    if {$failed} {
+        error "thurl layout: $units_path is garbled: $block"
+    }
+    set gds [file join $gds_directory $block.gds]
+    file delete -force $gds
+    set log [file join $layout_directory magic.log]
+    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile $generator < /dev/null > $log 2>@1}]} {
+        error "thurl layout: Magic failed on $units_path, see $log"
+    }
+    if {![file exists $gds]} {
+        error "thurl layout: Magic wrote no $gds, see $log"
+    }
 }

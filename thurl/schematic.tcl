@@ -64,17 +64,23 @@ proc thurl::schematic::block {path ports units source} {
         incr row
         lappend lines [place $kind.sym -200 [expr {$row * 40}] "name=p$row lab=$port"]
     }
-    set column 0
-    set previous {}
-    foreach unit $units {
-        set device [dict get $unit device]
-        if {$device ne $previous} {
-            incr column
-            set row 0
-            set previous $device
+    # one band a group, pMOS on top, units of a device stacked
+    set band 0
+    foreach group {pmos nmos pair} {
+        set column 0
+        set previous {}
+        foreach unit [lsearch -all -inline -index 0 -exact [lmap unit $units {list [dict get $unit group] $unit}] $group] {
+            set unit [lindex $unit 1]
+            set device [dict get $unit device]
+            if {$device ne $previous} {
+                incr column
+                set row 0
+                set previous $device
+            }
+            lappend lines {*}[transistor [expr {$column * 160}] [expr {$band * 360 + $row * 120}] $unit]
+            incr row
         }
-        lappend lines {*}[transistor [expr {$column * 200}] [expr {$row * 120}] $unit]
-        incr row
+        incr band
     }
     write_file $path $source $lines
 }
@@ -108,7 +114,9 @@ proc thurl::schematic::symbol_pins {ports} {
 
 proc thurl::schematic::symbol {path ports source} {
     set height [symbol_height $ports]
-    set lines [list "B 4 -60 -20 60 [expr {$height - 20}] {}"]
+    set bottom [expr {$height - 20}]
+    set lines [list "L 4 -60 -20 60 -20 {}" "L 4 60 -20 60 $bottom {}" \
+        "L 4 60 $bottom -60 $bottom {}" "L 4 -60 $bottom -60 -20 {}"]
     set pinlines {}
     dict for {port position} [symbol_pins $ports] {
         lassign $position x y

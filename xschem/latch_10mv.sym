@@ -13,7 +13,10 @@ B 5 77.5 17.5 82.5 22.5 {name=OUTP dir=out}
 B 5 77.5 57.5 82.5 62.5 {name=OUTN dir=out}
 B 5 -2.5 -42.5 2.5 -37.5 {name=VDD dir=inout}
 B 5 -2.5 157.5 2.5 162.5 {name=VSS dir=inout}
-B 4 -60 -20 60 140 {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 140 {}
+L 4 60 140 -60 140 {}
+L 4 -60 140 -60 -20 {}
 L 4 -80 20 -60 20 {}
 T {CLK} -55 12 0 0 0.2 0.2 {}
 L 4 -80 60 -60 60 {}
