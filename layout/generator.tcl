@@ -7,7 +7,7 @@ namespace eval thurl::layout {
     variable edge_gap 0.30
     variable conflict_gap 0.40      ;# stub centres closer than this collide
     variable spine_width 0.34
-    variable spine_pitch 0.70
+    variable vertical_pitch 1.00    ;# met3 pitch 0.64, widened against coupling
     variable spine_min_length 0.80  ;# met3 minimum area
     variable via1_size 0.26
     variable via2_size 0.28
@@ -16,8 +16,8 @@ namespace eval thurl::layout {
     variable ring_width 0.41
     variable ring_gap 0.30
     variable contact_size 0.17
-    variable tap_size 0.41
     variable well_margin 0.18
+    variable track_gap 0.14         ;# met2 spacing
 
     variable mirror {A Ap Ap A B Bp Bp B OUTP OUTN OUTN OUTP INP INN INN INP}
     variable unit_keys {name device index type w l d g s b group}
@@ -242,47 +242,50 @@ proc thurl::layout::symmetric_order {units} {
         lappend right $partner
         lappend taken $name [dict get $partner name]
     }
-    return [list [lreverse $left] $centre $right]
+    return [list $left $centre $right]
 }
 
-proc thurl::layout::device_item {unit side orientation} {
+# Order out from the axis: latch, drain reset, other reset, output
+proc thurl::layout::core_rank {unit cross_nets ports} {
+    set drain [dict get $unit d]
+    if {$drain in $cross_nets && [dict get $unit g] eq [mirror_net $drain]} {
+        return 0
+    }
+    if {$drain in $cross_nets} {
+        return 1
+    }
+    if {$drain in $ports} {
+        return 3
+    }
+    return 2
+}
+
+proc thurl::layout::device_item {unit side} {
     set type [dict get $unit type]
     set w [dict get $unit w]
     set l [dict get $unit l]
-    set shape [probe $type $w $l $side]
-    if {$orientation eq "left"} {
-        set nets [list [dict get $unit d] [dict get $unit s]]
-    } else {
-        set nets [list [dict get $unit s] [dict get $unit d]]
-    }
     return [dict create kind device name [dict get $unit name] device [dict get $unit device] \
-        type $type w $w l $l shape $shape \
-        gate_net [dict get $unit g] left_net [lindex $nets 0] right_net [lindex $nets 1]]
+        type $type w $w l $l side $side shape [probe $type $w $l $side] \
+        gate_net [dict get $unit g] drain [dict get $unit d] source [dict get $unit s]]
 }
 
 proc thurl::layout::dummy_item {unit side} {
-    set item [device_item $unit $side left]
+    set item [device_item $unit $side]
     dict set item kind dummy
     dict set item name dummy
     dict set item device {}
-    foreach key {gate_net left_net right_net} {
+    foreach key {gate_net drain source} {
         dict set item $key VSS
     }
     return $item
 }
 
-proc thurl::layout::tap_item {} {
-    variable tap_size
-    set half [expr {$tap_size / 2.0}]
-    return [dict create kind tap name tap w $tap_size \
-        shape [dict create extent [list -$half -$half $half $half]]]
+proc thurl::layout::row {name items drains} {
+    return [dict create kind row name $name items $items drains $drains]
 }
 
-proc thurl::layout::row {name side items} {
-    return [dict create kind row name $name side $side items $items]
-}
-
-# Spreads the items of a row about x = 0 with the device gap between extents.
+# Spreads the items of a row about x = 0 with the device gap between extents, then puts
+# each drain towards the axis (inner) or away from it (outer).
 proc thurl::layout::place_row {row} {
     variable device_gap
     set items [dict get $row items]
@@ -294,87 +297,57 @@ proc thurl::layout::place_row {row} {
     set total [expr {$total + $device_gap * ([llength $items] - 1)}]
     set x [expr {-$total / 2.0}]
     set placed {}
+    set inner [expr {[dict get $row drains] eq "inner"}]
     foreach item $items {
         lassign [dict get $item shape extent] x1 - x2 -
-        dict set item x [on_grid [expr {$x - $x1}]]
+        set centre [on_grid [expr {$x - $x1}]]
+        dict set item x $centre
+        set drain_right [expr {$centre < -0.001 ? $inner : ($centre > 0.001 ? !$inner : 0)}]
+        if {$drain_right} {
+            dict set item left_net [dict get $item source]
+            dict set item right_net [dict get $item drain]
+        } else {
+            dict set item left_net [dict get $item drain]
+            dict set item right_net [dict get $item source]
+        }
         lappend placed $item
         set x [expr {$x + ($x2 - $x1) + $device_gap}]
     }
     dict set row items $placed
     dict set row half_width [expr {$total / 2.0}]
-    return $row
-}
 
-# Rows are referenced to the diffusion edge on the gate side, so gate pads hang beyond it.
-proc thurl::layout::row_geometry {row} {
-    set side [dict get $row side]
     set low {}
     set high {}
-    set items {}
-    foreach item [dict get $row items] {
-        if {[dict get $item kind] eq "tap"} {
-            lappend items $item
-            continue
-        }
-        set half [expr {[dict get $item w] / 2.0}]
-        set centre [expr {$side eq "down" ? $half : -$half}]
-        dict set item y $centre
-        lassign [shift [dict get $item shape extent] 0 $centre] - y1 - y2
+    foreach item $placed {
+        lassign [dict get $item shape extent] - y1 - y2
         foreach pad {gate_pad left_pad right_pad} {
-            lassign [shift [dict get $item shape $pad] 0 $centre] - py1 - py2
+            lassign [dict get $item shape $pad] - py1 - py2
             set y1 [expr {min($y1, $py1)}]
             set y2 [expr {max($y2, $py2)}]
         }
         if {$low eq "" || $y1 < $low} {set low $y1}
         if {$high eq "" || $y2 > $high} {set high $y2}
-        lappend items $item
     }
-
-    # Taps sit flush with the pad edge that faces the source and drain channel
-    set placed {}
-    foreach item $items {
-        if {[dict get $item kind] eq "tap"} {
-            set half [expr {[dict get $item w] / 2.0}]
-            if {$side eq "down"} {
-                dict set item y [expr {$high - $half}]
-            } else {
-                dict set item y [expr {$low + $half}]
-            }
-        }
-        lappend placed $item
-    }
-    dict set row items $placed
     dict set row low $low
     dict set row high $high
     return $row
 }
 
-# Terminals that face one side of a row, as {net x edge} with edge relative to the row reference.
+# Terminals that face one side of a row, as {net x edge} with edge relative to the row centre line.
 proc thurl::layout::row_stubs {row facing} {
     set stubs {}
-    set side [dict get $row side]
     foreach item [dict get $row items] {
+        if {[dict get $item kind] eq "dummy"} {
+            continue
+        }
         set x [dict get $item x]
-        set kind [dict get $item kind]
-        if {$kind eq "dummy"} {
-            continue
-        }
-        if {$kind eq "tap"} {
-            if {$facing ne $side} {
-                set half [expr {[dict get $item w] / 2.0}]
-                set edge [expr {$facing eq "up" ? [dict get $item y] + $half : [dict get $item y] - $half}]
-                lappend stubs [list VSS $x $edge]
-            }
-            continue
-        }
-        set y [dict get $item y]
-        if {$facing eq $side} {
+        if {[dict get $item side] eq $facing} {
             set pads {gate_pad gate_net}
         } else {
             set pads {left_pad left_net right_pad right_net}
         }
         foreach {pad net} $pads {
-            lassign [shift [dict get $item shape $pad] $x $y] x1 y1 x2 y2
+            lassign [shift [dict get $item shape $pad] $x 0] x1 y1 x2 y2
             set edge [expr {$facing eq "up" ? $y2 : $y1}]
             lappend stubs [list [dict get $item $net] [expr {($x1 + $x2) / 2.0}] $edge]
         }
@@ -384,85 +357,438 @@ proc thurl::layout::row_stubs {row facing} {
 
 # CHANNEL TRACKS
 
-# One track a net where the vertical order allows it; otherwise every net that has stubs
-# from both sides gets a lower and an upper track, which its spine joins.
-proc thurl::layout::assign_tracks {lower upper} {
+proc thurl::layout::entry {nets role lower upper} {
+    return [dict create nets $nets role $role lower $lower upper $upper]
+}
+
+# Bottom-to-top track order, empty on a cycle
+proc thurl::layout::order_entries {entries} {
     variable conflict_gap
-    set nets {}
-    foreach stub [concat $lower $upper] {
-        if {[lindex $stub 0] ni $nets} {
-            lappend nets [lindex $stub 0]
-        }
+    set count [llength $entries]
+    for {set i 0} {$i < $count} {incr i} {
+        set below($i) {}
     }
-    set below {}
-    foreach net $nets {
-        dict set below $net {}
-    }
-    foreach a $lower {
-        foreach b $upper {
-            lassign $a net_a x_a
-            lassign $b net_b x_b
-            if {$net_a ne $net_b && abs($x_a - $x_b) < $conflict_gap} {
-                if {$net_a ni [dict get $below $net_b]} {
-                    dict lappend below $net_b $net_a
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j < $count} {incr j} {
+            if {$i == $j} {
+                continue
+            }
+            foreach a [dict get [lindex $entries $i] lower] {
+                foreach b [dict get [lindex $entries $j] upper] {
+                    if {abs([lindex $a 1] - [lindex $b 1]) < $conflict_gap && $i ni $below($j)} {
+                        lappend below($j) $i
+                    }
                 }
             }
         }
     }
-
     set order {}
-    set remaining $nets
-    while {[llength $remaining] > 0} {
+    while {[llength $order] < $count} {
         set next {}
-        foreach net $remaining {
+        for {set i 0} {$i < $count} {incr i} {
+            if {$i in $order} {
+                continue
+            }
             set ready 1
-            foreach other [dict get $below $net] {
+            foreach other $below($i) {
                 if {$other ni $order} {
                     set ready 0
                     break
                 }
             }
             if {$ready} {
-                set next $net
+                set next $i
                 break
             }
         }
         if {$next eq ""} {
-            break
+            return {}
         }
         lappend order $next
-        set remaining [lsearch -all -inline -not -exact $remaining $next]
     }
-    if {[llength $remaining] == 0} {
-        set tracks [lmap net $order {list $net both}]
-    } else {
-        set tracks {}
-        foreach {stubs role} [list $lower lower $upper upper] {
-            set seen {}
-            foreach stub $stubs {
-                set net [lindex $stub 0]
-                if {$net ni $seen} {
-                    lappend seen $net
-                    lappend tracks [list $net $role]
+    return [lmap i $order {lindex $entries $i}]
+}
+
+# A net that closes a cycle gets a lower and an upper track. Self-symmetric nets split first
+# and mirror pairs together, so that the split stays symmetric.
+proc thurl::layout::split_entries {lower upper} {
+    set nets {}
+    foreach stub [concat $lower $upper] {
+        if {[lindex $stub 0] ni $nets} {
+            lappend nets [lindex $stub 0]
+        }
+    }
+    set candidates {}
+    foreach net $nets {
+        if {[mirror_net $net] eq $net} {
+            lappend candidates [list $net]
+        }
+    }
+    foreach net $nets {
+        set image [mirror_net $net]
+        if {$image ne $net && [lsearch -exact $candidates [list $image $net]] < 0} {
+            lappend candidates [list $net $image]
+        }
+    }
+    set split {}
+    while 1 {
+        set entries {}
+        foreach net $nets {
+            set net_lower [lsearch -all -inline -exact -index 0 $lower $net]
+            set net_upper [lsearch -all -inline -exact -index 0 $upper $net]
+            if {$net in $split && [llength $net_lower] > 0 && [llength $net_upper] > 0} {
+                lappend entries [entry [list $net] lower $net_lower {}]
+                lappend entries [entry [list $net] upper {} $net_upper]
+            } else {
+                lappend entries [entry [list $net] both $net_lower $net_upper]
+            }
+        }
+        if {[llength [order_entries $entries]] == [llength $entries]} {
+            return [list $split $entries]
+        }
+        if {[llength $candidates] == 0} {
+            error "channel stubs cannot be ordered"
+        }
+        lappend split {*}[lindex $candidates 0]
+        set candidates [lrange $candidates 1 end]
+    }
+}
+
+proc thurl::layout::entry_xs {entry net landing} {
+    set xs {}
+    foreach stub [concat [dict get $entry lower] [dict get $entry upper]] {
+        if {[lindex $stub 0] eq $net} {
+            lappend xs [lindex $stub 1]
+        }
+    }
+    if {$landing ne ""} {
+        lappend xs $landing
+    }
+    return $xs
+}
+
+# Mirror pairs on one track, split at the axis
+proc thurl::layout::share_entries {entries landings} {
+    variable via2_overhang
+    variable track_gap
+    set shared {}
+    set taken {}
+    foreach entry $entries {
+        set net [lindex [dict get $entry nets] 0]
+        set role [dict get $entry role]
+        if {[list $net $role] in $taken} {
+            continue
+        }
+        if {$role ni {both own}} {
+            lappend shared $entry
+            continue
+        }
+        set image [mirror_net $net]
+        set partner {}
+        if {$image ne $net} {
+            foreach other $entries {
+                if {[dict get $other nets] eq [list $image] && [dict get $other role] eq $role} {
+                    set partner $other
                 }
             }
         }
-    }
-    return $tracks
-}
-
-proc thurl::layout::track_index {tracks net role} {
-    set index 0
-    foreach track $tracks {
-        lassign $track track_net track_role
-        if {$track_net eq $net && $track_role in [list both $role]} {
-            return $index
+        if {$partner ne ""} {
+            set xs [entry_xs $entry $net [dict get $landings $net]]
+            set image_xs [entry_xs $partner $image [dict get $landings $image]]
+            set left_end [tcl::mathfunc::max {*}$xs]
+            set right_end [tcl::mathfunc::min {*}$image_xs]
+            if {$left_end > $right_end} {
+                set left_end [tcl::mathfunc::max {*}$image_xs]
+                set right_end [tcl::mathfunc::min {*}$xs]
+            }
+            if {$right_end - $left_end >= 2 * $via2_overhang + $track_gap} {
+                lappend shared [entry [list $net $image] $role \
+                    [concat [dict get $entry lower] [dict get $partner lower]] \
+                    [concat [dict get $entry upper] [dict get $partner upper]]]
+                lappend taken [list $net $role] [list $image $role]
+                continue
+            }
         }
-        incr index
+        lappend shared $entry
+        lappend taken [list $net $role]
     }
-    error "no track for net $net"
+    return $shared
 }
 
+# A mirror pair that crosses a channel keeps its own halves on one shared track and crosses
+# only with the branches to the far half, so that the long parts stay mirror images.
+proc thurl::layout::split_crossings {entries landings} {
+    set result {}
+    foreach entry $entries {
+        set net [lindex [dict get $entry nets] 0]
+        set image [mirror_net $net]
+        set landing [dict get $landings $net]
+        if {[dict get $entry role] ne "both" || $image eq $net || $landing eq "" || abs($landing) < 0.001
+                || ![dict exists $landings $image] || [dict get $landings $image] eq ""} {
+            lappend result $entry
+            continue
+        }
+        set sign [expr {$landing < 0 ? -1 : 1}]
+        set own {}
+        set far {}
+        foreach key {lower upper} {
+            set own_$key {}
+            set far_$key {}
+            foreach stub [dict get $entry $key] {
+                if {[lindex $stub 1] * $sign > 0} {
+                    lappend own_$key $stub
+                } else {
+                    lappend far_$key $stub
+                }
+            }
+        }
+        if {[llength [concat $own_lower $own_upper]] < 2 || [llength [concat $far_lower $far_upper]] == 0} {
+            lappend result $entry
+            continue
+        }
+        lappend result [entry [list $net] own $own_lower $own_upper]
+        lappend result [entry [list $net] far $far_lower $far_upper]
+    }
+    return $result
+}
+
+# Crossing mirror nets take turns at the lower track from channel to channel, so that
+# neither is always the one nearer the ring.
+proc thurl::layout::alternate_crossings {entries counter} {
+    upvar 1 $counter crossings
+    set nets [lmap entry $entries {
+        expr {[dict get $entry role] in {both far} && [llength [dict get $entry nets]] == 1
+            ? [lindex [dict get $entry nets] 0] : ""}
+    }]
+    set done {}
+    foreach net $nets {
+        set image [mirror_net $net]
+        if {$net eq "" || $image eq $net || $net in $done || $image ni $nets} {
+            continue
+        }
+        lappend done $net $image
+        set key [lsort [list $net $image]]
+        set turn [expr {[dict exists $crossings $key] ? [dict get $crossings $key] : 0}]
+        dict set crossings $key [expr {$turn + 1}]
+        set i [lsearch -exact $nets $net]
+        set j [lsearch -exact $nets $image]
+        if {($turn % 2 == 1) == ($i < $j)} {
+            set swap [lindex $entries $i]
+            lset entries $i [lindex $entries $j]
+            lset entries $j $swap
+            lset nets $i $image
+            lset nets $j $net
+        }
+    }
+    return $entries
+}
+
+# Crossing tracks next to their row
+proc thurl::layout::crossings_outward {entries} {
+    set singles [lmap entry $entries {
+        expr {[llength [dict get $entry nets]] == 1 ? [list [dict get $entry nets] [dict get $entry role]] : ""}
+    }]
+    set bottom {}
+    set middle {}
+    set top {}
+    foreach entry $entries {
+        set image [mirror_net [lindex [dict get $entry nets] 0]]
+        set crossing [expr {[llength [dict get $entry nets]] == 1 && $image ne [dict get $entry nets]
+            && [dict get $entry role] in {both far}
+            && [list [list $image] [dict get $entry role]] in $singles}]
+        if {!$crossing} {
+            lappend middle $entry
+        } elseif {[llength [dict get $entry lower]] > 0} {
+            lappend bottom $entry
+        } else {
+            lappend top $entry
+        }
+    }
+    return [concat $bottom $middle $top]
+}
+
+# Symmetric tracks sharing one height
+proc thurl::layout::pack_entries {entries landings} {
+    variable via2_overhang
+    variable track_gap
+    set symmetric {}
+    for {set i 0} {$i < [llength $entries]} {incr i} {
+        set entry [lindex $entries $i]
+        set nets [dict get $entry nets]
+        if {[dict get $entry role] ni {both own}} {
+            continue
+        }
+        if {[llength $nets] == 2 || [mirror_net [lindex $nets 0]] eq [lindex $nets 0]} {
+            lappend symmetric $i
+        }
+    }
+    foreach i $symmetric {
+        foreach j $symmetric {
+            if {$j <= $i} {
+                continue
+            }
+            set a [lindex $entries $i]
+            set b [lindex $entries $j]
+            if {$a eq "" || $b eq ""} {
+                continue
+            }
+            set apart 1
+            foreach net_a [dict get $a nets] {
+                set xs_a [entry_xs $a $net_a [dict get $landings $net_a]]
+                foreach net_b [dict get $b nets] {
+                    set xs_b [entry_xs $b $net_b [dict get $landings $net_b]]
+                    set gap [expr {max([tcl::mathfunc::min {*}$xs_b] - [tcl::mathfunc::max {*}$xs_a],
+                        [tcl::mathfunc::min {*}$xs_a] - [tcl::mathfunc::max {*}$xs_b])}]
+                    if {$gap < 2 * $via2_overhang + $track_gap} {
+                        set apart 0
+                    }
+                }
+            }
+            if {!$apart} {
+                continue
+            }
+            set merged [entry [concat [dict get $a nets] [dict get $b nets]] both \
+                [concat [dict get $a lower] [dict get $b lower]] [concat [dict get $a upper] [dict get $b upper]]]
+            set trial [lreplace [lreplace $entries $j $j {}] $i $i $merged]
+            set remaining [lsearch -all -inline -not -exact $trial {}]
+            if {[llength [order_entries $remaining]] == [llength $remaining]} {
+                set entries $trial
+            }
+        }
+    }
+    return [lsearch -all -inline -not -exact $entries {}]
+}
+
+# VERTICALS
+
+# Metal 2 added by a vertical at x
+proc thurl::layout::vertical_cost {x spans} {
+    set cost 0.0
+    foreach span $spans {
+        lassign $span low high
+        set cost [expr {$cost + max(0.0, $low - $x) + max(0.0, $x - $high)}]
+    }
+    return $cost
+}
+
+# Metal 3 over a device pad of another net couples several times more than over field, so
+# the length of such pads counts like extra track.
+proc thurl::layout::pad_cost {x net first last pads} {
+    variable spine_width
+    set cost 0.0
+    foreach pad $pads {
+        lassign $pad row pad_net x1 x2 length
+        if {$row > $first && $row < $last && $pad_net ne $net
+                && $x + $spine_width / 2.0 > $x1 && $x - $spine_width / 2.0 < $x2} {
+            set cost [expr {$cost + $length}]
+        }
+    }
+    return $cost
+}
+
+proc thurl::layout::vertical_free {x first last placed} {
+    variable vertical_pitch
+    foreach other $placed {
+        lassign $other other_x other_first other_last
+        if {$first <= $other_last && $other_first <= $last && abs($x - $other_x) < $vertical_pitch - 0.001} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Verticals on the axis or in mirrored places
+proc thurl::layout::place_verticals {needs net_spans limit pads} {
+    variable vertical_pitch
+    variable mirror
+    set placed {}
+    set result {}
+    set order {}
+    dict for {net range} $needs {
+        if {[mirror_net $net] eq $net} {
+            lappend order $net
+        }
+    }
+    foreach {net image} $mirror {
+        if {[dict exists $needs $net] && $net ni $order && $image ni $order} {
+            lappend order $net
+        }
+    }
+    dict for {net range} $needs {
+        if {$net ni $order && [mirror_net $net] ni $order} {
+            lappend order $net
+        }
+    }
+    foreach net $order {
+        lassign [dict get $needs $net] first last
+        set image [mirror_net $net]
+        set spans [dict get $net_spans $net]
+        if {$image eq $net} {
+            set best {}
+            for {set k 0} {$k * 0.05 <= $limit} {incr k} {
+                foreach x [list [expr {$k * 0.05}] [expr {-$k * 0.05}]] {
+                    if {$best eq "" && [vertical_free $x $first $last $placed]} {
+                        set best $x
+                    }
+                }
+            }
+            if {$best eq ""} {
+                error "no room for the vertical of $net"
+            }
+            lappend placed [list $best $first $last]
+            dict set result $net [on_grid $best]
+            continue
+        }
+
+        set both [dict exists $needs $image]
+        if {$both} {
+            lassign [dict get $needs $image] image_first image_last
+            set image_spans [dict get $net_spans $image]
+            set sum 0.0
+            foreach span $spans {
+                set sum [expr {$sum + [lindex $span 0] + [lindex $span 1]}]
+            }
+            set image_sum 0.0
+            foreach span $image_spans {
+                set image_sum [expr {$image_sum + [lindex $span 0] + [lindex $span 1]}]
+            }
+            if {$image_sum < $sum - 0.001} {
+                lassign [list $net $image] image net
+                lassign [list $first $last $image_first $image_last] image_first image_last first last
+                lassign [list $spans $image_spans] image_spans spans
+            }
+        }
+        set best {}
+        set best_cost {}
+        for {set x [expr {-$vertical_pitch / 2.0}]} {$x >= -$limit} {set x [expr {$x - 0.05}]} {
+            if {![vertical_free $x $first $last $placed]} {
+                continue
+            }
+            if {$both && ![vertical_free [expr {-$x}] $image_first $image_last $placed]} {
+                continue
+            }
+            set cost [expr {[vertical_cost $x $spans] + [pad_cost $x $net $first $last $pads]}]
+            if {$both} {
+                set cost [expr {$cost + [vertical_cost [expr {-$x}] $image_spans]
+                    + [pad_cost [expr {-$x}] $image $image_first $image_last $pads]}]
+            }
+            if {$best eq "" || $cost < $best_cost - 0.001} {
+                set best $x
+                set best_cost $cost
+            }
+        }
+        if {$best eq ""} {
+            error "no room for the vertical of $net"
+        }
+        lappend placed [list $best $first $last]
+        dict set result $net [on_grid $best]
+        if {$both} {
+            lappend placed [list [expr {-$best}] $image_first $image_last]
+            dict set result $image [on_grid [expr {-$best}]]
+        }
+    }
+    return $result
+}
 # BUILD
 
 proc thurl::layout::build {design} {
@@ -477,11 +803,11 @@ proc thurl::layout::build {design} {
     variable via2_size
     variable via2_overhang
     variable spine_width
-    variable spine_pitch
     variable spine_min_length
     variable well_margin
 
     set units [dict get $design units]
+    set ports [dict get $design ports]
 
     # Input pair rows
     set pair_devices {}
@@ -517,119 +843,170 @@ proc thurl::layout::build {design} {
     set queue($first) $members($first)
     set queue($second) $members($second)
     set pair_rows {}
-    foreach pattern {upper lower} {
-        set items [list [dummy_item $reference down]]
+    foreach pattern {upper lower} side {up down} drains {inner outer} {
+        set items [list [dummy_item $reference $side]]
         for {set k 0} {$k < $count} {incr k} {
             set is_first [expr {($k % 4 == 0 || $k % 4 == 3) == ($pattern eq "upper")}]
             set device [expr {$is_first ? $first : $second}]
             set unit [lindex $queue($device) 0]
             set queue($device) [lrange $queue($device) 1 end]
-            set orientation [expr {2 * $k < $count ? "left" : "right"}]
-            lappend items [device_item $unit down $orientation]
+            lappend items [device_item $unit $side]
         }
-        lappend items [dummy_item $reference down]
-        lappend pair_rows [place_row [row pair_$pattern down $items]]
+        lappend items [dummy_item $reference $side]
+        lappend pair_rows [place_row [row pair_$pattern $items $drains]]
     }
+    lassign $pair_rows pair_upper_row pair_lower_row
 
     # Core rows, mirror pairs about the middle
+    set cross_nets {}
+    foreach unit $units {
+        if {[dict get $unit g] eq [mirror_net [dict get $unit d]] && [dict get $unit g] ne [dict get $unit d]} {
+            lappend cross_nets [dict get $unit d]
+        }
+    }
     set nmos {}
-    set pmos_gated {}
-    set pmos_other {}
+    set pmos {}
     foreach unit $units {
         switch -- [dict get $unit group] {
             nmos {lappend nmos $unit}
-            pmos {
-                if {[dict get $unit g] eq "CLK"} {
-                    lappend pmos_gated $unit
-                } else {
-                    lappend pmos_other $unit
-                }
-            }
+            pmos {lappend pmos $unit}
         }
     }
     set core {}
-    foreach {name side group taps} [list nmos up $nmos 1 pmos_lower up $pmos_other 0 pmos_upper down $pmos_gated 0] {
+    foreach {name group} [list nmos $nmos pmos $pmos] {
         if {[llength $group] == 0} {
-            lappend core {}
-            continue
+            error "group $name is empty"
         }
         lassign [symmetric_order $group] left centre right
+        set ranks [lmap unit $left {core_rank $unit $cross_nets $ports}]
+        set order [lsort -integer -indices $ranks]
+        set left [lmap i $order {lindex $left $i}]
+        set right [lmap i $order {lindex $right $i}]
         set items {}
-        if {$taps} {
-            lappend items [tap_item]
+        foreach unit [concat [lreverse $left] $centre $right] {
+            # Supply-sourced nMOS turn their sources to the pair ring, and clocked pMOS turn their
+            # gates down to meet the tail clock just across the well ring.
+            if {$name eq "nmos"} {
+                set side [expr {[dict get $unit s] eq "VSS" ? "up" : "down"}]
+            } else {
+                set side [expr {[dict get $unit g] eq "CLK" ? "down" : "up"}]
+            }
+            lappend items [device_item $unit $side]
         }
-        foreach unit $left {
-            lappend items [device_item $unit $side left]
-        }
-        foreach unit $centre {
-            lappend items [device_item $unit $side left]
-        }
-        foreach unit $right {
-            lappend items [device_item $unit $side right]
-        }
-        if {$taps} {
-            lappend items [tap_item]
-        }
-        lappend core [place_row [row $name $side $items]]
+        lappend core [place_row [row $name $items inner]]
     }
-    lassign $core nmos_row pmos_lower_row pmos_upper_row
+    lassign $core nmos_row pmos_row
 
     # Stack from the bottom, rings as horizontal sides
-    set stack [list {kind ring ring pair} {kind channel} [lindex $pair_rows 1] {kind channel} \
-        [lindex $pair_rows 0] {kind channel} {kind ring ring pair} {kind channel}]
-    if {$nmos_row ne ""} {
-        lappend stack $nmos_row {kind channel}
-    }
-    lappend stack {kind ring ring well} {kind channel}
-    if {$pmos_lower_row ne ""} {
-        lappend stack $pmos_lower_row {kind channel}
-    }
-    if {$pmos_upper_row ne ""} {
-        lappend stack $pmos_upper_row {kind channel}
-    }
-    lappend stack {kind ring ring well}
-    set stack [lmap element $stack {
-        if {[dict get $element kind] eq "row"} {row_geometry $element} else {set element}
-    }]
+    set stack [list {kind ring ring pair} {kind channel} $pair_lower_row {kind channel} \
+        $pair_upper_row {kind channel} {kind ring ring pair} {kind channel} $nmos_row {kind channel} \
+        {kind ring ring well} {kind channel} $pmos_row {kind channel} {kind ring ring well}]
     set ring_net {pair VSS well VDD}
     set landing {}
 
-    # Channel stubs and tracks
+    # Channel stubs and splits
+    set channels {}
+    set net_channels {}
+    set split_nets {}
     for {set k 0} {$k < [llength $stack]} {incr k} {
         set element [lindex $stack $k]
         if {[dict get $element kind] ne "channel"} {
             continue
         }
+        lappend channels $k
         set below [lindex $stack [expr {$k - 1}]]
         set above [lindex $stack [expr {$k + 1}]]
         set lower {}
         set upper {}
         set lands {}
-        set ring {}
         if {[dict get $below kind] eq "row"} {
             set lower [row_stubs $below up]
         } else {
+            set lands [dict get $ring_net [dict get $below ring]]
             set ring [dict get $below ring]
         }
         if {[dict get $above kind] eq "row"} {
             set upper [row_stubs $above down]
         } else {
+            set lands [dict get $ring_net [dict get $above ring]]
             set ring [dict get $above ring]
         }
-        if {$ring ne ""} {
-            set lands [dict get $ring_net $ring]
-            foreach stub [concat $lower $upper] {
-                if {[lindex $stub 0] eq $lands} {
-                    dict lappend landing $ring [lindex $stub 1]
-                }
+        foreach stub [concat $lower $upper] {
+            if {[lindex $stub 0] eq $lands} {
+                dict lappend landing $ring [lindex $stub 1]
+            } elseif {[lindex $stub 0] in {VDD VSS}} {
+                error "net [lindex $stub 0] needs a track, but supplies may only land on their ring"
             }
         }
-        set lower_routed [lsearch -all -inline -not -exact -index 0 $lower $lands]
-        set upper_routed [lsearch -all -inline -not -exact -index 0 $upper $lands]
+        set lower [lsearch -all -inline -not -exact -index 0 $lower $lands]
+        set upper [lsearch -all -inline -not -exact -index 0 $upper $lands]
         dict set element lower $lower
         dict set element upper $upper
         dict set element lands $lands
-        dict set element tracks [assign_tracks $lower_routed $upper_routed]
+        lassign [split_entries $lower $upper] split entries
+        dict set element entries $entries
+        foreach e $entries {
+            set net [lindex [dict get $e nets] 0]
+            if {![dict exists $net_channels $net] || [lindex [dict get $net_channels $net] end] != $k} {
+                dict lappend net_channels $net $k
+            }
+        }
+        lappend split_nets {*}$split
+        lset stack $k $element
+    }
+
+    # Vertical positions
+    set needs {}
+    set net_spans {}
+    dict for {net list} $net_channels {
+        if {[llength $list] > 1 || $net in $split_nets} {
+            dict set needs $net [list [lindex $list 0] [lindex $list end]]
+        }
+        foreach k $list {
+            set element [lindex $stack $k]
+            set xs [lmap stub [concat [dict get $element lower] [dict get $element upper]] {
+                if {[lindex $stub 0] ne $net} continue
+                lindex $stub 1
+            }]
+            dict lappend net_spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+    }
+    set limit 0.0
+    foreach row [concat $pair_rows $core] {
+        set limit [expr {max($limit, [dict get $row half_width])}]
+    }
+    set pads {}
+    for {set k 0} {$k < [llength $stack]} {incr k} {
+        set element [lindex $stack $k]
+        if {[dict get $element kind] ne "row"} {
+            continue
+        }
+        foreach item [dict get $element items] {
+            foreach {pad key} {gate_pad gate_net left_pad left_net right_pad right_net} {
+                lassign [shift [dict get $item shape $pad] [dict get $item x] 0] x1 y1 x2 y2
+                lappend pads [list $k [dict get $item $key] $x1 $x2 [expr {$y2 - $y1}]]
+            }
+        }
+    }
+    set vertical_x [place_verticals $needs $net_spans $limit $pads]
+
+    # Tracks
+    set crossings {}
+    foreach k $channels {
+        set element [lindex $stack $k]
+        set landings {}
+        dict for {net list} $net_channels {
+            dict set landings $net [expr {$k in $list && [dict exists $vertical_x $net] ? [dict get $vertical_x $net] : ""}]
+        }
+        set entries [dict get $element entries]
+        set packed [pack_entries [alternate_crossings \
+            [share_entries [split_crossings $entries $landings] $landings] crossings] $landings]
+        set tracks [order_entries [crossings_outward $packed]]
+        if {[llength $tracks] == 0} {
+            set tracks [order_entries $entries]
+        }
+        dict set element tracks $tracks
+        dict set element landings $landings
         lset stack $k $element
     }
 
@@ -668,12 +1045,10 @@ proc thurl::layout::build {design} {
 
     # Ring outlines
     foreach ring {pair well} {
+        set rows [expr {$ring eq "pair" ? $pair_rows : [list $pmos_row]}]
         set half 0.0
-        set rows [expr {$ring eq "pair" ? $pair_rows : [list $pmos_lower_row $pmos_upper_row]}]
         foreach row $rows {
-            if {$row ne ""} {
-                set half [expr {max($half, [dict get $row half_width])}]
-            }
+            set half [expr {max($half, [dict get $row half_width])}]
         }
         lassign [dict get $ring_sides $ring] bottom top
         set inner [expr {$half + $ring_gap}]
@@ -695,7 +1070,7 @@ proc thurl::layout::build {design} {
     draw_ring [dict get $rings pair] psubdiff psc
     draw_ring [dict get $rings well] nsubdiff nsc
 
-    # Devices, dummies and taps
+    # Devices and dummies
     set centroid_sums {}
     foreach element $stack {
         if {[dict get $element kind] ne "row"} {
@@ -704,23 +1079,15 @@ proc thurl::layout::build {design} {
         set base [dict get $element base]
         foreach item [dict get $element items] {
             set x [dict get $item x]
-            set y [expr {$base + [dict get $item y]}]
-            switch -- [dict get $item kind] {
-                tap {
-                    draw_tap $x $y [dict get $item w]
-                }
-                default {
-                    lassign [dict get $item shape origin] ox oy
-                    set px [on_grid [expr {$x - $ox}]]
-                    set py [on_grid [expr {$y - $oy}]]
-                    box values ${px}um ${py}um ${px}um ${py}um
-                    getcell [dict get $item shape cell] child 0 0
-                    if {[dict get $item kind] eq "device"} {
-                        identify [dict get $item name]
-                    }
-                }
-            }
-            if {[dict get $item kind] eq "dummy"} {
+            set y $base
+            lassign [dict get $item shape origin] ox oy
+            set px [on_grid [expr {$x - $ox}]]
+            set py [on_grid [expr {$y - $oy}]]
+            box values ${px}um ${py}um ${px}um ${py}um
+            getcell [dict get $item shape cell] child 0 0
+            if {[dict get $item kind] eq "device"} {
+                identify [dict get $item name]
+            } else {
                 draw_dummy_strap $item $x $y [dict get $rings pair]
             }
             if {[dict get $item kind] eq "device" && [dict get $item device] in $pair_devices} {
@@ -735,94 +1102,79 @@ proc thurl::layout::build {design} {
     }
 
     # Stubs and tracks
-    set net_tracks {}
-    for {set k 0} {$k < [llength $stack]} {incr k} {
+    set hw [expr {$stub_width / 2.0}]
+    set vertical_ys {}
+    set track_rects {}
+    foreach k $channels {
         set element [lindex $stack $k]
-        if {[dict get $element kind] ne "channel"} {
-            continue
-        }
-        set bases [list [row_base [lindex $stack [expr {$k - 1}]]] [row_base [lindex $stack [expr {$k + 1}]]]]
-        set tracks [dict get $element tracks]
-        set ys [dict get $element track_ys]
-        set spans {}
-        foreach {stubs role row_base direction} [list \
-                [dict get $element lower] lower [lindex $bases 0] up \
-                [dict get $element upper] upper [lindex $bases 1] down] {
+        set lower_base [row_base [lindex $stack [expr {$k - 1}]]]
+        set upper_base [row_base [lindex $stack [expr {$k + 1}]]]
+        set lands [dict get $element lands]
+        foreach {stubs base direction} [list \
+                [row_stubs_or_none [lindex $stack [expr {$k - 1}]] up] $lower_base up \
+                [row_stubs_or_none [lindex $stack [expr {$k + 1}]] down] $upper_base down] {
             foreach stub $stubs {
                 lassign $stub net x edge
-                set edge [expr {$row_base + $edge}]
-                set hw [expr {$stub_width / 2.0}]
-                if {$net eq [dict get $element lands]} {
-                    set end [expr {$direction eq "up" ? [dict get $element y2] + $ring_width / 2.0
-                        : [dict get $element y1] - $ring_width / 2.0}]
-                    paint_rect m1 [expr {$x - $hw}] [expr {min($edge, $end)}] [expr {$x + $hw}] [expr {max($edge, $end)}]
+                if {$net ne $lands} {
                     continue
                 }
-                set index [track_index $tracks $net $role]
-                set track_y [lindex $ys $index]
-                set end [expr {$direction eq "up" ? $track_y + $stub_end : $track_y - $stub_end}]
-                set inside [expr {$direction eq "up" ? $edge - 0.05 : $edge + 0.05}]
-                paint_rect m1 [expr {$x - $hw}] [expr {min($inside, $end)}] [expr {$x + $hw}] [expr {max($inside, $end)}]
-                paint_centered via1 $x $track_y $via1_size $via1_size
-                dict lappend spans $index $x
+                set edge [expr {$base + $edge}]
+                set end [expr {$direction eq "up" ? [dict get $element y2] + $ring_width / 2.0
+                    : [dict get $element y1] - $ring_width / 2.0}]
+                paint_rect m1 [expr {$x - $hw}] [expr {min($edge, $end)}] [expr {$x + $hw}] [expr {max($edge, $end)}]
             }
         }
-        set index 0
-        foreach track $tracks y $ys {
-            set net [lindex $track 0]
-            set xs [expr {[dict exists $spans $index] ? [dict get $spans $index] : {}}]
-            dict lappend net_tracks $net [list $y $xs]
-            incr index
+        foreach track [dict get $element tracks] track_y [dict get $element track_ys] {
+            foreach {stubs base direction} [list [dict get $track lower] $lower_base up \
+                    [dict get $track upper] $upper_base down] {
+                foreach stub $stubs {
+                    lassign $stub net x edge
+                    set edge [expr {$base + $edge}]
+                    set end [expr {$direction eq "up" ? $track_y + $stub_end : $track_y - $stub_end}]
+                    set inside [expr {$direction eq "up" ? $edge - 0.05 : $edge + 0.05}]
+                    paint_rect m1 [expr {$x - $hw}] [expr {min($inside, $end)}] [expr {$x + $hw}] [expr {max($inside, $end)}]
+                    paint_centered via1 $x $track_y $via1_size $via1_size
+                }
+            }
+            foreach net [dict get $track nets] {
+                set landing_x [dict get $element landings $net]
+                set xs [entry_xs $track $net $landing_x]
+
+                # Both halves of a split net span the pair of them, so that the tracks between
+                # see the same neighbours above and below.
+                if {[dict get $track role] in {lower upper}} {
+                    foreach stub [concat [dict get $element lower] [dict get $element upper]] {
+                        if {[lindex $stub 0] eq $net} {
+                            lappend xs [lindex $stub 1]
+                        }
+                    }
+                }
+                set low [expr {[tcl::mathfunc::min {*}$xs] - $via2_overhang}]
+                set high [expr {[tcl::mathfunc::max {*}$xs] + $via2_overhang}]
+                paint_rect m2 $low [expr {$track_y - $track_width / 2.0}] $high [expr {$track_y + $track_width / 2.0}]
+                if {![dict exists $track_rects $net]} {
+                    dict set track_rects $net [list $low [expr {$track_y - $track_width / 2.0}] \
+                        $high [expr {$track_y + $track_width / 2.0}]]
+                }
+                if {$landing_x ne ""} {
+                    paint_centered via2 $landing_x $track_y $via2_size $via2_size
+                    dict lappend vertical_ys $net $track_y
+                }
+            }
         }
     }
 
-    # Spines on metal 3, mirror pairs about the middle
-    set ports [dict get $design ports]
-    set spine_nets {}
-    dict for {net tracks} $net_tracks {
-        if {[llength $tracks] > 1 || ($net in $ports && $net ni {VDD VSS})} {
-            lappend spine_nets $net
-        }
-        if {$net in {VDD VSS}} {
-            error "net $net needs a track, but supplies may only land on their ring"
-        }
-    }
-    set left {}
-    set centre {}
-    foreach net $spine_nets {
+    # Metal 3 verticals
+    set spine_rect {}
+    dict for {net x} $vertical_x {
+        set ys [dict get $vertical_ys $net]
+
+        # Each vertical also spans its mirror's range, since crossing tracks put the landings
+        # of a pair one pitch apart.
         set image [mirror_net $net]
-        if {$image eq $net || $image ni $spine_nets} {
-            lappend centre $net
-        } elseif {$image ni $left} {
-            lappend left $net
+        if {$image ne $net && [dict exists $vertical_ys $image]} {
+            lappend ys {*}[dict get $vertical_ys $image]
         }
-    }
-    set order [concat $left $centre [lreverse [lmap net $left {mirror_net $net}]]]
-    set spine_x {}
-    set n [llength $order]
-    for {set k 0} {$k < $n} {incr k} {
-        dict set spine_x [lindex $order $k] [on_grid [expr {($k - ($n - 1) / 2.0) * $spine_pitch}]]
-    }
-
-    dict for {net tracks} $net_tracks {
-        set xs {}
-        foreach track $tracks {
-            lappend xs {*}[lindex $track 1]
-        }
-        if {[dict exists $spine_x $net]} {
-            lappend xs [dict get $spine_x $net]
-        }
-        foreach track $tracks {
-            set y [lindex $track 0]
-            set low [expr {min([tcl::mathfunc::min {*}$xs]) - $via2_overhang}]
-            set high [expr {max([tcl::mathfunc::max {*}$xs]) + $via2_overhang}]
-            paint_rect m2 $low [expr {$y - $track_width / 2.0}] $high [expr {$y + $track_width / 2.0}]
-        }
-        if {![dict exists $spine_x $net]} {
-            continue
-        }
-        set x [dict get $spine_x $net]
-        set ys [lmap track $tracks {lindex $track 0}]
         set low [expr {[tcl::mathfunc::min {*}$ys] - $via2_overhang}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + $via2_overhang}]
         if {$high - $low < $spine_min_length} {
@@ -830,11 +1182,9 @@ proc thurl::layout::build {design} {
             set low [expr {$middle - $spine_min_length / 2.0}]
             set high [expr {$middle + $spine_min_length / 2.0}]
         }
-        paint_rect m3 [expr {$x - $spine_width / 2.0}] $low [expr {$x + $spine_width / 2.0}] $high
-        foreach y $ys {
-            paint_centered via2 $x $y $via2_size $via2_size
-        }
-        dict set spine_rect $net [list [expr {$x - $spine_width / 2.0}] $low [expr {$x + $spine_width / 2.0}] $high]
+        set rect [list [expr {$x - $spine_width / 2.0}] $low [expr {$x + $spine_width / 2.0}] $high]
+        paint_rect m3 {*}$rect
+        dict set spine_rect $net $rect
     }
 
     # Ports in the order of the units file
@@ -852,11 +1202,15 @@ proc thurl::layout::build {design} {
                 set layer metal1
             }
             default {
-                if {![dict exists $spine_rect $port]} {
+                if {[dict exists $spine_rect $port]} {
+                    set rect [dict get $spine_rect $port]
+                    set layer metal3
+                } elseif {[dict exists $track_rects $port]} {
+                    set rect [dict get $track_rects $port]
+                    set layer metal2
+                } else {
                     error "port $port has no wire"
                 }
-                set rect [dict get $spine_rect $port]
-                set layer metal3
             }
         }
         lassign $rect x1 y1 x2 y2
@@ -886,6 +1240,13 @@ proc thurl::layout::row_base {element} {
     return 0.0
 }
 
+proc thurl::layout::row_stubs_or_none {element facing} {
+    if {[dict get $element kind] eq "row"} {
+        return [row_stubs $element $facing]
+    }
+    return {}
+}
+
 # Contacts stop short of the corners so that the cut arrays of two sides never meet.
 proc thurl::layout::draw_ring {rect diffusion contact} {
     variable ring_width
@@ -912,15 +1273,6 @@ proc thurl::layout::draw_ring {rect diffusion contact} {
             paint_rect $cut [expr {$x - $half}] [expr {$y1 + $corner}] [expr {$x + $half}] [expr {$y2 - $corner}]
         }
     }
-}
-
-proc thurl::layout::draw_tap {x y size} {
-    variable contact_size
-    foreach layer {psubdiff li m1} {
-        paint_centered $layer $x $y $size $size
-    }
-    paint_centered psc $x $y $contact_size $contact_size
-    paint_centered mcon $x $y $contact_size $contact_size
 }
 
 # A dummy is shorted and grounded by one metal 1 plate out to the side of the pair ring.

@@ -13,7 +13,7 @@ C {iopin.sym} -200 240 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 280 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 160 0 0 0 {name=Mp1_1
 L=0.3
-W=1.0
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
@@ -24,7 +24,7 @@ C {lab_pin.sym} 180 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=Mp2_1
 L=0.3
-W=1.0
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
@@ -79,7 +79,7 @@ C {lab_pin.sym} 980 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=Mop1_1
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
@@ -90,7 +90,7 @@ C {lab_pin.sym} 1140 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=Mop2_1
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
@@ -112,7 +112,7 @@ C {lab_pin.sym} 180 390 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 360 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 320 360 0 0 {name=Mn3_1
 L=0.3
-W=1.0
+W=0.42
 nf=1
 mult=1
 model=nfet_01v8
@@ -123,7 +123,7 @@ C {lab_pin.sym} 340 390 0 0 {name=l39 sig_type=std_logic lab=B}
 C {lab_pin.sym} 340 360 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 480 360 0 0 {name=Mn4_1
 L=0.3
-W=1.0
+W=0.42
 nf=1
 mult=1
 model=nfet_01v8
