@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile build/xschem/xschemrc
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views test unit measure signoff $(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) update-views clean
+.PHONY: all views test check signoff $(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) update-views clean
 
 all: signoff
 
@@ -33,13 +33,10 @@ $(BLOCKS:%=signoff-%): signoff-%: views-%
 	signoff run signoff/$*.toml
 
 # TESTS
-unit:
+check: $(BLOCKS:%=views-%)
 	tclsh tests/all.tcl
 
-measure: $(BLOCKS:%=views-%)
-	tclsh tests/measure.tcl
-
-test: unit measure signoff
+test: check signoff
 	@tclsh tests/summary.tcl
 
 clean:
