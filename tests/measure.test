@@ -61,6 +61,18 @@ test ramp-window-2 {a window with no trip even after its move voids the run} -bo
         [dict exists [bench::figures $output] vos]
 } -result {1 1 0}
 
+# TOGGLE ZONE
+# A square wave of plus or minus 2 mV on INP that flips every cycle makes the decisions toggle over about
+# 4 mV of the 1 mV ramp, whichever cycle it starts on. The midpoint between the last low and the first
+# lasting high then lies up to one amplitude above the trip point, never below it.
+test offset-zone-1 {decisions that toggle near the trip give a zone, and the trip comes from the last low decision} -body {
+    lassign [bench::run offset_dither [bench::deck latch_10mv_offset \
+        {{xdut CLK INP INN} {Vdither GATE INP pulse(-2m 2m 0 100p 100p 9.9n 20n)\nxdut CLK GATE INN}}]] code output
+    set values [bench::figures $output]
+    set moved [expr {[dict get $values vos] - $nominal}]
+    list $code [expr {[dict get $values zone] >= 1.0}] [expr {$moved >= 0.5 && $moved <= 2.5}]
+} -result {0 1 1}
+
 # DELAY
 # A 5 mV shift makes one overdrive 15 mV and the other 5 mV, so the slower side is known.
 proc delay_sides {label edits} {
