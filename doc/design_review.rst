@@ -59,7 +59,7 @@ First review
      - With a toggle zone of plus or minus 1.5 mV a 1 mV window of plus or minus 5 mV could end low and void the run, and the three ramps needed more cycles than budgeted.
      - medium
      - Final window of plus or minus 10 mV (20 steps of 1 mV), each later window moved once by its own width before the run is voided.
-     - tests/measure.test: ramp-window-1 (a second window that starts above the trip is moved once and finds it) and ramp-window-2 (no trip after the move voids the run). The time of one sample is in doc/latch_10mv.md.
+     - tests/measure.test: ramp-window-1 (a second window that starts above the trip is moved once and finds it), ramp-window-2 (no trip after the move voids the run) and offset-zone-1 (a 2 mV dither that makes the decisions toggle gives a 4 mV zone and a trip from the last low decision). The time of one sample is in doc/latch_10mv.md.
    * - DR10
      - The planted faults edit the sizing file or the layout generator, but the sign-off reads the built netlist and GDS, and a fault rebuilt by the whole make would run the sign-off inside itself.
      - medium
