@@ -1,13 +1,13 @@
 namespace eval thurl::layout {
     # RULES (um)
-    variable track_width 0.30
+    variable track_width 0.26
     variable track_pitch 0.46
     variable stub_width 0.26
     variable stub_end 0.16          ;# via1 half plus m1 end overlap
     variable edge_gap 0.30
     variable conflict_gap 0.40      ;# stub centres closer than this collide
     variable spine_width 0.34
-    variable vertical_pitch 1.00    ;# met3 pitch 0.64, widened against coupling
+    variable vertical_pitch 0.70
     variable spine_min_length 0.80  ;# met3 minimum area
     variable via1_size 0.26
     variable via2_size 0.28
@@ -659,6 +659,69 @@ proc thurl::layout::pack_entries {entries landings} {
     return [lsearch -all -inline -not -exact $entries {}]
 }
 
+# Whether every track lies above the tracks that its stubs must pass
+proc thurl::layout::valid_order {entries} {
+    variable conflict_gap
+    set count [llength $entries]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            foreach a [dict get [lindex $entries $j] lower] {
+                foreach b [dict get [lindex $entries $i] upper] {
+                    if {abs([lindex $a 1] - [lindex $b 1]) < $conflict_gap} {
+                        return 0
+                    }
+                }
+            }
+        }
+    }
+    return 1
+}
+
+# Tracks whose verticals end in this channel go next to the side they come from, the longest
+# vertical nearest, so that no vertical climbs past the tracks of other nets.
+proc thurl::layout::verticals_inward {entries k net_channels vertical_x} {
+    set from_below {}
+    set middle {}
+    set from_above {}
+    foreach entry $entries {
+        set below 1
+        set above 1
+        set reach 0
+        foreach net [dict get $entry nets] {
+            if {![dict exists $vertical_x $net]} {
+                set below 0
+                set above 0
+                continue
+            }
+            set list [dict get $net_channels $net]
+            set first [lindex $list 0]
+            set last [lindex $list end]
+            if {!($last == $k && $first < $k)} {
+                set below 0
+            }
+            if {!($first == $k && $last > $k)} {
+                set above 0
+            }
+            set reach [expr {max($reach, $last - $first)}]
+        }
+        if {$below} {
+            lappend from_below [list $reach $entry]
+        } elseif {$above} {
+            lappend from_above [list $reach $entry]
+        } else {
+            lappend middle $entry
+        }
+    }
+    set ordered [concat \
+        [lmap pair [lsort -integer -decreasing -index 0 $from_below] {lindex $pair 1}] \
+        $middle \
+        [lmap pair [lsort -integer -increasing -index 0 $from_above] {lindex $pair 1}]]
+    if {[valid_order $ordered]} {
+        return $ordered
+    }
+    return $entries
+}
+
 # VERTICALS
 
 # Metal 2 added by a vertical at x
@@ -1004,6 +1067,8 @@ proc thurl::layout::build {design} {
         set tracks [order_entries [crossings_outward $packed]]
         if {[llength $tracks] == 0} {
             set tracks [order_entries $entries]
+        } else {
+            set tracks [verticals_inward $tracks $k $net_channels $vertical_x]
         }
         dict set element tracks $tracks
         dict set element landings $landings
@@ -1157,6 +1222,8 @@ proc thurl::layout::build {design} {
                         $high [expr {$track_y + $track_width / 2.0}]]
                 }
                 if {$landing_x ne ""} {
+                    # A track is narrower than via2 needs, so each landing gets its own metal 2 pad.
+                    paint_centered m2 $landing_x $track_y [expr {2 * $via2_overhang}] $via2_size
                     paint_centered via2 $landing_x $track_y $via2_size $via2_size
                     dict lappend vertical_ys $net $track_y
                 }
