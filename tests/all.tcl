@@ -1,8 +1,8 @@
-# Each test file runs in its own tclsh; a file that ends without its totals line counts as failed.
 set here [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 set passed 0
 set failed 0
+# Each file runs in its own tclsh, and one that ends without its totals line counts as failed
 foreach path [lsort [glob -directory $here $pattern]] {
     set name [file tail $path]
     puts "== $name"

@@ -1,4 +1,3 @@
-# Runs built testbench netlists on the nominal models at tt, outside the sign-off.
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable work [file join $root build tests benches]
@@ -11,7 +10,7 @@ proc bench::read_file {path} {
     return $text
 }
 
-# The built netlist with the models and vdd after its title line, edited by a list of string maps
+# The built netlist with the nominal tt models and vdd after its title line, edited by a list of string maps
 # in which a literal \n stands for a new line
 proc bench::deck {name edits {control {}}} {
     variable root

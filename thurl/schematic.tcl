@@ -7,7 +7,6 @@ namespace eval thurl::schematic {
         vsource.sym {p {0 -30} m {0 30}}
         bsource.sym {p {0 -30} m {0 30}}
         capa.sym {p {0 -30} m {0 30}}
-        res.sym {P {0 -30} M {0 30}}
     }
 }
 
@@ -69,8 +68,10 @@ proc thurl::schematic::block {path ports units source} {
     foreach group {pmos nmos pair} {
         set column 0
         set previous {}
-        foreach unit [lsearch -all -inline -index 0 -exact [lmap unit $units {list [dict get $unit group] $unit}] $group] {
-            set unit [lindex $unit 1]
+        foreach unit $units {
+            if {[dict get $unit group] ne $group} {
+                continue
+            }
             set device [dict get $unit device]
             if {$device ne $previous} {
                 incr column
