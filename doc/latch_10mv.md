@@ -37,4 +37,4 @@ Energy is the tightest row, with 5.3 fJ of margin. The wiring adds about 66 fJ t
 
 ## Run time
 
-One offset sample on the extracted netlist takes 4.6 s of CPU time, against the plan's budget of 7 s for a latch sample. It was measured at commit 3aef557 with `/usr/bin/time signoff sim signoff/latch_10mv.toml offset --samples N --corner tt` for N = 2 (13.4 s) and N = 6 (31.8 s), and taken as the difference over four samples so that the start-up of `signoff` drops out. The same measurement at commit 3491904 gave 5.6 s, so the figure varies by about 1 s with the load on the machine. A whole `signoff run` took 32 s on 8 cores (3 min 37 s of CPU time), and `.ci/run` on a clean clone limited to 2 cores with `taskset` took 234 s at commit 94a692b.
+One offset sample on the extracted netlist takes 4.6 s of CPU time, against the plan's budget of 7 s for a latch sample. It was measured at commit 3aef557 with `/usr/bin/time signoff sim signoff/latch_10mv.toml offset --samples N --corner tt` for N = 2 (13.4 s) and N = 6 (31.8 s), and taken as the difference over four samples so that the start-up of `signoff` drops out. The same measurement at commit 3491904 gave 5.6 s, so the figure varies by about 1 s with the load on the machine. A whole `signoff run` took 32 s on 8 cores (3 min 37 s of CPU time), and `.ci/run` on a clean clone limited to 2 cores with `taskset` took 258 s at commit 52b5ed6.
