@@ -87,16 +87,19 @@ proc thurl::schematic::block {path ports units source} {
 }
 
 # SYMBOL
+proc thurl::schematic::sides {ports} {
+    list [lsearch -all -inline -not -regexp $ports {^(OUT.*|VDD|VSS)$}] \
+        [lsearch -all -inline -regexp $ports {^OUT}]
+}
+
 proc thurl::schematic::symbol_height {ports} {
-    set inputs [lsearch -all -inline -not -regexp $ports {^(OUT.*|VDD|VSS)$}]
-    set outputs [lsearch -all -inline -regexp $ports {^OUT}]
+    lassign [sides $ports] inputs outputs
     expr {40 * max([llength $inputs], [llength $outputs]) + 40}
 }
 
 # Pin positions of a block symbol: inputs left, outputs right, supplies top and bottom
 proc thurl::schematic::symbol_pins {ports} {
-    set inputs [lsearch -all -inline -not -regexp $ports {^(OUT.*|VDD|VSS)$}]
-    set outputs [lsearch -all -inline -regexp $ports {^OUT}]
+    lassign [sides $ports] inputs outputs
     set height [symbol_height $ports]
     set result {}
     foreach port $ports {
