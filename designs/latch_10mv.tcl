@@ -17,9 +17,9 @@ set devices {
     Mr3   {w 0.42 l 0.15 units 1}
     Mr4   {w 0.42 l 0.15 units 1}
     Mon1  {w 0.42 l 0.15 units 1}
-    Mop1  {w 0.42 l 0.15 units 1}
+    Mop1  {w 0.42 l 0.4  units 1}
     Mon2  {w 0.42 l 0.15 units 1}
-    Mop2  {w 0.42 l 0.15 units 1}
+    Mop2  {w 0.42 l 0.4  units 1}
 }
 
 # HAND CALCULATION (mV)

@@ -1,6 +1,13 @@
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable work [file join $root build tests benches]
+
+    # section vdd temp
+    variable corners {
+        tt {tt 1.8 27}
+        ss {ss 1.6 100}
+        ff {ff 1.95 -40}
+    }
 }
 
 proc bench::read_file {path} {
@@ -10,12 +17,28 @@ proc bench::read_file {path} {
     return $text
 }
 
-# The built netlist with the nominal tt models and vdd after its title line, edited by a list of string maps
-# in which a literal \n stands for a new line
-proc bench::deck {name edits {control {}}} {
+# The built netlist with the models, vdd and temperature of a corner after its title line, edited by a
+# list of string maps in which a literal \n stands for a new line. A subcircuit file, such as the
+# extracted netlist, takes the place of the schematic's block before the edits.
+proc bench::deck {name edits {control {}} {corner tt} {subcircuit {}}} {
     variable root
+    variable corners
     global env
+    if {![dict exists $corners $corner]} {
+        error "no corner '$corner'"
+    }
+    lassign [dict get $corners $corner] section vdd temp
     set text [read_file [file join $root build benches $name.spice]]
+    if {$subcircuit ne ""} {
+        set replacement [string trim [read_file $subcircuit]]
+        if {![regexp -line {^\.subckt (\S+)} $replacement -> block]} {
+            error "$subcircuit holds no subcircuit"
+        }
+        set pattern "(?w)^\\.subckt $block .*?^\\.ends\\s*$"
+        if {[regsub $pattern $text [string map {\\ \\\\ & \\&} $replacement] text] != 1} {
+            error "bench $name has no subcircuit $block to replace"
+        }
+    }
     foreach {from to} $edits {
         if {[string first $from $text] < 0} {
             error "bench $name has no '$from' to edit"
@@ -30,7 +53,21 @@ proc bench::deck {name edits {control {}}} {
     }
     set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set newline [string first "\n" $text]
-    return "[string range $text 0 $newline].lib $library tt\n.param vdd=1.8\n[string range $text [expr {$newline + 1}] end]"
+    return "[string range $text 0 $newline].lib $library $section\n.param vdd=$vdd\n.temp $temp\n[string range $text [expr {$newline + 1}] end]"
+}
+
+# The extracted netlist of a block, written by the sign-off command's own extraction
+proc bench::extract {block} {
+    variable root
+    set path [file join $root build extracted $block.spice]
+    file delete $path
+    if {[catch {exec signoff extract [file join $root signoff $block.toml] 2>@1} message]} {
+        error "signoff extract failed: $message"
+    }
+    if {![file exists $path]} {
+        error "signoff extract wrote no $path"
+    }
+    return $path
 }
 
 # Returns the exit code and the output; one thread a run
@@ -42,7 +79,12 @@ proc bench::run {label text} {
     puts $channel $text
     close $channel
     set ::env(OMP_NUM_THREADS) 1
+
+    # ngspice leaves model check files in the folder it runs in
+    set here [pwd]
+    cd $work
     set status [catch {exec ngspice -b $path 2>@1} output options]
+    cd $here
     set code 0
     if {$status} {
         set error [dict get $options -errorcode]

@@ -93,13 +93,73 @@ test delay-worst-2 {tdec is the slower side when OUTP is slower} -body {
     list $code [expr {$upper > $lower}] [expr {abs($tdec - $upper*1e9) < 1e-3}]
 } -result {0 1 1}
 
+test delay-one-sided-1 {a run in which OUTN never rises ends in an error and prints no tdec} -body {
+    lassign [bench::run delay_one_sided [bench::deck latch_10mv_delay \
+        {{xdut CLK INP INN} {Vshift GATE INP 0.05\nxdut CLK GATE INN}}]] code output
+    list $code [string match "*delay: OUTN never rose after the second clock edge so the run is void*" $output] \
+        [dict exists [bench::figures $output] tdec]
+} -result {1 1 0}
+
+test delay-one-sided-2 {a run in which OUTP never rises ends in an error and prints no tdec} -body {
+    lassign [bench::run delay_one_sided_low [bench::deck latch_10mv_delay \
+        {{xdut CLK INP INN} {Vshift GATE INP -0.05\nxdut CLK GATE INN}}]] code output
+    list $code [string match "*delay: OUTP never rose after the second clock edge so the run is void*" $output] \
+        [dict exists [bench::figures $output] tdec]
+} -result {1 1 0}
+
 # ENERGY
+set magnitudes "compose magnitudes values 10 3 1 0.3 0.1"
 lassign [bench::run energy_nominal [bench::deck latch_10mv_energy {}]] code output
-set energy [bench::figure $output e_decision]
+set energy_values [bench::figures $output]
+set energy [dict get $energy_values e_decision]
+
+# The largest e_K and its input_K, picked here independently of the deck
+proc largest_energy {values} {
+    set best {}
+    dict for {name value} $values {
+        if {[regexp {^e_(\d+)$} $name -> index] && ($best eq "" || $value > [lindex $best 0])} {
+            set best [list $value [dict get $values input_$index]]
+        }
+    }
+    return $best
+}
 
 test energy-1 {the energy a decision is printed as a positive figure} -body {
     list $code [expr {$energy > 0}]
 } -result {0 1}
+
+test energy-worst-1 {e_decision is the largest energy of the ten inputs, and worst_input its input} -body {
+    lassign [largest_energy $energy_values] largest input
+    list [llength [lsearch -all -regexp [dict keys $energy_values] {^e_\d+$}]] \
+        [expr {$energy == $largest}] [expr {[dict get $energy_values worst_input] == $input}]
+} -result {10 1 1}
+
+test energy-order-1 {the magnitudes in the opposite order give the same worst energy at the same input} -body {
+    lassign [bench::run energy_reversed [bench::deck latch_10mv_energy \
+        [list $magnitudes "compose magnitudes values 0.1 0.3 1 3 10"]]] code output
+    set reversed [bench::figures $output]
+    list $code [expr {abs([dict get $reversed e_decision] - $energy) < 0.01}] \
+        [expr {[dict get $reversed worst_input] == [dict get $energy_values worst_input]}] \
+        [expr {[dict get $reversed input_1] == [dict get $energy_values input_9]}]
+} -result {0 1 1 1}
+
+test energy-trip-1 {the trip point that the energy bench finds lies within one ramp step of the nominal vos} -body {
+    set found [dict get $energy_values vtrip]
+    list [expr {abs($found - $nominal) <= 1.0}] $found $nominal
+} -match glob -result {1 * *}
+
+foreach {name list message} {
+    missing {} "*energy: no input list*"
+    garbled {compose magnitudes values 10 three 1 0.3 0.1} "*energy: no input list*"
+    over {compose magnitudes values 10.01 3 1 0.3 0.1} "*energy: input magnitude 0 is over 10 mV*"
+    coarse {compose magnitudes values 10 3 1 0.3 0.11} "*energy: no input as close as 0.1 mV to the trip point*"
+    short {compose magnitudes values 9.99 3 1 0.3 0.1} "*energy: no input as far as 10 mV from the trip point*"
+} {
+    test energy-list-$name "an input list that is $name fails the run with no e_decision" -body {
+        lassign [bench::run energy_$name [bench::deck latch_10mv_energy [list $magnitudes $list]]] code output
+        list $code [string match $message $output] [dict exists [bench::figures $output] e_decision]
+    } -result {1 1 0}
+}
 
 test energy-calibration-1 {100 fF on the clock driver output adds C VDD^2 = 324 fJ within 10%} -body {
     lassign [bench::run energy_calibration [bench::deck latch_10mv_energy \
@@ -107,6 +167,26 @@ test energy-calibration-1 {100 fF on the clock driver output adds C VDD^2 = 324 
     set added [expr {[bench::figure $output e_decision] - $energy}]
     list $code [expr {abs($added - 324.0) <= 32.4}] $added
 } -match glob -result {0 1 *}
+
+# BOTH OUTPUTS NEAR THE TRIP POINT
+# On the extracted netlist, at the trip point of a constant input and 5 uV either side
+set extracted [bench::extract latch_10mv]
+set both_control [bench::read_file $cases/both_high.ctl]
+
+foreach corner {tt ss ff} {
+    test both-high-$corner "OUTP and OUTN are never both above VDD/2 near the trip point at $corner" -body {
+        lassign [bench::run both_$corner [bench::deck latch_10mv_delay {} $both_control $corner $extracted]] code output
+        set vdd [lindex [dict get $bench::corners $corner] 1]
+        set lower [bench::figure $output both_high]
+        list $code [expr {$lower < $vdd / 2}] $lower
+    } -match glob -result {0 1 *}
+}
+
+test both-high-old {the minimum-size output pMOS of the first layout leaves both outputs high at ss} -body {
+    lassign [bench::run both_old_stage [bench::deck latch_10mv_delay {{w=0.42 l=0.4} {w=0.42 l=0.15}} \
+        $both_control ss $extracted]] code output
+    list $code [expr {[bench::figure $output both_high] > 0.8}]
+} -result {0 1}
 
 # OUTPUTS DURING RESET
 test reset-outputs-1 {the decision holds until CLK falls, then both outputs are low through reset} -body {

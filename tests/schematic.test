@@ -85,4 +85,45 @@ test schematic-generated-1 {every generated file names its generator on its firs
     set result
 } -result {}
 
+# COMPOSE LISTS
+proc list_outcome {name} {
+    set path [file join $thurl::root tests cases benches $name.ctl]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {thurl::benches::check_lists $path $text} message]} {
+        return "error: $message"
+    }
+    return "ok: $message"
+}
+
+test schematic-lists-1 {the control scripts of the benches pass, with their lists counted} -body {
+    lmap kind $thurl::benches::kinds {
+        set path [file join $thurl::root benches $kind.ctl]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        list $kind [thurl::benches::check_lists $path $text]
+    }
+} -result {{offset 2} {delay 0} {energy 1}}
+
+test schematic-lists-2 {a value with two decimal points fails} -body {
+    list_outcome garbled_list
+} -match glob -result "error: */garbled_list.ctl: compose magnitudes has '1.0.3', which is not a plain unsigned number"
+
+test schematic-lists-3 {a signed value fails, since ngspice reads "10 -10" as 0} -body {
+    list_outcome signed_list
+} -match glob -result "error: */signed_list.ctl: compose magnitudes has '-10', which is not a plain unsigned number"
+
+test schematic-lists-4 {a list with no values fails} -body {
+    list_outcome empty_list
+} -match glob -result "error: */empty_list.ctl: compose magnitudes has no values"
+
+test schematic-lists-5 {thurl schematic stops on a garbled list in a bench} -setup {
+    set directory [makeDirectory garbled]
+} -body {
+    thurl::benches::write $directory latch_10mv [thurl::circuit::ports latch] energy \
+        [file join $thurl::root tests cases benches garbled_list.ctl]
+} -returnCodes error -match glob -result "*garbled_list.ctl: compose magnitudes has '1.0.3'*"
+
 cleanupTests

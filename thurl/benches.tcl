@@ -41,7 +41,7 @@ proc thurl::benches::inputs {kind} {
             list [source Vinp 0.91 INP]
         }
         energy {
-            list [source Vinp "pulse(0.89 0.91 2n 100p 100p 9.9n 20n)" INP]
+            list [source Vinp 0.9 INP]
         }
         default {
             error "unknown bench '$kind'"
@@ -49,10 +49,32 @@ proc thurl::benches::inputs {kind} {
     }
 }
 
+# ngspice reads the values of compose as one expression, so "10 -10" becomes 0 and "1.2.3" becomes
+# 1.2 and 0.3. Every value must be a plain unsigned number.
+proc thurl::benches::check_lists {control_path control} {
+    set found 0
+    foreach line [split $control \n] {
+        if {![regexp {^\s*compose\s+(\w+)\s+values\s*(.*)$} $line -> name values]} {
+            continue
+        }
+        incr found
+        if {[llength $values] == 0} {
+            error "$control_path: compose $name has no values"
+        }
+        foreach value $values {
+            if {![regexp {^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?$} $value]} {
+                error "$control_path: compose $name has '$value', which is not a plain unsigned number"
+            }
+        }
+    }
+    return $found
+}
+
 proc thurl::benches::write {directory block ports kind control_path} {
     set channel [open $control_path]
     set control [read $channel]
     close $channel
+    check_lists $control_path $control
     thurl::schematic::testbench [file join $directory tb_${block}_$kind.sch] \
         $block $ports [concat [common] [inputs $kind]] $control \
         "designs/$block.tcl and benches/$kind.ctl"

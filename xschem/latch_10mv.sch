@@ -78,7 +78,7 @@ C {lab_pin.sym} 940 0 0 0 {name=l22 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 980 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=Mop1_1
-L=0.15
+L=0.4
 W=0.42
 nf=1
 mult=1
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1100 0 0 0 {name=l26 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1140 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=Mop2_1
-L=0.15
+L=0.4
 W=0.42
 nf=1
 mult=1

@@ -74,18 +74,152 @@ C {lab_pin.sym} 460 30 0 0 {name=l33 sig_type=std_logic lab=0}
 C {vsource.sym} 620 0 0 0 {name=Vinn value="0.9"}
 C {lab_pin.sym} 620 -30 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 620 30 0 0 {name=l35 sig_type=std_logic lab=0}
-C {vsource.sym} 780 0 0 0 {name=Vinp value="pulse(0.89 0.91 2n 100p 100p 9.9n 20n)"}
+C {vsource.sym} 780 0 0 0 {name=Vinp value="0.9"}
 C {lab_pin.sym} 780 -30 0 0 {name=l36 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 780 30 0 0 {name=l37 sig_type=std_logic lab=0}
 C {code_shown.sym} -400 300 0 0 {name=control only_toplevel=false value=".csparam supply = \{vdd\}
 .control
-let e_decision = 0
-tran 10p 125n 0 20p
+* input magnitudes in mV, each applied above and below the trip point
+compose magnitudes values 10 3 1 0.3 0.1
 
-* ten whole cycles, starting in reset
-let power = -(v(VDD)*i(Vdd) + v(VDRV)*i(Vdrv))
-meas tran e_ten integ power from=12n to=112n
-let e_decision = e_ten/10*1e15
+let count = 0
+let count = length(magnitudes)
+let trip = 0
+let reference = 0
+let low = 0
+let high = 0
+let middle = 0
+let vin = 0
+let decision = 0
+let step = 0
+let k = 0
+let j = 0
+let smallest = 1e9
+let largest = 0
+let inputs = vector(1)
+let energies = vector(1)
+let e_decision = 0
+let worst_input = 0
+
+* INPUT LIST
+if count < 1
+  echo energy: no input list
+  quit 1
+end
+let k = 0
+while k < count
+  if magnitudes[k] <= 0
+    echo energy: input magnitude $&k is not above 0 mV
+    quit 1
+  end
+  if magnitudes[k] > 10
+    echo energy: input magnitude $&k is over 10 mV
+    quit 1
+  end
+  let smallest = min(smallest, magnitudes[k])
+  let largest = max(largest, magnitudes[k])
+  let k = k + 1
+end
+if smallest > 0.1
+  echo energy: no input as close as 0.1 mV to the trip point
+  quit 1
+end
+if largest < 10
+  echo energy: no input as far as 10 mV from the trip point
+  quit 1
+end
+let inputs = vector(2*count)*0
+let k = 0
+while k < count
+  let inputs[2*k] = magnitudes[k]
+  let inputs[2*k + 1] = -magnitudes[k]
+  let k = k + 1
+end
+let count = 2*count
+
+* TRIP POINT
+* Bisection over INN plus or minus 50 mV on the third decision of a constant input, read 4.8 ns after its
+* rising clock edge. The first decision starts from the operating point and trips about 0.25 mV away at ss.
+let step = 0
+while step < 17
+  if step = 0
+    let vin = 0.85
+  end
+  if step = 1
+    let vin = 0.95
+  end
+  if step > 1
+    let middle = (low + high)/2
+    let vin = middle
+  end
+  alter vinp dc = $&vin
+  tran 10p 30n 0 20p
+  meas tran decided_outp find v(OUTP) at=29.8n
+  meas tran decided_outn find v(OUTN) at=29.8n
+  let decision = 0
+  if decided_outp > decided_outn
+    let decision = 1
+  end
+  if step = 0
+    let reference = v(INN)[0]
+    if decision = 1
+      echo energy: INN minus 50 mV already decides high
+      quit 1
+    end
+    let low = vin
+  end
+  if step = 1
+    if decision = 0
+      echo energy: INN plus 50 mV still decides low
+      quit 1
+    end
+    let high = vin
+  end
+  if step > 1
+    if decision = 1
+      let high = middle
+    else
+      let low = middle
+    end
+  end
+  let step = step + 1
+end
+let trip = (low + high)/2
+let vtrip = (trip - reference)*1000
+echo vtrip = $&vtrip
+
+* ENERGY AT EACH INPUT
+* The third and fourth decisions are integrated, from 4 ns into one reset phase to 4 ns into the reset
+* phase two cycles later.
+let energies = vector(count)*0
+let k = 0
+while k < count
+  let vin = trip + inputs[k]*1e-3
+  alter vinp dc = $&vin
+  tran 10p 44.5n 0 20p
+  let power = -(v(VDD)*i(Vdd) + v(VDRV)*i(Vdrv))
+  meas tran e_two integ power from=24n to=44n
+  let energies[k] = e_two/2*1e15
+  let j = k + 1
+  let input = inputs[k]
+  let energy = energies[k]
+  echo input_$&j = $&input
+  echo e_$&j = $&energy
+  let k = k + 1
+end
+
+* WORST INPUT
+let e_decision = energies[0]
+let worst_input = inputs[0]
+let k = 1
+while k < count
+  if energies[k] > e_decision
+    let e_decision = energies[k]
+    let worst_input = inputs[k]
+  end
+  let k = k + 1
+end
+echo worst_input = $&worst_input
 echo e_decision = $&e_decision
 .endc
 "}

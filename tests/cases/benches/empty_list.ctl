@@ -1,0 +1,3 @@
+.control
+compose magnitudes values
+.endc

@@ -1,0 +1,3 @@
+.control
+compose magnitudes values 10 -10 1 -1
+.endc
