@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile build/xschem/xschemrc
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views test check signoff $(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) update-views clean
+.PHONY: all views test check signoff $(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) update-views regeneration clean
 
 all: signoff
 
@@ -38,6 +38,10 @@ check: $(BLOCKS:%=views-%)
 
 test: check signoff
 	@tclsh tests/summary.tcl
+
+# CHARACTERISATION, outside CI
+regeneration: views-latch_10mv
+	tclsh tests/regeneration.tcl tt ss
 
 clean:
 	rm -rf build

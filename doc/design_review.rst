@@ -93,3 +93,43 @@ Second review
      - high
      - The port table in the README states that both outputs are low while CLK is low and that a decision can be captured from the clock edge plus tdec until CLK falls.
      - tests/measure.test: reset-outputs-1 (decision held at 9.8 ns, both outputs below 10% of VDD at 12 ns and 14.9 ns). The behavioural model and the datasheet are not built yet; the rule is written into their rows in signoff/pending.
+
+Review of latch_10mv as built
+-----------------------------
+
+latch_10mv was run as a new user would, with extra runs on its extracted netlist outside CI, after it first signed off. These are its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - BR1
+     - The energy bench alternated INP between INN + 10 mV and INN - 10 mV and gave 144.7 fJ. Constant inputs near the trip point, where A and A' hover near mid-rail while the latch and both output inverters conduct, gave up to 188 fJ, 0.1 mV above INN, against the 150 fJ limit.
+     - high
+     - The energy bench finds the trip point of a constant input itself, measures ten inputs from 10 mV down to 0.1 mV on either side, prints each energy and reports the largest as e_decision. The output inverters got a 0.4 um pMOS, which stops their crowbar current while A and A' hover.
+     - The energy row of ``signoff run``. tests/measure.test: energy-worst-1, energy-order-1, energy-trip-1, the energy-list cases and energy-calibration-1.
+   * - BR2
+     - At ss, within about 25 uV of the trip point, A and A' hover near 0.72 V, below the switching point of the minimum output inverters, so OUTP and OUTN were both above VDD/2 at the read time and still 1.56 V and 1.09 V when CLK fell.
+     - high
+     - The output pMOS is 0.42 x 0.4 um, which puts the inverter threshold below the hover level at every corner.
+     - tests/measure.test: both-high-tt, both-high-ss and both-high-ff on the extracted netlist (trip point of a constant input and 5 uV either side), and both-high-old, in which the minimum pMOS of the first layout leaves both outputs at 1.40 V at ss.
+   * - BR3
+     - The delay deck started both sides at 0, so a side whose output never rose left tdec equal to the other side's delay (1.49 ns at ss on a mismatch sample in which OUTN never rose).
+     - medium
+     - The deck ends with an error and prints no tdec when either output does not rise after the second clock edge.
+     - tests/measure.test: delay-one-sided-1 and delay-one-sided-2.
+   * - BR4
+     - The note said that the schematic and extracted offset sigmas came from the same 40 draws, and concluded from their difference that the wiring raises the weight of the latch devices. ``signoff`` hands out draws in netlist order, so the two netlists (17 and 21 devices) take different draws, which correlate at about 0.1 over 300 seeds.
+     - medium
+     - The note is corrected, and the hand calculation in designs/latch_10mv.tcl carries the terms of the latch devices.
+     - doc/latch_10mv.md and designs/latch_10mv.tcl; the prediction against 1000 samples comes with Thurl's fit and sizer, not built yet.
+   * - BR5
+     - The port table gave no output load. At ss with 10 mV overdrive the minimum output inverters gave 2.10 ns into 20 fF and 2.70 ns into 50 fF.
+     - low
+     - The port table states the load that the delay row assumes, 5 fF a output (a capture latch or gate input of sky130_fd_sc_hd, 1.8 to 2.3 fF, and its wire).
+     - The delay row of ``signoff run``, whose bench loads each output with 5 fF.

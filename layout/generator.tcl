@@ -245,19 +245,20 @@ proc thurl::layout::symmetric_order {units} {
     return [list $left $centre $right]
 }
 
-# Order out from the axis: latch, drain reset, other reset, output
+# Order out from the axis: latch, other reset, drain reset, output. The other reset sits next to
+# the vertical of its drain, and the track of a drain reset reaches the output gate anyway.
 proc thurl::layout::core_rank {unit cross_nets ports} {
     set drain [dict get $unit d]
     if {$drain in $cross_nets && [dict get $unit g] eq [mirror_net $drain]} {
         return 0
     }
     if {$drain in $cross_nets} {
-        return 1
+        return 2
     }
     if {$drain in $ports} {
         return 3
     }
-    return 2
+    return 1
 }
 
 proc thurl::layout::device_item {unit side} {
@@ -285,7 +286,7 @@ proc thurl::layout::row {name items drains} {
 }
 
 # Spreads the items of a row about x = 0 with the device gap between extents, then puts
-# each drain towards the axis (inner) or away from it (outer).
+# each drain towards the axis (inner) or away from it (outer), as the row says unless the item does.
 proc thurl::layout::place_row {row} {
     variable device_gap
     set items [dict get $row items]
@@ -302,7 +303,11 @@ proc thurl::layout::place_row {row} {
         lassign [dict get $item shape extent] x1 - x2 -
         set centre [on_grid [expr {$x - $x1}]]
         dict set item x $centre
-        set drain_right [expr {$centre < -0.001 ? $inner : ($centre > 0.001 ? !$inner : 0)}]
+        set item_inner $inner
+        if {[dict exists $item drains]} {
+            set item_inner [expr {[dict get $item drains] eq "inner"}]
+        }
+        set drain_right [expr {$centre < -0.001 ? $item_inner : ($centre > 0.001 ? !$item_inner : 0)}]
         if {$drain_right} {
             dict set item left_net [dict get $item source]
             dict set item right_net [dict get $item drain]
@@ -677,9 +682,11 @@ proc thurl::layout::valid_order {entries} {
     return 1
 }
 
-# Tracks whose verticals end in this channel go next to the side they come from, the longest
-# vertical nearest, so that no vertical climbs past the tracks of other nets.
-proc thurl::layout::verticals_inward {entries k net_channels vertical_x} {
+# Tracks whose verticals end in this channel go next to the side they come from, so that no
+# vertical climbs past the tracks of other nets. Nearest the row come the latch nodes, the track
+# with the most stubs first, and then the longest vertical: a stub over the well couples to the
+# supply stubs beside it more than a vertical does.
+proc thurl::layout::verticals_inward {entries k net_channels vertical_x cross_nets} {
     set from_below {}
     set middle {}
     set from_above {}
@@ -704,10 +711,18 @@ proc thurl::layout::verticals_inward {entries k net_channels vertical_x} {
             }
             set reach [expr {max($reach, $last - $first)}]
         }
+        set latch 0
+        foreach net [dict get $entry nets] {
+            if {$net in $cross_nets} {
+                set latch 1
+            }
+        }
+        set stubs [llength [concat [dict get $entry lower] [dict get $entry upper]]]
+        set key [expr {($latch * 100 + $stubs) * 100 + $reach}]
         if {$below} {
-            lappend from_below [list $reach $entry]
+            lappend from_below [list $key $entry]
         } elseif {$above} {
-            lappend from_above [list $reach $entry]
+            lappend from_above [list $key $entry]
         } else {
             lappend middle $entry
         }
@@ -720,6 +735,43 @@ proc thurl::layout::verticals_inward {entries k net_channels vertical_x} {
         return $ordered
     }
     return $entries
+}
+
+# The later orderings can undo the turns of alternate_crossings, so each channel checks them
+# again: of a crossing mirror pair, the net that took the lower track last time takes the upper
+# one, where the swap keeps the order valid.
+proc thurl::layout::take_turns {tracks counter} {
+    upvar 1 $counter lower_nets
+    set keys [lmap entry $tracks {
+        expr {[llength [dict get $entry nets]] == 1 && [dict get $entry role] in {both far}
+            ? [list [lindex [dict get $entry nets] 0] [dict get $entry role]] : ""}
+    }]
+    set done {}
+    for {set i 0} {$i < [llength $keys]} {incr i} {
+        lassign [lindex $keys $i] net role
+        set image [mirror_net $net]
+        if {$net eq "" || $image eq $net || $net in $done} {
+            continue
+        }
+        set j [lsearch -exact $keys [list $image $role]]
+        if {$j < 0} {
+            continue
+        }
+        lappend done $net $image
+        set pair [lsort [list $net $image]]
+        if {[dict exists $lower_nets $pair] && [dict get $lower_nets $pair] eq $net} {
+            set trial $tracks
+            lset trial $i [lindex $tracks $j]
+            lset trial $j [lindex $tracks $i]
+            if {[valid_order $trial]} {
+                set tracks $trial
+                dict set lower_nets $pair $image
+                continue
+            }
+        }
+        dict set lower_nets $pair $net
+    }
+    return $tracks
 }
 
 # VERTICALS
@@ -749,6 +801,18 @@ proc thurl::layout::pad_cost {x net first last pads} {
     return $cost
 }
 
+# Distance to the nearest vertical that shares rows with one at x
+proc thurl::layout::vertical_clearance {x first last placed} {
+    set clearance 1e9
+    foreach other $placed {
+        lassign $other other_x other_first other_last
+        if {$first <= $other_last && $other_first <= $last} {
+            set clearance [expr {min($clearance, abs($x - $other_x))}]
+        }
+    }
+    return $clearance
+}
+
 proc thurl::layout::vertical_free {x first last placed} {
     variable vertical_pitch
     foreach other $placed {
@@ -760,7 +824,8 @@ proc thurl::layout::vertical_free {x first last placed} {
     return 1
 }
 
-# Verticals on the axis or in mirrored places
+# Verticals on the axis or in mirrored places. Of the places that cost the same metal 2, a pair
+# takes the one furthest from other verticals, since metal 3 couples to its neighbours over microns.
 proc thurl::layout::place_verticals {needs net_spans limit pads} {
     variable vertical_pitch
     variable mirror
@@ -823,6 +888,7 @@ proc thurl::layout::place_verticals {needs net_spans limit pads} {
         }
         set best {}
         set best_cost {}
+        set best_clearance {}
         for {set x [expr {-$vertical_pitch / 2.0}]} {$x >= -$limit} {set x [expr {$x - 0.05}]} {
             if {![vertical_free $x $first $last $placed]} {
                 continue
@@ -835,9 +901,12 @@ proc thurl::layout::place_verticals {needs net_spans limit pads} {
                 set cost [expr {$cost + [vertical_cost [expr {-$x}] $image_spans]
                     + [pad_cost [expr {-$x}] $image $image_first $image_last $pads]}]
             }
-            if {$best eq "" || $cost < $best_cost - 0.001} {
+            set clearance [expr {min(-2.0 * $x, [vertical_clearance $x $first $last $placed])}]
+            if {$best eq "" || $cost < $best_cost - 0.001
+                    || ($cost < $best_cost + 0.001 && $clearance > $best_clearance + 0.001)} {
                 set best $x
                 set best_cost $cost
+                set best_clearance $clearance
             }
         }
         if {$best eq ""} {
@@ -954,7 +1023,15 @@ proc thurl::layout::build {design} {
             } else {
                 set side [expr {[dict get $unit g] eq "CLK" ? "down" : "up"}]
             }
-            lappend items [device_item $unit $side]
+            set item [device_item $unit $side]
+
+            # Latch pMOS turn their drains outward, so that A and Ap do not face each other across
+            # the axis, and output nMOS turn theirs towards the output verticals.
+            set rank [core_rank $unit $cross_nets $ports]
+            if {($name eq "pmos" && $rank == 0) || ($name eq "nmos" && $rank == 3)} {
+                dict set item drains outer
+            }
+            lappend items $item
         }
         lappend core [place_row [row $name $items inner]]
     }
@@ -1055,6 +1132,7 @@ proc thurl::layout::build {design} {
 
     # Tracks
     set crossings {}
+    set lower_nets {}
     foreach k $channels {
         set element [lindex $stack $k]
         set landings {}
@@ -1068,7 +1146,7 @@ proc thurl::layout::build {design} {
         if {[llength $tracks] == 0} {
             set tracks [order_entries $entries]
         } else {
-            set tracks [verticals_inward $tracks $k $net_channels $vertical_x]
+            set tracks [take_turns [verticals_inward $tracks $k $net_channels $vertical_x $cross_nets] lower_nets]
         }
         dict set element tracks $tracks
         dict set element landings $landings

@@ -46,6 +46,24 @@ test offset-shift-2 {20 mV in series with INN, V(gate) = V(INN) + 20 mV, moves v
     list $code [expr {abs($moved - 20) <= 1.0}] $moved
 } -match glob -result {0 1 *}
 
+# LATCH WEIGHT
+# The hand calculation in designs/latch_10mv.tcl gives the threshold of Mn3 a weight of 0.0865 at the input.
+# A final ramp of 0.2 mV a cycle resolves the 1.7 mV that a 20 mV gate source moves the trip.
+set fine_ramp {{compose steps values 0.05 0.005 0.001} {compose steps values 0.05 0.005 0.0002}
+    {compose counts values 29 20 20} {compose counts values 29 20 50}}
+
+test latch-weight-1 {20 mV either way in series with the gate of Mn3 gives the weight of the hand calculation within 20%} -body {
+    set moved {}
+    foreach delta {0.02 -0.02} {
+        lassign [bench::run mn3_$delta [bench::deck latch_10mv_offset [concat $fine_ramp \
+            [list {XMn3_1 A Ap B} "Vg3 G3 Ap $delta\nXMn3_1 A G3 B"]]]] code output
+        lappend moved $code [bench::figure $output vos]
+    }
+    lassign $moved code_up up code_down down
+    set weight [expr {($up - $down) / -40.0}]
+    list $code_up $code_down [expr {abs($weight - 0.0865) <= 0.2 * 0.0865}] $weight
+} -match glob -result {0 0 1 *}
+
 # RAMP WINDOWS
 test ramp-window-1 {a second window that starts above the trip is moved once and still finds it} -body {
     lassign [bench::run ramp_edge [bench::deck latch_10mv_offset \
@@ -182,11 +200,21 @@ foreach corner {tt ss ff} {
     } -match glob -result {0 1 *}
 }
 
-test both-high-old {the minimum-size output pMOS of the first layout leaves both outputs high at ss} -body {
-    lassign [bench::run both_old_stage [bench::deck latch_10mv_delay {{w=0.42 l=0.4} {w=0.42 l=0.15}} \
+test both-high-strong {an output pMOS of 0.84 x 0.15 um, which switches above the hover level, leaves both outputs high at ss} -body {
+    lassign [bench::run both_strong_stage [bench::deck latch_10mv_delay {{w=0.42 l=0.4} {w=0.84 l=0.15}} \
         $both_control ss $extracted]] code output
     list $code [expr {[bench::figure $output both_high] > 0.8}]
 } -result {0 1}
+
+# ENERGY CLOSER THAN THE ROW'S INPUTS
+# The energy row stops at 0.1 mV from the trip point. Closer inputs hover longer and draw more.
+test energy-close-1 {on the extracted netlist an input 10 uV from the trip point draws no more than 150 fJ} -body {
+    lassign [bench::run energy_close [bench::deck latch_10mv_energy \
+        [list $magnitudes "compose magnitudes values 10 0.1 0.01"] {} tt $extracted]] code output
+    set values [bench::figures $output]
+    list $code [expr {[dict get $values e_5] <= 150 && [dict get $values e_6] <= 150}] \
+        [dict get $values e_5] [dict get $values e_6]
+} -match glob -result {0 1 * *}
 
 # OUTPUTS DURING RESET
 test reset-outputs-1 {the decision holds until CLK falls, then both outputs are low through reset} -body {

@@ -12,7 +12,7 @@ C {opin.sym} -200 200 0 0 {name=p5 lab=OUTN}
 C {iopin.sym} -200 240 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 280 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 160 0 0 0 {name=Mp1_1
-L=0.3
+L=0.2
 W=0.42
 nf=1
 mult=1
@@ -23,7 +23,7 @@ C {lab_pin.sym} 140 0 0 0 {name=l2 sig_type=std_logic lab=Ap}
 C {lab_pin.sym} 180 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=Mp2_1
-L=0.3
+L=0.2
 W=0.42
 nf=1
 mult=1
@@ -101,7 +101,7 @@ C {lab_pin.sym} 1300 -30 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 160 360 0 0 {name=Mtail_1
 L=0.15
-W=1.0
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8

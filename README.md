@@ -19,11 +19,15 @@ The measured figures of latch_10mv and the run that made them are in doc/latch_1
 | CLK | input | evaluate while high, reset while low; 100 MHz, 50% duty |
 | INP | input | signal input |
 | INN | input | reference input, 0.9 V |
-| OUTP | output | high after evaluation when INP exceeds INN plus the offset |
-| OUTN | output | high after evaluation when INP is below INN plus the offset |
+| OUTP | output | high after evaluation when INP exceeds INN plus the offset; drives 5 fF |
+| OUTN | output | high after evaluation when INP is below INN plus the offset; drives 5 fF |
 | VDD, VSS | supply | 1.8 V nominal |
 
 OUTP and OUTN are complements only while CLK is high and the decision has been made. A decision can be captured from the clock edge plus the delay (tdec) until CLK falls. While CLK is low the latch nodes are precharged and both outputs are low, so a register that samples OUTP at the next rising edge of CLK reads 0. The decision must be captured on the falling edge of CLK or by a latch that is transparent while CLK is high.
+
+The delay row holds for a load of 5 fF on each output, which is one input of a sky130_fd_sc_hd capture latch or gate (1.8 to 2.3 fF) and its wire. OUTP and OUTN are never both above VDD/2, also while the latch nodes hover near the trip point, because the output inverters switch below the level at which the latch nodes hover.
+
+Near the trip point the latch regenerates with a time constant of 0.19 ns at tt and 0.31 ns at ss (`make regeneration` on the extracted layout). By that time constant an input 0.26 uV from the trip point at ss, and far less at tt, is still unresolved when CLK falls, and both outputs are then low. The simulation places the trip point itself only to about 0.5 uV, so no unresolved input has been seen directly: an input 0.07 uV from the trip point at ss resolved 0.35 ns before CLK fell.
 
 The offset is Vos = V(INP) at the trip point minus V(INN).
 
@@ -32,6 +36,7 @@ The offset is Vos = V(INP) at the trip point minus V(INN).
     make            # schematics, netlists, layouts and the sign-off runs of every block
     make test       # unit tests, measurement checks, then everything that make does
     make views NAME=latch_10mv   # schematic, netlist and layout of one block only
+    make regeneration            # regeneration time constant of latch_10mv at tt and ss, outside CI
 
 `tclsh bin/thurl schematic NAME [DIR]` writes the block schematic, its symbol, its testbenches and an xschemrc into DIR (xschem/ by default). `tclsh bin/thurl layout NAME` draws the layout into build/layout and build/gds. `make update-views` refreshes the committed schematics in xschem/, which the sign-off holds equal to the rebuilt ones. To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/latch_10mv.sch`.
 
