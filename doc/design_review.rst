@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture plan was reviewed once before any design work. These are its findings, with the failing case that each one described, the fix that the plan carries, and the test or run of this project that covers it. A row whose test belongs to a block or a Thurl step that is not built yet says so. Cases from the second review of the plan follow the first table.
+The architecture plan was reviewed once before any design work. These are its findings, with the failing case that each one described, the fix that the plan carries, and the test or run of this project that covers it. A row whose test belongs to a block or a Thurl step that is not built yet says so. Cases from the second review of the plan follow the first table, and cases found on latch_10mv as built follow those.
 
 First review
 ------------
@@ -111,13 +111,13 @@ latch_10mv was run as a new user would, with extra runs on its extracted netlist
    * - BR1
      - The energy bench alternated INP between INN + 10 mV and INN - 10 mV and gave 144.7 fJ. Constant inputs near the trip point, where A and A' hover near mid-rail while the latch and both output inverters conduct, gave up to 188 fJ, 0.1 mV above INN, against the 150 fJ limit.
      - high
-     - The energy bench finds the trip point of a constant input itself, measures ten inputs from 10 mV down to 0.1 mV on either side, prints each energy and reports the largest as e_decision. The output inverters got a 0.4 um pMOS, which stops their crowbar current while A and A' hover.
-     - The energy row of ``signoff run``. tests/measure.test: energy-worst-1, energy-order-1, energy-trip-1, the energy-list cases and energy-calibration-1.
+     - The energy bench finds the trip point of a constant input itself, measures ten inputs from 10 mV down to 0.1 mV on either side, prints each energy and reports the largest as e_decision. The design was mended in three recorded steps (output pMOS of 0.4 um, a layout with less coupling on A, A' and CLK, then a 0.6 um tail and 0.2 um latch pMOS), from 179.5 fJ to 148.5 fJ at the worst input.
+     - The energy row of ``signoff run``. tests/measure.test: energy-worst-1, energy-order-1, energy-trip-1, the energy-list cases and energy-calibration-1; tests/schematic.test: schematic-lists-1 to schematic-lists-5. Inputs closer than 0.1 mV draw more (155.4 fJ at 10 uV); energy-close-1 is listed in tests/misses.
    * - BR2
      - At ss, within about 25 uV of the trip point, A and A' hover near 0.72 V, below the switching point of the minimum output inverters, so OUTP and OUTN were both above VDD/2 at the read time and still 1.56 V and 1.09 V when CLK fell.
      - high
-     - The output pMOS is 0.42 x 0.4 um, which puts the inverter threshold below the hover level at every corner.
-     - tests/measure.test: both-high-tt, both-high-ss and both-high-ff on the extracted netlist (trip point of a constant input and 5 uV either side), and both-high-old, in which the minimum pMOS of the first layout leaves both outputs at 1.40 V at ss.
+     - The output pMOS is 0.42 x 0.4 um, which puts the inverter threshold below the hover level at every corner. The regeneration time constant (0.19 ns at tt, 0.31 ns at ss) and the input window left unresolved when CLK falls are given in the README's port section.
+     - tests/measure.test: both-high-tt, both-high-ss and both-high-ff on the extracted netlist (trip point of a constant input and 5 uV either side), and both-high-strong, in which an output pMOS of 0.84 x 0.15 um leaves both outputs at 1.51 V at ss. ``make regeneration`` and tests/regeneration.test.
    * - BR3
      - The delay deck started both sides at 0, so a side whose output never rose left tdec equal to the other side's delay (1.49 ns at ss on a mismatch sample in which OUTN never rose).
      - medium

@@ -27,7 +27,7 @@ OUTP and OUTN are complements only while CLK is high and the decision has been m
 
 The delay row holds for a load of 5 fF on each output, which is one input of a sky130_fd_sc_hd capture latch or gate (1.8 to 2.3 fF) and its wire. OUTP and OUTN are never both above VDD/2, also while the latch nodes hover near the trip point, because the output inverters switch below the level at which the latch nodes hover.
 
-Near the trip point the latch regenerates with a time constant of 0.19 ns at tt and 0.31 ns at ss (`make regeneration` on the extracted layout). By that time constant an input 0.26 uV from the trip point at ss, and far less at tt, is still unresolved when CLK falls, and both outputs are then low. The simulation places the trip point itself only to about 0.5 uV, so no unresolved input has been seen directly: an input 0.07 uV from the trip point at ss resolved 0.35 ns before CLK fell.
+Near the trip point the latch regenerates with a time constant of 0.19 ns at tt and 0.31 ns at ss (`make regeneration` on the extracted layout). By that time constant an input 0.26 uV from the trip point at ss, and far less at tt, is still unresolved when CLK falls, and both outputs are then low. The simulation places the trip point itself only to about 0.5 uV, so this window is an estimate. At ss an input 0.07 uV from the trip point resolved 0.35 ns before CLK fell, and one within about 0.1 uV of it was still unresolved 0.2 ns before CLK fell, with both outputs at 0.05 V.
 
 The offset is Vos = V(INP) at the trip point minus V(INN).
 

@@ -1,40 +1,100 @@
 # latch_10mv
 
-latch_10mv is the plain StrongARM latch of the reference paper (Section II, Fig. 1) with an inverter on each latch output, sized for an offset sigma of 10 mV. The sizing in designs/latch_10mv.tcl was made by hand from equation 5 and the nfet_01v8 mismatch card of the combined sky130 library. Thurl's fit and sizer will replace it.
+latch_10mv is the plain StrongARM latch of the reference paper (Section II, Fig. 1) with an inverter on each latch output, sized for an offset sigma of 10 mV. The sizing in designs/latch_10mv.tcl was made by hand from equation 5 and the mismatch cards of the combined sky130 library. Thurl's fit and sizer will replace it.
 
 ## Sizing
 
 | device | W x L (um) | units | role |
 |---|---|---|---|
 | Mn1, Mn2 | 0.7 x 0.5 | 2 a side | input pair, common centroid with dummies |
-| Mtail | 1.0 x 0.15 | 1 | clocked tail |
+| Mtail | 0.6 x 0.15 | 1 | clocked tail |
 | Mn3, Mn4 | 0.42 x 0.3 | 1 | latch nMOS |
-| Mp1, Mp2 | 0.42 x 0.3 | 1 | latch pMOS |
+| Mp1, Mp2 | 0.42 x 0.2 | 1 | latch pMOS |
 | Mr1 to Mr4 | 0.42 x 0.15 | 1 | reset of A, A', B, B' |
 | Mon1, Mon2 | 0.42 x 0.15 | 1 | output inverter nMOS |
-| Mop1, Mop2 | 0.42 x 0.15 | 1 | output inverter pMOS |
+| Mop1, Mop2 | 0.42 x 0.4 | 1 | output inverter pMOS |
 
-The card gives 9.68 mV of threshold sigma for one 0.7 x 0.5 um unit, so each side of the pair has 6.85 mV and equation 5 predicts 9.68 mV of offset sigma. The hand calculation leaves the latch devices out.
+The card gives 9.68 mV of threshold sigma for one 0.7 x 0.5 um unit, so each side of the pair has 6.85 mV and equation 5 predicts 9.68 mV of offset sigma. The latch nMOS add to that. Each has 25.47 mV of threshold sigma, and its threshold reaches the input with a weight of 0.0865, so each adds 2.20 mV. Every other device adds 0.21 mV or less. The hand calculation in designs/latch_10mv.tcl sums the terms to 10.18 mV, of which the input pair carries 90.5% of the variance and the latch nMOS 9.4%.
 
-The first sizing had a 2 um tail, latch devices of 1.0 x 0.3 um and 0.84 um output pMOS. Its first layout gave 230 fJ a decision after extraction, against the 150 fJ limit. The energy was brought down in steps, each measured with `signoff sim signoff/latch_10mv.toml energy --corner tt` on the extracted netlist of a state that was not committed: 174 fJ with a 1 um tail, a smaller clock driver in the bench and the mirror-symmetric layout, 152 fJ with latch devices of 0.6 x 0.3 um and 0.42 um output pMOS, and 146.7 fJ with the latch devices at 0.42 x 0.3 um (commit 3491904). Smaller latch devices have more threshold mismatch, and their share of the offset is not yet known from a run of its own.
+The weights were measured on the nominal schematic at tt with a DC source in series with the gate of each device, oriented V(gate) = V(driving net) + delta, at plus and minus 5, 10, 20 and 50 mV, read with added offset ramps of 0.05 mV and 0.005 mV a cycle. For Mn3 and Mn4 the weight stays between 0.0863 and 0.0870 over those shifts. tests/measure.test (latch-weight-1) repeats the Mn3 weight in CI with a 0.2 mV ramp and holds it within 20% (it measures 0.090).
+
+A Monte Carlo run of the schematic at tt, 320 seeds on the offset bench, gave a sigma of 11.02 mV (95% interval 10.16 to 11.87 mV), 8% above the hand calculation. For the first 100 seeds the threshold shift of every instance was read from the sample and multiplied by its weight. This reproduced each sample's offset with a gain of 0.996 and a residual of 0.47 mV rms, most of it from the 1 mV ramp, and gave 12.27 mV of sigma over those seeds against 12.23 mV simulated. The linear terms therefore hold, and the gap to the hand calculation lies in the draws of these seeds, about two standard errors of a 320-sample sigma. These runs were made outside the repository's scripts, on the schematic netlist that `make views` writes, and are not repeated in CI.
+
+## Output stage
+
+Near the trip point A and A' fall together and hover for a nanosecond or more before they split. With the final sizing they hover at about 0.80 V at tt, 0.76 V at ss and 0.84 V at ff, and with the first sizing at about 0.71 V at ss. A minimum inverter switches above that level, so it drives both outputs high while the latch hovers and draws crowbar current the whole time. The first layout had minimum inverters. At ss, 25 uV from the trip point, OUTP and OUTN were both above VDD/2 at the read time, and still at 1.56 V and 1.09 V when CLK fell.
+
+The output pMOS is now 0.42 x 0.4 um. Its inverter switches well below the hover level, so an output rises only once its latch node has fallen most of the way to VSS, and the pMOS limits the crowbar current while the node hovers. The load that the delay row assumes is 5 fF on each output, about one sky130_fd_sc_hd input (1.8 fF for a capture latch, 2.3 fF for a gate) and its wire. Output pMOS lengths from 0.25 um to 0.7 um were compared on the extracted netlist before the final sizing. The energy at the worst input changed by little more than 1 fJ from 0.4 um to 0.7 um, and the ss delay grows with the length, so 0.4 um was chosen.
+
+tests/measure.test finds the trip point of a constant input by bisection on the extracted netlist at tt, ss and ff. It then runs the trip point and 5 uV either side for four cycles and fails if the lower of the two outputs ever exceeds VDD/2. At the final sizing the lower output peaks at 0.028 V at tt, 0.043 V at ss and 0.023 V at ff. A second harness, with its own bisection on the second decision and the sign-off's ss models with high R and C, gave 0.049 V at ss. With the output pMOS replaced by 0.84 x 0.15 um in the same netlist, the lower output reaches 1.51 V at ss and the check fails, as it should. With the final latch, the minimum 0.42 x 0.15 um pMOS of the first layout would give 0.74 V at ss, below VDD/2 but with little margin.
+
+## Regeneration
+
+`make regeneration` measures the regeneration time constant on the extracted layout. It finds the trip point of a constant input by bisection to 12 nV. For inputs 1 mV, 300, 100, 30 and 10 uV below that trip point, it takes the time from the third rising clock edge until A and A' are VDD/2 apart, and fits that time against the logarithm of the input. Inputs below the trip point are used because all of their decisions are low. Above it, the first decision starts from the operating point and trips about 0.25 mV away, so the third decision follows a different history. Inputs closer than 10 uV are left out, because the trip point moves by about 0.5 uV with the time step.
+
+| corner | trip point (mV) | time constant (ps) | fit rms (ps) | input unresolved when CLK falls |
+|---|---|---|---|---|
+| tt | 0.2095 | 188 | 3.3 | far below 0.5 uV |
+| ss | 0.5515 | 314 | 0.8 | 0.26 uV by the fit |
+
+A second harness, written apart from the first, used its own bisection and both signs of the input down to 1 uV. It gave 186 ps at tt from the inputs below the trip point, and 283 to 293 ps at ss. At ss it also ran inputs 0.07, 0.14 and 0.28 uV from the trip point, and all of them resolved before CLK fell, the closest 0.35 ns before. A third run, with its own bisection on the second decision to about 0.1 uV, found A and A' still at 0.77 V and 0.74 V 0.2 ns before CLK fell, with both outputs at 0.05 V. The window is therefore an estimate, because the simulation cannot place the trip point more finely than about 0.5 uV. The README's port section gives these figures.
+
+## Energy at the trip point
+
+A comparator of a stochastic flash ADC sees inputs near its own trip point all the time, so the energy bench measures there. It finds the trip point of a constant input by bisection on the third decision. It then holds each of ten inputs (10, 3, 1, 0.3 and 0.1 mV above and below the trip point) for four cycles and integrates the third and fourth decisions. Every energy is printed as its own figure, and e_decision is the largest. The first decision starts from the operating point and is not used. At ss it trips about 0.25 mV away from the later ones.
+
+The bench of the first issue alternated INP between INN + 10 mV and INN - 10 mV and gave 144.7 fJ. The same layout and sizing (commit a747fb7) measured with this bench gives 179.5 fJ at 0.1 mV below the trip point. The row was then mended in three recorded steps, each measured with `signoff sim signoff/latch_10mv.toml energy --corner tt` on the extracted netlist.
+
+| step | change | worst energy (fJ) | ss delay (ns) |
+|---|---|---|---|
+| start | layout and sizing of commit a747fb7 | 179.5 | 1.71 |
+| 1 | output pMOS 0.42 x 0.4 um (commit 3f748bf) | 159.8 | 2.19 |
+| 2 | layout: verticals kept apart, B reset next to its vertical, latch pMOS drains turned outward, latch nodes on the track nearest the pMOS row, crossing pairs alternating from channel to channel | 153.1 | 2.06 |
+| 3a | tail 0.6 um instead of 1.0 um | 149.7 | 2.24 |
+| 3b | latch pMOS 0.42 x 0.2 um instead of 0.42 x 0.3 um (commit 1a35bae) | 148.5 | 2.18 |
+
+Step 2 cut the wiring of A and A' from 6.27 and 6.36 fF to 5.63 and 5.88 fF, CLK from 3.39 to 3.16 fF and each output from 1.92 to 1.62 fF, while B and B' rose from 4.8 to 5.1 fF. The expensive wiring is coupling more than fF: zeroing one pair of wiring capacitors at a time in the energy bench showed CLK to A or A' at about 10 fJ a fF and A to A' at about 7 fJ a fF, against about 3 fJ a fF for a latch node to a supply. Several layouts were rejected on the way. Turning every pMOS gate up cut 2.6 fF of wiring, but it moved the nominal trip point to +8 mV and did not lower the energy. Some track orders saved another 0.3 fJ but moved the trip point by about 1 mV. Metal 2 tracks of 0.20 um at 0.40 um pitch saved 1.6 fJ but failed DRC on the via enclosure. A 0.42 um tail gave 148.1 fJ but 2.45 ns at ss, too close to the 2.5 ns limit, and latch pMOS of 0.15 um gave 148.7 fJ. Latch nMOS of 0.2 um saved about 2.5 fJ when their size was edited in the extracted netlist of step 1, but they would raise the offset from the latch devices.
+
+The energy of the final design splits between the supply paths as below, at tt and 10 mV and 0.1 mV from the trip point. The driver figure includes 11.5 fJ a cycle that the bench's two clock inverters draw with no load at all.
+
+| path | 10 mV (fJ) | 0.1 mV (fJ) |
+|---|---|---|
+| clock driver, both inverters | 33.5 | 33.5 |
+| reset of A and A' | 16.6 | 16.6 |
+| reset of B and B' | 44.9 | 44.8 |
+| latch pMOS | 15.3 | 27.4 |
+| output pMOS | 24.8 | 26.3 |
+| total | 135.1 | 148.5 |
+
+While A and A' hover, the latch pMOS conduct from VDD through the latch nMOS, the input pair and the tail. Of the 13.4 fJ that the last 0.1 mV adds, 12.1 fJ is this current and 1.5 fJ the output pMOS. Closer to the trip point the latch hovers longer, and the energy keeps rising. It is up to 155.4 fJ at 10 uV, 158.4 fJ at 3 uV and 165.2 fJ at 1 uV from the trip point (the energy bench with those inputs, on the extracted netlist of commit 1a35bae). The row's inputs stop at 0.1 mV, as the specification sets them, so the row is met. The 10 uV case is kept as energy-close-1 in tests/misses. In a flash converter an input lands within 10 uV of a given comparator's trip point only in a small fraction of decisions, so this raises the peak energy but hardly the mean.
 
 ## Measured figures
 
-The extracted figures come from `signoff run signoff/latch_10mv.toml` at commit 3aef557, on the layout's netlist from Magic (coupling capacitance, no wire resistance, 35.8 fF of wiring in all). The schematic figures come from `signoff sim signoff/latch_10mv.toml BENCH --schematic` at commit 3491904, which has the same sizing and benches, with the same seeds.
+The extracted figures come from `signoff run signoff/latch_10mv.toml` at commit 1a35bae, on the layout's netlist from Magic (coupling capacitance, no wire resistance, 34.7 fF of wiring in all).
 
-| row | limit | extracted | schematic | where |
-|---|---|---|---|---|
-| offset sigma | 7.69 to 14.29 mV | 10.74 mV | 8.69 mV | tt, 40 samples |
-| delay | at most 2.5 ns | 1.26 / 1.71 / 0.98 ns | 0.56 / 0.76 / 0.44 ns | tt / ss / ff |
-| energy | at most 150 fJ | 144.7 fJ | 78.7 fJ | tt |
-| area | at most 250 um2 | 167.6 um2 | | bounding box |
+| row | limit | extracted | where |
+|---|---|---|---|
+| offset sigma | 7.69 to 14.29 mV | 10.43 mV | tt, 40 samples |
+| delay | at most 2.5 ns | 1.64 / 2.18 / 1.30 ns | tt / ss / ff |
+| energy | at most 150 fJ | 148.5 fJ, 0.1 mV above the trip point | tt |
+| area | at most 250 um2 | 170.5 um2 | bounding box |
 
-The sign-off run ended in SIGNOFF PASS, with DRC and LVS clean. The mean offset of the 40 extracted samples is 1.75 mV, within the 1.7 mV standard error of a 40-sample mean, and no sample toggled near its trip point (a zone of 0 mV in every sample). The nominal extracted layout trips at 0 mV (`signoff sim signoff/latch_10mv.toml offset --samples 0 --corner tt`).
+The sign-off run ended in SIGNOFF PASS, with DRC and LVS clean. The energy at each input of the bench was:
 
-Equation 5 predicts 9.68 mV. The 40-sample sigma is 10.74 mV after extraction and 8.69 mV on the schematic, 11% above and 10% below the prediction. A sigma from 40 samples carries an 11% standard error, so these figures do not yet test the prediction. The 1000-sample run comes with Thurl's fit and the prediction table. Both figures come from the same 40 mismatch draws, so their difference shows that the wiring on A, A', B and B' raises the weight of the latch devices.
+| input from the trip point (mV) | +10 | -10 | +3 | -3 | +1 | -1 | +0.3 | -0.3 | +0.1 | -0.1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| energy (fJ) | 135.1 | 134.8 | 138.5 | 138.4 | 141.6 | 141.5 | 145.2 | 145.1 | 148.5 | 148.5 |
 
-Energy is the tightest row, with 5.3 fJ of margin. The wiring adds about 66 fJ to the schematic's 78.7 fJ, most of it on A, A', B and B', which swing fully at every decision, and on CLK. The 5 fF load on each output and the two-inverter clock driver are part of the bench and are counted. The layout is mirror-symmetric about the axis of the input pair because the extracted offset is very sensitive to the clock's coupling to A and A'. An earlier layout with 1.7 fF from CLK to A' against 0.8 fF to A had a mean offset of -19.75 mV, which made the -10 mV delay case fail to flip the latch.
+Equation 5 predicts 9.68 mV and the hand calculation with the latch terms 10.18 mV. The 40-sample sigma of 10.43 mV carries an 11% standard error, so it does not yet test the prediction. The 1000-sample run comes with Thurl's fit and the prediction table.
+
+## Mismatch draws
+
+The note of the first issue compared an extracted sigma of 10.74 mV with a schematic sigma of 8.69 mV on the same 40 seeds. It read the difference as the wiring raising the weight of the latch devices. That reading does not hold. `signoff` gives each device instance the next draw of the sample's seed in netlist order. The schematic has 17 devices in xschem's order and the extracted netlist has 21, with the dummies, in Magic's order, so the two netlists take different draws for the same seed. Over 300 seeds the offsets of the two netlists for one seed correlate at only about 0.1. The difference between 10.74 mV and 8.69 mV is within the sampling error of two independent 40-sample sigmas. Comparisons between netlists need large sample counts, never paired samples.
+
+## Layout
+
+The layout is mirror-symmetric about the axis of the input pair, because the extracted offset is very sensitive to the clock's coupling to A and A'. An earlier layout with 1.7 fF from CLK to A' against 0.8 fF to A had a mean offset of -19.75 mV. The nominal extracted layout trips at 0 mV on the offset bench's 1 mV ramp (`signoff sim signoff/latch_10mv.toml offset --samples 0 --corner tt`). The energy bench places it at +0.21 mV for a constant input. Crossing mirror pairs take turns at the lower track from channel to channel, and a later ordering step must keep those turns. Without this the trip point moved to -0.54 mV.
 
 ## Run time
 
-One offset sample on the extracted netlist takes 4.6 s of CPU time, against the plan's budget of 7 s for a latch sample. It was measured at commit 3aef557 with `/usr/bin/time signoff sim signoff/latch_10mv.toml offset --samples N --corner tt` for N = 2 (13.4 s) and N = 6 (31.8 s), and taken as the difference over four samples so that the start-up of `signoff` drops out. The same measurement at commit 3491904 gave 5.6 s, so the figure varies by about 1 s with the load on the machine. A whole `signoff run` took 32 s on 8 cores (3 min 37 s of CPU time), and `.ci/run` on a clean clone limited to 2 cores with `taskset` took 258 s at commit 52b5ed6.
+At commit 3aef557 one offset sample on the extracted netlist took 4.6 s of CPU time, against the plan's budget of 7 s for a latch sample. It was measured with `/usr/bin/time signoff sim signoff/latch_10mv.toml offset --samples N --corner tt` for N = 2 and N = 6, and taken as the difference over four samples. The energy bench now runs 27 transients instead of one, which takes about 9 s on the extracted netlist. The tests of this note add about 3 minutes, most of it in the both-high cases at three corners and the energy runs.
