@@ -25,7 +25,7 @@ The measured figures of latch_10mv and the run that made them are in doc/latch_1
 
 OUTP and OUTN are complements only while CLK is high and the decision has been made. A decision can be captured from the clock edge plus the delay (tdec) until CLK falls. While CLK is low the latch nodes are precharged and both outputs are low, so a register that samples OUTP at the next rising edge of CLK reads 0. The decision must be captured on the falling edge of CLK or by a latch that is transparent while CLK is high.
 
-The delay row holds for a load of 5 fF on each output, which is one input of a sky130_fd_sc_hd capture latch or gate (1.8 to 2.3 fF) and its wire. OUTP and OUTN are never both above VDD/2, also while the latch nodes hover near the trip point, because the output inverters switch below the level at which the latch nodes hover.
+The delay row holds for a load of 5 fF on each output, which is one input of a sky130_fd_sc_hd capture latch or gate (1.8 to 2.3 fF) and its wire. OUTP and OUTN do not rise together while the latch nodes hover near the trip point, because the output inverters switch below the hover level. Within 5 uV of the trip point the lower of the two outputs stays under 0.05 V at tt, ss and ff.
 
 Near the trip point the latch regenerates with a time constant of 0.19 ns at tt and 0.31 ns at ss (`make regeneration` on the extracted layout). By that time constant an input 0.26 uV from the trip point at ss, and far less at tt, is still unresolved when CLK falls, and both outputs are then low. The simulation places the trip point itself only to about 0.5 uV, so this window is an estimate. At ss an input 0.07 uV from the trip point resolved 0.35 ns before CLK fell, and one within about 0.1 uV of it was still unresolved 0.2 ns before CLK fell, with both outputs at 0.05 V.
 
