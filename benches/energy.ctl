@@ -60,7 +60,8 @@ let count = 2*count
 
 * TRIP POINT
 * Bisection over INN plus or minus 50 mV on the third decision of a constant input, read 4.8 ns after its
-* rising clock edge. The first decision starts from the operating point and trips about 0.25 mV away at ss.
+* rising clock edge. The first decision starts from the operating point and can trip a few tenths of a
+* millivolt away from the later ones.
 let step = 0
 while step < 17
   if step = 0

@@ -30,7 +30,7 @@ tests/measure.test finds the trip point of a constant input by bisection on the 
 
 ## Regeneration
 
-`make regeneration` measures the regeneration time constant on the extracted layout. It finds the trip point of a constant input by bisection to 12 nV. For inputs 1 mV, 300, 100, 30 and 10 uV below that trip point, it takes the time from the third rising clock edge until A and A' are VDD/2 apart, and fits that time against the logarithm of the input. Inputs below the trip point are used because all of their decisions are low. Above it, the first decision starts from the operating point and trips about 0.25 mV away, so the third decision follows a different history. Inputs closer than 10 uV are left out, because the trip point moves by about 0.5 uV with the time step.
+`make regeneration` measures the regeneration time constant on the extracted layout. It finds the trip point of a constant input by bisection to 12 nV. For inputs 1 mV, 300, 100, 30 and 10 uV below that trip point, it takes the time from the third rising clock edge until A and A' are VDD/2 apart, and fits that time against the logarithm of the input. Inputs below the trip point are used because all of their decisions are low. Above it, the first decision starts from the operating point and can trip a few tenths of a millivolt away, so the third decision follows a different history. Inputs closer than 10 uV are left out, because the trip point moves by about 0.5 uV with the time step.
 
 | corner | trip point (mV) | time constant (ps) | fit rms (ps) | input unresolved when CLK falls |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ A second harness, written apart from the first, used its own bisection and both 
 
 ## Energy at the trip point
 
-A comparator of a stochastic flash ADC sees inputs near its own trip point all the time, so the energy bench measures there. It finds the trip point of a constant input by bisection on the third decision. It then holds each of ten inputs (10, 3, 1, 0.3 and 0.1 mV above and below the trip point) for four cycles and integrates the third and fourth decisions. Every energy is printed as its own figure, and e_decision is the largest. The first decision starts from the operating point and is not used. At ss it trips about 0.25 mV away from the later ones.
+A comparator of a stochastic flash ADC sees inputs near its own trip point all the time, so the energy bench measures there. It finds the trip point of a constant input by bisection on the third decision. It then holds each of ten inputs (10, 3, 1, 0.3 and 0.1 mV above and below the trip point) for four cycles and integrates the third and fourth decisions. Every energy is printed as its own figure, and e_decision is the largest. The first decision starts from the operating point and is not used, because it can trip a few tenths of a millivolt away from the later ones (0.25 mV at ss on the first layout).
 
 The bench of the first issue alternated INP between INN + 10 mV and INN - 10 mV and gave 144.7 fJ. The same layout and sizing (commit a747fb7) measured with this bench gives 179.5 fJ at 0.1 mV below the trip point. The row was then mended in three recorded steps, each measured with `signoff sim signoff/latch_10mv.toml energy --corner tt` on the extracted netlist.
 
