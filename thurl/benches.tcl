@@ -3,13 +3,13 @@ namespace eval thurl::benches {
 }
 
 proc thurl::benches::fet {name type w d g s b} {
-    list sky130_fd_pr/$type.sym \
-        "name=$name\nL=0.15\nW=$w\nnf=1\nmult=1\nmodel=$type\nspiceprefix=X" \
-        [list D $d G $g S $s B $b]
+    list $name [thurl::schematic::symbol_of $type] \
+        "name=$name\nL=0.15\nW=$w\nbody=$b\nnf=1\nmult=1\nmodel=$type\nspiceprefix=X" \
+        [list D $d G $g S $s]
 }
 
 proc thurl::benches::source {name value plus {minus 0}} {
-    list vsource.sym "name=$name value=\"[thurl::schematic::quote $value]\"" [list p $plus m $minus]
+    list $name vsource.sym "name=$name value=\"[thurl::schematic::quote $value]\"" [list p $plus m $minus]
 }
 
 # Supplies, the clock source and its two-inverter driver on its own supply, output loads
@@ -22,8 +22,8 @@ proc thurl::benches::common {} {
         [fet MD2 pfet_01v8 0.84 CK1 CK0 VDRV VDRV] \
         [fet MD3 nfet_01v8 0.42 CLK CK1 0 0] \
         [fet MD4 pfet_01v8 0.84 CLK CK1 VDRV VDRV] \
-        [list capa.sym "name=Cp value=5f m=1" {p OUTP m 0}] \
-        [list capa.sym "name=Cn value=5f m=1" {p OUTN m 0}] \
+        [list Cp capa.sym "name=Cp value=5f m=1" {p OUTP m 0}] \
+        [list Cn capa.sym "name=Cn value=5f m=1" {p OUTN m 0}] \
         [source Vinn 0.9 INN]
 }
 
@@ -33,7 +33,7 @@ proc thurl::benches::inputs {kind} {
             list \
                 [source Vstart 0.2 RSTART] \
                 [source Vstep 0.05 RSTEP] \
-                [list bsource.sym \
+                [list Binp bsource.sym \
                     "name=Binp VAR=V FUNC=\"v(RSTART) + v(RSTEP)*(time - 5n)/10n\" m=1" \
                     {p INP m 0}]
         }

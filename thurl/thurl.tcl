@@ -21,7 +21,7 @@ proc thurl::schematic_command {name directory} {
     set topology [dict get $design topology]
     set ports [thurl::circuit::ports $topology]
     set source designs/$name.tcl
-    thurl::schematic::block [file join $directory $name.sch] $ports \
+    thurl::schematic::block [file join $directory $name.sch] $topology $ports \
         [thurl::circuit::units $topology [dict get $design devices]] $source
     thurl::schematic::symbol [file join $directory $name.sym] $ports $source
     foreach kind $thurl::benches::kinds {

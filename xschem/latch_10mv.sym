@@ -31,5 +31,5 @@ L 4 0 -40 0 -20 {}
 T {VDD} 5 -48 0 0 0.2 0.2 {}
 L 4 0 160 0 140 {}
 T {VSS} 5 152 0 0 0.2 0.2 {}
-T {@symname} -50 145 0 0 0.2 0.2 {}
+T {@symname} -50 120 0 0 0.2 0.2 {}
 T {@name} 65 -30 0 0 0.2 0.2 {}

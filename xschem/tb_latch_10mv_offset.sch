@@ -5,85 +5,119 @@ V {}
 S {}
 E {}
 C {latch_10mv.sym} 0 0 0 0 {name=xdut}
-C {lab_pin.sym} -80 20 0 0 {name=l1 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} -80 60 0 0 {name=l2 sig_type=std_logic lab=INP}
-C {lab_pin.sym} -80 100 0 0 {name=l3 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 80 20 0 0 {name=l4 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 80 60 0 0 {name=l5 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 0 -40 0 0 {name=l6 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 160 0 0 {name=l7 sig_type=std_logic lab=0}
-C {vsource.sym} 460 -200 0 0 {name=Vdd value="\{vdd\}"}
-C {lab_pin.sym} 460 -230 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 -170 0 0 {name=l9 sig_type=std_logic lab=0}
-C {vsource.sym} 620 -200 0 0 {name=Vdrv value="\{vdd\}"}
-C {lab_pin.sym} 620 -230 0 0 {name=l10 sig_type=std_logic lab=VDRV}
-C {lab_pin.sym} 620 -170 0 0 {name=l11 sig_type=std_logic lab=0}
-C {vsource.sym} 780 -200 0 0 {name=Vck value="pulse(0 \{vdd\} 5n 50p 50p 4.95n 10n)"}
-C {lab_pin.sym} 780 -230 0 0 {name=l12 sig_type=std_logic lab=CK0}
-C {lab_pin.sym} 780 -170 0 0 {name=l13 sig_type=std_logic lab=0}
-C {sky130_fd_pr/nfet_01v8.sym} 940 -200 0 0 {name=MD1
+C {vsource.sym} 200 -110 0 0 {name=Vdd value="\{vdd\}"}
+C {vsource.sym} -780 -110 0 1 {name=Vdrv value="\{vdd\}"}
+C {vsource.sym} -780 50 0 1 {name=Vck value="pulse(0 \{vdd\} 5n 50p 50p 4.95n 10n)"}
+C {sky130_fd_pr/nfet3_01v8.sym} -580 100 0 0 {name=MD1
 L=0.15
 W=0.42
+body=0
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 960 -230 0 0 {name=l14 sig_type=std_logic lab=CK1}
-C {lab_pin.sym} 920 -200 0 0 {name=l15 sig_type=std_logic lab=CK0}
-C {lab_pin.sym} 960 -170 0 0 {name=l16 sig_type=std_logic lab=0}
-C {lab_pin.sym} 960 -200 0 0 {name=l17 sig_type=std_logic lab=0}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MD2
+C {sky130_fd_pr/pfet3_01v8.sym} -580 -60 0 0 {name=MD2
 L=0.15
 W=0.84
+body=VDRV
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1120 -170 0 0 {name=l18 sig_type=std_logic lab=CK1}
-C {lab_pin.sym} 1080 -200 0 0 {name=l19 sig_type=std_logic lab=CK0}
-C {lab_pin.sym} 1120 -230 0 0 {name=l20 sig_type=std_logic lab=VDRV}
-C {lab_pin.sym} 1120 -200 0 0 {name=l21 sig_type=std_logic lab=VDRV}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -200 0 0 {name=MD3
+C {sky130_fd_pr/nfet3_01v8.sym} -320 100 0 0 {name=MD3
 L=0.15
 W=0.42
+body=0
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1280 -230 0 0 {name=l22 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1240 -200 0 0 {name=l23 sig_type=std_logic lab=CK1}
-C {lab_pin.sym} 1280 -170 0 0 {name=l24 sig_type=std_logic lab=0}
-C {lab_pin.sym} 1280 -200 0 0 {name=l25 sig_type=std_logic lab=0}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 -200 0 0 {name=MD4
+C {sky130_fd_pr/pfet3_01v8.sym} -320 -60 0 0 {name=MD4
 L=0.15
 W=0.84
+body=VDRV
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1440 -170 0 0 {name=l26 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1400 -200 0 0 {name=l27 sig_type=std_logic lab=CK1}
-C {lab_pin.sym} 1440 -230 0 0 {name=l28 sig_type=std_logic lab=VDRV}
-C {lab_pin.sym} 1440 -200 0 0 {name=l29 sig_type=std_logic lab=VDRV}
-C {capa.sym} 300 0 0 0 {name=Cp value=5f m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l30 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 300 30 0 0 {name=l31 sig_type=std_logic lab=0}
-C {capa.sym} 460 0 0 0 {name=Cn value=5f m=1}
-C {lab_pin.sym} 460 -30 0 0 {name=l32 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 460 30 0 0 {name=l33 sig_type=std_logic lab=0}
-C {vsource.sym} 620 0 0 0 {name=Vinn value="0.9"}
-C {lab_pin.sym} 620 -30 0 0 {name=l34 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 620 30 0 0 {name=l35 sig_type=std_logic lab=0}
-C {vsource.sym} 780 0 0 0 {name=Vstart value="0.2"}
-C {lab_pin.sym} 780 -30 0 0 {name=l36 sig_type=std_logic lab=RSTART}
-C {lab_pin.sym} 780 30 0 0 {name=l37 sig_type=std_logic lab=0}
-C {vsource.sym} 940 0 0 0 {name=Vstep value="0.05"}
-C {lab_pin.sym} 940 -30 0 0 {name=l38 sig_type=std_logic lab=RSTEP}
-C {lab_pin.sym} 940 30 0 0 {name=l39 sig_type=std_logic lab=0}
-C {bsource.sym} 1100 0 0 0 {name=Binp VAR=V FUNC="v(RSTART) + v(RSTEP)*(time - 5n)/10n" m=1}
-C {lab_pin.sym} 1100 -30 0 0 {name=l40 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1100 30 0 0 {name=l41 sig_type=std_logic lab=0}
-C {code_shown.sym} -400 300 0 0 {name=control only_toplevel=false value=".control
+C {capa.sym} 240 50 0 0 {name=Cp value=5f m=1}
+C {capa.sym} 200 150 0 0 {name=Cn value=5f m=1}
+C {vsource.sym} 40 270 0 0 {name=Vinn value="0.9"}
+C {vsource.sym} -860 310 0 0 {name=Vstart value="0.2"}
+C {vsource.sym} -640 310 0 0 {name=Vstep value="0.05"}
+C {bsource.sym} -300 310 0 1 {name=Binp VAR=V FUNC="v(RSTART) + v(RSTEP)*(time - 5n)/10n" m=1}
+N 0 -40 0 -140 {}
+N 0 -140 200 -140 {}
+N -560 -90 -560 -140 {}
+N -300 -90 -300 -140 {}
+N -780 -140 -300 -140 {}
+N -600 100 -620 100 {}
+N -620 100 -620 20 {}
+N -600 -60 -620 -60 {}
+N -620 -60 -620 20 {}
+N -780 20 -620 20 {}
+N -560 70 -560 20 {}
+N -560 -30 -560 20 {}
+N -340 100 -360 100 {}
+N -360 100 -360 20 {}
+N -340 -60 -360 -60 {}
+N -360 -60 -360 20 {}
+N -560 20 -360 20 {}
+N -80 20 -100 20 {}
+N -300 70 -300 20 {}
+N -300 -30 -300 20 {}
+N -300 20 -100 20 {}
+N 80 20 100 20 {}
+N 100 20 240 20 {}
+N 80 60 100 60 {}
+N 100 60 100 120 {}
+N 100 120 200 120 {}
+N -80 100 -100 100 {}
+N -100 100 -100 240 {}
+N -100 240 40 240 {}
+N -80 60 -140 60 {}
+N -140 60 -140 280 {}
+N -300 280 -140 280 {}
+N -860 280 -860 260 {}
+N -860 260 -820 260 {}
+N -640 280 -640 260 {}
+N -640 260 -600 260 {}
+N 0 160 0 180 {}
+N 200 -80 200 -60 {}
+N -780 -80 -780 -60 {}
+N -780 80 -780 100 {}
+N -560 130 -560 150 {}
+N -300 130 -300 150 {}
+N 240 80 240 100 {}
+N 200 180 200 200 {}
+N 40 300 40 320 {}
+N -860 340 -860 360 {}
+N -640 340 -640 360 {}
+N -300 340 -300 360 {}
+C {lab_wire.sym} 110 -140 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} -410 -140 0 0 {name=l2 sig_type=std_logic lab=VDRV}
+C {lab_wire.sym} -690 20 0 0 {name=l3 sig_type=std_logic lab=CK0}
+C {lab_wire.sym} -450 20 0 0 {name=l4 sig_type=std_logic lab=CK1}
+C {lab_wire.sym} -190 20 0 0 {name=l5 sig_type=std_logic lab=CLK}
+C {lab_wire.sym} 190 20 0 0 {name=l6 sig_type=std_logic lab=OUTP}
+C {lab_wire.sym} 170 120 0 0 {name=l7 sig_type=std_logic lab=OUTN}
+C {lab_wire.sym} -20 240 0 0 {name=l8 sig_type=std_logic lab=INN}
+C {lab_wire.sym} -210 280 0 0 {name=l9 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -820 260 0 1 {name=l10 sig_type=std_logic lab=RSTART}
+C {lab_pin.sym} -600 260 0 1 {name=l11 sig_type=std_logic lab=RSTEP}
+C {gnd.sym} 0 180 0 0 {name=l12 sig_type=std_logic lab=0}
+C {gnd.sym} 200 -60 0 0 {name=l13 sig_type=std_logic lab=0}
+C {gnd.sym} -780 -60 0 0 {name=l14 sig_type=std_logic lab=0}
+C {gnd.sym} -780 100 0 0 {name=l15 sig_type=std_logic lab=0}
+C {gnd.sym} -560 150 0 0 {name=l16 sig_type=std_logic lab=0}
+C {gnd.sym} -300 150 0 0 {name=l17 sig_type=std_logic lab=0}
+C {gnd.sym} 240 100 0 0 {name=l18 sig_type=std_logic lab=0}
+C {gnd.sym} 200 200 0 0 {name=l19 sig_type=std_logic lab=0}
+C {gnd.sym} 40 320 0 0 {name=l20 sig_type=std_logic lab=0}
+C {gnd.sym} -860 360 0 0 {name=l21 sig_type=std_logic lab=0}
+C {gnd.sym} -640 360 0 0 {name=l22 sig_type=std_logic lab=0}
+C {gnd.sym} -300 360 0 0 {name=l23 sig_type=std_logic lab=0}
+C {code_shown.sym} -940 460 0 0 {name=control only_toplevel=false value=".control
 compose steps values 0.05 0.005 0.001
 compose counts values 29 20 20
 let trip = 0

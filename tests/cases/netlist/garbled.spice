@@ -1,0 +1,2 @@
+* a device line cut short
+XM1 A

@@ -1,0 +1,2 @@
+* a source with no value
+V1 A 0

@@ -31,15 +31,24 @@ Near the trip point the latch regenerates with a time constant of 0.19 ns at tt 
 
 The offset is Vos = V(INP) at the trip point minus V(INN).
 
+## Schematics
+
+![latch_10mv](doc/schematics/latch_10mv.svg)
+
+The block is drawn as a StrongARM latch is usually drawn: the reset and latch pMOS hang from the VDD rail at the top, the cross-coupled nMOS sit below them, and the input pair and the tail stand at the bottom above the VSS rail. The two halves are mirrored about the tail, and the output inverters stand on the right. Every unit of the input pair is its own transistor with its own wires. Net labels name the internal nodes (A, Ap, B, Bp, tail) and join the clock gates, the inputs of the output inverters and the INN gates to their nets, where a wire would cross the drawing. The testbenches (doc/schematics/tb_latch_10mv_*.svg) show the block between the clock driver, two inverters of kit transistors on their own supply, and the output loads.
+
+The drawing of each topology is a table in thurl/schematic.tcl: the row, slot, gate side and mirror partner of every device, and for every net the height of its trunks and where its label or port stands. The writer wires each pin to its trunk from that table, so a new device needs a row in the table and no new code. The renderings in doc/schematics are written by xschem in batch (`make svg`) and CI holds them equal to the views.
+
 ## Commands
 
     make            # schematics, netlists, layouts and the sign-off runs of every block
     make test       # unit tests, measurement checks, then everything that make does
     make views NAME=latch_10mv   # schematic, netlist and layout of one block only
     make regeneration            # regeneration time constant of latch_10mv at tt and ss, outside CI
+    make svg                     # renderings of the committed schematics into doc/schematics
 
-`tclsh bin/thurl schematic NAME [DIR]` writes the block schematic, its symbol, its testbenches and an xschemrc into DIR (xschem/ by default). `tclsh bin/thurl layout NAME` draws the layout into build/layout and build/gds. `make update-views` refreshes the committed schematics in xschem/, which the sign-off holds equal to the rebuilt ones. To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/latch_10mv.sch`.
+`tclsh bin/thurl schematic NAME [DIR]` writes the block schematic, its symbol, its testbenches and an xschemrc into DIR (xschem/ by default). `tclsh bin/thurl layout NAME` draws the layout into build/layout and build/gds. `make update-views` refreshes the committed schematics in xschem/ and their renderings in doc/schematics, which the sign-off holds equal to the rebuilt ones. To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/latch_10mv.sch`.
 
 ## Tools
 
-The project needs tclsh 8.6 with tcllib, GNU make, ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs tcllib with apt-get when it is missing and runs `make test` with an empty HOME. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+The project needs tclsh 8.6 with tcllib, GNU make, patch, ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs tcllib and patch with apt-get when they are missing and runs `make test` with an empty HOME. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.

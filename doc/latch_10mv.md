@@ -2,6 +2,8 @@
 
 latch_10mv is the plain StrongARM latch of the reference paper (Section II, Fig. 1) with an inverter on each latch output, sized for an offset sigma of 10 mV. The sizing in designs/latch_10mv.tcl was made by hand from equation 5 and the mismatch cards of the combined sky130 library. Thurl's fit and sizer will replace it.
 
+![latch_10mv schematic](schematics/latch_10mv.svg)
+
 ## Sizing
 
 | device | W x L (um) | units | role |
