@@ -1,4 +1,4 @@
-BLOCKS := latch_10mv
+BLOCKS := latch_10mv latch_30mv
 BENCHES := offset delay energy
 NAME ?= latch_10mv
 
@@ -8,9 +8,29 @@ VIEWS := $(foreach name,$(BLOCKS),$(name) $(BENCHES:%=tb_$(name)_%))
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views svg test check signoff $(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) $(BLOCKS:%=svg-%) update-views regeneration clean
+.PHONY: all views svg test check signoff fit sizes prediction mc1000 fit-size-time update-sizes \
+	$(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) $(BLOCKS:%=svg-%) $(BLOCKS:%=mc1000-%) update-views regeneration clean
 
 all: signoff
+
+# FIT AND SIZING, into build/ for the sign-off to compare with the committed files
+fit:
+	$(THURL) fit build/data
+
+sizes: fit
+	for name in $(BLOCKS); do $(THURL) size $$name build/data/mismatch.tcl build/designs || exit 1; done
+
+update-sizes:
+	$(THURL) fit data
+	for name in $(BLOCKS); do $(THURL) size $$name data/mismatch.tcl designs || exit 1; done
+
+# The time of a fit and both sizings, with the commit it was run at
+fit-size-time:
+	mkdir -p build/timing
+	/usr/bin/time -f "wall %e s, user %U s, system %S s" -o build/timing/time.txt sh -c \
+		'$(THURL) fit build/timing && for name in $(BLOCKS); do $(THURL) size $$name build/timing/mismatch.tcl build/timing || exit 1; done'
+	{ echo "# make fit-size-time at commit $$(git rev-parse --short=12 HEAD)"; \
+		echo "$$(cat build/timing/time.txt) on $$(nproc) cores"; } > doc/fit_size_time.txt
 
 # VIEWS
 views: views-$(NAME)
@@ -50,14 +70,26 @@ $(BLOCKS:%=svg-%): svg-%: views-%
 # SIGN-OFF
 signoff: $(BLOCKS:%=signoff-%)
 
-$(BLOCKS:%=signoff-%): signoff-%: svg-%
+$(BLOCKS:%=signoff-%): signoff-%: svg-% sizes
 	signoff run signoff/$*.toml
+
+# PREDICTION TABLE
+prediction:
+	$(THURL) report build/prediction.md
+	cat build/prediction.md
+
+# 1000 offset samples of each extracted layout at tt, outside CI
+mc1000: $(BLOCKS:%=mc1000-%)
+
+$(BLOCKS:%=mc1000-%): mc1000-%: views-%
+	signoff sim signoff/$*.toml offset --samples 1000 --corner tt
+	$(THURL) collect $* 1000
 
 # TESTS
 check: $(BLOCKS:%=svg-%)
 	tclsh tests/all.tcl
 
-test: check signoff
+test: check signoff prediction
 	@tclsh tests/summary.tcl
 
 # CHARACTERISATION, outside CI

@@ -162,6 +162,48 @@ proc thurl::layout::draw_device {type w l side} {
     sky130::sky130_fd_pr__${type}_draw $parameters
 }
 
+proc thurl::layout::odd_steps {value} {
+    return [expr {round($value / 0.005) % 2 == 1}]
+}
+
+# The kit's generator centres the gate on the origin, and Magic rounds both of its edges outward,
+# so a length or width of an odd number of 5 nm steps would come out one step too large. Such a
+# unit is drawn one step smaller and then stretched by one step across its gate.
+proc thurl::layout::draw_unit {type w l side} {
+    set odd_length [odd_steps $l]
+    set odd_width [odd_steps $w]
+    if {!$odd_length && !$odd_width} {
+        draw_device $type $w $l $side
+        return
+    }
+    set drawn_w [expr {$odd_width ? [on_grid [expr {$w - 0.005}]] : $w}]
+    set drawn_l [expr {$odd_length ? [on_grid [expr {$l - 0.005}]] : $l}]
+    draw_device $type $drawn_w $drawn_l $side
+    if {$odd_length} {
+        stretch_gate $type e
+    }
+    if {$odd_width} {
+        stretch_gate $type n
+    }
+}
+
+# Moves everything east (or north) of the middle of the gate by one step and fills the gap.
+# Magic holds a contact as an area and cuts it into squares only on output, so a contact that
+# the line crosses still comes out as legal cuts.
+proc thurl::layout::stretch_gate {type direction} {
+    set big 50.0
+    lassign [measure [string range $type 0 3] -$big -$big $big $big] x1 y1 x2 y2
+    if {$direction eq "e"} {
+        box values [on_grid [expr {($x1 + $x2) / 2.0}]]um -${big}um ${big}um ${big}um
+    } else {
+        box values -${big}um [on_grid [expr {($y1 + $y2) / 2.0}]]um ${big}um ${big}um
+    }
+    select clear
+    select area
+    stretch $direction 0.005um
+    select clear
+}
+
 # The kit's generators draw at the origin, so each size gets its own cell, measured there.
 # Every rectangle returned is relative to the gate centre.
 proc thurl::layout::probe {type w l side} {
@@ -177,13 +219,21 @@ proc thurl::layout::probe {type w l side} {
     load $cell
     cellname filepath $cell $::env(THURL_LAYOUT_DIR)
     box values 0 0 0 0
-    draw_device $type $w $l $side
+    draw_unit $type $w $l $side
     set big 50.0
     set gate_type [string range $type 0 3]
     set diffusion [expr {$gate_type eq "nfet" ? {ndiff ndc} : {pdiff pdc}}]
     lassign [measure $gate_type -$big -$big $big $big] gx1 gy1 gx2 gy2
     set cx [expr {($gx1 + $gx2) / 2.0}]
     set cy [expr {($gy1 + $gy2) / 2.0}]
+
+    # A stretched gate is centred half a step off the grid, so its unit keeps the centre it was drawn at.
+    if {[odd_steps $l]} {
+        set cx [expr {$cx - 0.0025}]
+    }
+    if {[odd_steps $w]} {
+        set cy [expr {$cy - 0.0025}]
+    }
     if {$side eq "down"} {
         set gate_pad [measure m1 -$big -$big $big [expr {$gy1 - 0.01}]]
     } else {
@@ -193,6 +243,12 @@ proc thurl::layout::probe {type w l side} {
     set right_pad [measure m1 $cx $gy1 $big $gy2]
     set extent [measure [concat $diffusion $gate_type poly pc li m1] -$big -$big $big $big]
     load $top
+
+    # A stub lands on the middle of its pad, so a stretched gate pad is taken one step narrower,
+    # which keeps that middle on the grid.
+    if {[odd_steps $l]} {
+        lset gate_pad 2 [expr {[lindex $gate_pad 2] - 0.005}]
+    }
 
     set dx [expr {-$cx}]
     set dy [expr {-$cy}]

@@ -36,4 +36,30 @@ test layout-4 {a unit of an unknown type stops Magic with no GDS} -setup {
     thurl::layout::run $scratch/unknown.units.tcl $scratch $scratch
 } -returnCodes error -match glob -result "thurl layout: Magic*"
 
+# Width and length of the gate in a device cell
+proc gate_size {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {<< [np]mos >>\nrect (\S+) (\S+) (\S+) (\S+)} $text -> x1 y1 x2 y2]} {
+        error "$path has no gate"
+    }
+    list [format %.3f [expr {($y2 - $y1) * 0.005}]] [format %.3f [expr {($x2 - $x1) * 0.005}]]
+}
+
+test layout-5 {units whose width or length is an odd number of 5 nm steps are drawn at their size} -setup {
+    set devices [dict get [thurl::design latch_10mv] devices]
+    foreach device {Mn1 Mn2} {
+        dict set devices $device w 0.7
+        dict set devices $device l 0.265
+    }
+    dict set devices Mtail w 0.685
+    thurl::layout::write_units $scratch/stretched.units.tcl stretched latch \
+        [thurl::circuit::ports latch] [thurl::circuit::units latch $devices]
+} -body {
+    thurl::layout::run $scratch/stretched.units.tcl $scratch $scratch
+    list [gate_size $scratch/stretched_nfet_01v8_w0p7_l0p265_up.mag] \
+        [gate_size $scratch/stretched_nfet_01v8_w0p685_l0p15_up.mag]
+} -result {{0.700 0.265} {0.685 0.150}}
+
 cleanupTests

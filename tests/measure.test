@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
+source [file join [file dirname $here] thurl thurl.tcl]
 
 set cases [file join $here cases benches]
 set ramp_center "    let start = trip - step*(count - 1)/2\n"
@@ -47,12 +48,13 @@ test offset-shift-2 {20 mV in series with INN, V(gate) = V(INN) + 20 mV, moves v
 } -match glob -result {0 1 *}
 
 # LATCH WEIGHT
-# The hand calculation in designs/latch_10mv.tcl gives the threshold of Mn3 a weight of 0.0865 at the input.
-# A final ramp of 0.2 mV a cycle resolves the 1.7 mV that a 20 mV gate source moves the trip.
+# Thurl reads the weight of Mn3 from its own nominal deck. Here the offset bench measures it on the schematic:
+# a final ramp of 0.2 mV a cycle resolves the 1.7 mV that a 20 mV gate source moves the trip.
 set fine_ramp {{compose steps values 0.05 0.005 0.001} {compose steps values 0.05 0.005 0.0002}
     {compose counts values 29 20 20} {compose counts values 29 20 50}}
 
-test latch-weight-1 {20 mV either way in series with the gate of Mn3 gives the weight of the hand calculation within 20%} -body {
+test latch-weight-1 {20 mV either way in series with the gate of Mn3 moves the offset by Thurl's weight within 20%} -body {
+    set expected [dict get [thurl::design latch_10mv] weights Mn3]
     set moved {}
     foreach delta {0.02 -0.02} {
         lassign [bench::run mn3_$delta [bench::deck latch_10mv_offset [concat $fine_ramp \
@@ -60,8 +62,8 @@ test latch-weight-1 {20 mV either way in series with the gate of Mn3 gives the w
         lappend moved $code [bench::figure $output vos]
     }
     lassign $moved code_up up code_down down
-    set weight [expr {($up - $down) / -40.0}]
-    list $code_up $code_down [expr {abs($weight - 0.0865) <= 0.2 * 0.0865}] $weight
+    set weight [expr {($up - $down) / 40.0}]
+    list $code_up $code_down [expr {abs($weight - $expected) <= 0.2 * abs($expected)}] $weight $expected
 } -match glob -result {0 0 1 *}
 
 # RAMP WINDOWS
@@ -191,12 +193,23 @@ test energy-calibration-1 {100 fF on the clock driver output adds C VDD^2 = 324 
 set extracted [bench::extract latch_10mv]
 set both_control [bench::read_file $cases/both_high.ctl]
 
+proc lower_output {label block corner netlist} {
+    lassign [bench::run $label [bench::deck ${block}_delay {} $::both_control $corner $netlist]] code output
+    set vdd [lindex [dict get $bench::corners $corner] 1]
+    set lower [bench::figure $output both_high]
+    list $code [expr {$lower < $vdd / 2}] $lower
+}
+
 foreach corner {tt ss ff} {
     test both-high-$corner "OUTP and OUTN are never both above VDD/2 near the trip point at $corner" -body {
-        lassign [bench::run both_$corner [bench::deck latch_10mv_delay {} $both_control $corner $extracted]] code output
-        set vdd [lindex [dict get $bench::corners $corner] 1]
-        set lower [bench::figure $output both_high]
-        list $code [expr {$lower < $vdd / 2}] $lower
+        lower_output both_$corner latch_10mv $corner $extracted
+    } -match glob -result {0 1 *}
+}
+
+set extracted_30mv [bench::extract latch_30mv]
+foreach corner {tt ss ff} {
+    test both-high-latch_30mv-$corner "latch_30mv: OUTP and OUTN are never both above VDD/2 near the trip point at $corner" -body {
+        lower_output both_latch_30mv_$corner latch_30mv $corner $extracted_30mv
     } -match glob -result {0 1 *}
 }
 

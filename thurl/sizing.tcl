@@ -38,7 +38,7 @@ proc thurl::sizing::read {path} {
             set $key [$slave eval [list set $key]]
         }
         set extra {}
-        foreach key {target_mv prediction} {
+        foreach key {target_mv operating_point weights prediction} {
             if {[$slave eval [list info exists $key]]} {
                 dict set extra $key [$slave eval [list set $key]]
             }

@@ -5,7 +5,7 @@ namespace eval thurl {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {circuit sizing schematic benches layout} {
+foreach part {circuit sizing fit sizer report schematic benches layout} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -43,12 +43,44 @@ proc thurl::layout_command {name layout_directory gds_directory} {
 }
 
 proc thurl::main {arguments} {
-    set usage "usage: thurl schematic NAME ?DIR? | thurl layout NAME ?LAYOUT_DIR GDS_DIR?"
+    set usage "usage: thurl fit ?DIR? | thurl size NAME ?DATA DIR? | thurl report ?FILE? | thurl collect NAME ?COUNT? | thurl schematic NAME ?DIR? | thurl layout NAME ?LAYOUT_DIR GDS_DIR?"
     lassign $arguments command name
+    switch -- $command {
+        fit {
+            if {[llength $arguments] > 2} {
+                error $usage
+            }
+            thurl::fit::command [expr {$name eq "" ? "data" : $name}]
+            return
+        }
+        report {
+            if {[llength $arguments] > 2} {
+                error $usage
+            }
+            thurl::report::command [expr {$name eq "" ? "doc/prediction.md" : $name}]
+            return
+        }
+    }
     if {$name eq ""} {
         error $usage
     }
     switch -- $command {
+        collect {
+            lassign $arguments - - count
+            if {$count eq ""} {
+                set count 1000
+            }
+            thurl::report::collect_command $name \
+                [file join $thurl::root build signoff $name.sim.offset spec offset] $count
+        }
+        size {
+            lassign $arguments - - data directory
+            if {$data eq ""} {
+                set data data/mismatch.tcl
+                set directory designs
+            }
+            thurl::sizer::command $name $data $directory
+        }
         schematic {
             lassign $arguments - - directory
             if {$directory eq ""} {

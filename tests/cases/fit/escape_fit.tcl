@@ -1,0 +1,1 @@
+set samples [exec ls]

@@ -1,0 +1,2 @@
+* run at tt
+.option seed=1 rshunt=1e12

@@ -1,0 +1,2 @@
+* run at tt
+.option seed=2 rshunt=1e12

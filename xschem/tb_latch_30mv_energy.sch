@@ -1,0 +1,254 @@
+v {xschem version=3.4.5 file_version=1.2 * Written by thurl schematic from designs/latch_30mv.tcl and benches/energy.ctl}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {latch_30mv.sym} 0 0 0 0 {name=xdut}
+C {vsource.sym} 200 -110 0 0 {name=Vdd value="\{vdd\}"}
+C {vsource.sym} -780 -110 0 1 {name=Vdrv value="\{vdd\}"}
+C {vsource.sym} -780 50 0 1 {name=Vck value="pulse(0 \{vdd\} 5n 50p 50p 4.95n 10n)"}
+C {sky130_fd_pr/nfet3_01v8.sym} -580 100 0 0 {name=MD1
+L=0.15
+W=0.42
+body=0
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} -580 -60 0 0 {name=MD2
+L=0.15
+W=0.84
+body=VDRV
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} -320 100 0 0 {name=MD3
+L=0.15
+W=0.42
+body=0
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} -320 -60 0 0 {name=MD4
+L=0.15
+W=0.84
+body=VDRV
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {capa.sym} 240 50 0 0 {name=Cp value=5f m=1}
+C {capa.sym} 200 150 0 0 {name=Cn value=5f m=1}
+C {vsource.sym} 40 270 0 0 {name=Vinn value="0.9"}
+C {vsource.sym} -300 310 0 1 {name=Vinp value="0.9"}
+N 0 -40 0 -140 {}
+N 0 -140 200 -140 {}
+N -560 -90 -560 -140 {}
+N -300 -90 -300 -140 {}
+N -780 -140 -300 -140 {}
+N -600 100 -620 100 {}
+N -620 100 -620 20 {}
+N -600 -60 -620 -60 {}
+N -620 -60 -620 20 {}
+N -780 20 -620 20 {}
+N -560 70 -560 20 {}
+N -560 -30 -560 20 {}
+N -340 100 -360 100 {}
+N -360 100 -360 20 {}
+N -340 -60 -360 -60 {}
+N -360 -60 -360 20 {}
+N -560 20 -360 20 {}
+N -80 20 -100 20 {}
+N -300 70 -300 20 {}
+N -300 -30 -300 20 {}
+N -300 20 -100 20 {}
+N 80 20 100 20 {}
+N 100 20 240 20 {}
+N 80 60 100 60 {}
+N 100 60 100 120 {}
+N 100 120 200 120 {}
+N -80 100 -100 100 {}
+N -100 100 -100 240 {}
+N -100 240 40 240 {}
+N -80 60 -140 60 {}
+N -140 60 -140 280 {}
+N -300 280 -140 280 {}
+N 0 160 0 180 {}
+N 200 -80 200 -60 {}
+N -780 -80 -780 -60 {}
+N -780 80 -780 100 {}
+N -560 130 -560 150 {}
+N -300 130 -300 150 {}
+N 240 80 240 100 {}
+N 200 180 200 200 {}
+N 40 300 40 320 {}
+N -300 340 -300 360 {}
+C {lab_wire.sym} 110 -140 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} -410 -140 0 0 {name=l2 sig_type=std_logic lab=VDRV}
+C {lab_wire.sym} -690 20 0 0 {name=l3 sig_type=std_logic lab=CK0}
+C {lab_wire.sym} -450 20 0 0 {name=l4 sig_type=std_logic lab=CK1}
+C {lab_wire.sym} -190 20 0 0 {name=l5 sig_type=std_logic lab=CLK}
+C {lab_wire.sym} 190 20 0 0 {name=l6 sig_type=std_logic lab=OUTP}
+C {lab_wire.sym} 170 120 0 0 {name=l7 sig_type=std_logic lab=OUTN}
+C {lab_wire.sym} -20 240 0 0 {name=l8 sig_type=std_logic lab=INN}
+C {lab_wire.sym} -210 280 0 0 {name=l9 sig_type=std_logic lab=INP}
+C {gnd.sym} 0 180 0 0 {name=l10 sig_type=std_logic lab=0}
+C {gnd.sym} 200 -60 0 0 {name=l11 sig_type=std_logic lab=0}
+C {gnd.sym} -780 -60 0 0 {name=l12 sig_type=std_logic lab=0}
+C {gnd.sym} -780 100 0 0 {name=l13 sig_type=std_logic lab=0}
+C {gnd.sym} -560 150 0 0 {name=l14 sig_type=std_logic lab=0}
+C {gnd.sym} -300 150 0 0 {name=l15 sig_type=std_logic lab=0}
+C {gnd.sym} 240 100 0 0 {name=l16 sig_type=std_logic lab=0}
+C {gnd.sym} 200 200 0 0 {name=l17 sig_type=std_logic lab=0}
+C {gnd.sym} 40 320 0 0 {name=l18 sig_type=std_logic lab=0}
+C {gnd.sym} -300 360 0 0 {name=l19 sig_type=std_logic lab=0}
+C {code_shown.sym} -940 460 0 0 {name=control only_toplevel=false value=".csparam supply = \{vdd\}
+.control
+* input magnitudes in mV, each applied above and below the trip point
+compose magnitudes values 10 3 1 0.3 0.1
+
+let count = 0
+let count = length(magnitudes)
+let trip = 0
+let reference = 0
+let low = 0
+let high = 0
+let middle = 0
+let vin = 0
+let decision = 0
+let step = 0
+let k = 0
+let j = 0
+let smallest = 1e9
+let largest = 0
+let inputs = vector(1)
+let energies = vector(1)
+let e_decision = 0
+let worst_input = 0
+
+* INPUT LIST
+if count < 1
+  echo energy: no input list
+  quit 1
+end
+let k = 0
+while k < count
+  if magnitudes[k] <= 0
+    echo energy: input magnitude $&k is not above 0 mV
+    quit 1
+  end
+  if magnitudes[k] > 10
+    echo energy: input magnitude $&k is over 10 mV
+    quit 1
+  end
+  let smallest = min(smallest, magnitudes[k])
+  let largest = max(largest, magnitudes[k])
+  let k = k + 1
+end
+if smallest > 0.1
+  echo energy: no input as close as 0.1 mV to the trip point
+  quit 1
+end
+if largest < 10
+  echo energy: no input as far as 10 mV from the trip point
+  quit 1
+end
+let inputs = vector(2*count)*0
+let k = 0
+while k < count
+  let inputs[2*k] = magnitudes[k]
+  let inputs[2*k + 1] = -magnitudes[k]
+  let k = k + 1
+end
+let count = 2*count
+
+* TRIP POINT
+* Bisection over INN plus or minus 50 mV on the third decision of a constant input, read 4.8 ns after its
+* rising clock edge. The first decision starts from the operating point and can trip a few tenths of a
+* millivolt away from the later ones.
+let step = 0
+while step < 17
+  if step = 0
+    let vin = 0.85
+  end
+  if step = 1
+    let vin = 0.95
+  end
+  if step > 1
+    let middle = (low + high)/2
+    let vin = middle
+  end
+  alter vinp dc = $&vin
+  tran 10p 30n 0 20p
+  meas tran decided_outp find v(OUTP) at=29.8n
+  meas tran decided_outn find v(OUTN) at=29.8n
+  let decision = 0
+  if decided_outp > decided_outn
+    let decision = 1
+  end
+  if step = 0
+    let reference = v(INN)[0]
+    if decision = 1
+      echo energy: INN minus 50 mV already decides high
+      quit 1
+    end
+    let low = vin
+  end
+  if step = 1
+    if decision = 0
+      echo energy: INN plus 50 mV still decides low
+      quit 1
+    end
+    let high = vin
+  end
+  if step > 1
+    if decision = 1
+      let high = middle
+    else
+      let low = middle
+    end
+  end
+  let step = step + 1
+end
+let trip = (low + high)/2
+let vtrip = (trip - reference)*1000
+echo vtrip = $&vtrip
+
+* ENERGY AT EACH INPUT
+* The third and fourth decisions are integrated, from 4 ns into one reset phase to 4 ns into the reset
+* phase two cycles later.
+let energies = vector(count)*0
+let k = 0
+while k < count
+  let vin = trip + inputs[k]*1e-3
+  alter vinp dc = $&vin
+  tran 10p 44.5n 0 20p
+  let power = -(v(VDD)*i(Vdd) + v(VDRV)*i(Vdrv))
+  meas tran e_two integ power from=24n to=44n
+  let energies[k] = e_two/2*1e15
+  let j = k + 1
+  let input = inputs[k]
+  let energy = energies[k]
+  echo input_$&j = $&input
+  echo e_$&j = $&energy
+  let k = k + 1
+end
+
+* WORST INPUT
+let e_decision = energies[0]
+let worst_input = inputs[0]
+let k = 1
+while k < count
+  if energies[k] > e_decision
+    let e_decision = energies[k]
+    let worst_input = inputs[k]
+  end
+  let k = k + 1
+end
+echo worst_input = $&worst_input
+echo e_decision = $&e_decision
+.endc
+"}

@@ -1,0 +1,202 @@
+v {xschem version=3.4.5 file_version=1.2 * Written by thurl schematic from designs/latch_30mv.tcl and benches/offset.ctl}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {latch_30mv.sym} 0 0 0 0 {name=xdut}
+C {vsource.sym} 200 -110 0 0 {name=Vdd value="\{vdd\}"}
+C {vsource.sym} -780 -110 0 1 {name=Vdrv value="\{vdd\}"}
+C {vsource.sym} -780 50 0 1 {name=Vck value="pulse(0 \{vdd\} 5n 50p 50p 4.95n 10n)"}
+C {sky130_fd_pr/nfet3_01v8.sym} -580 100 0 0 {name=MD1
+L=0.15
+W=0.42
+body=0
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} -580 -60 0 0 {name=MD2
+L=0.15
+W=0.84
+body=VDRV
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} -320 100 0 0 {name=MD3
+L=0.15
+W=0.42
+body=0
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} -320 -60 0 0 {name=MD4
+L=0.15
+W=0.84
+body=VDRV
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {capa.sym} 240 50 0 0 {name=Cp value=5f m=1}
+C {capa.sym} 200 150 0 0 {name=Cn value=5f m=1}
+C {vsource.sym} 40 270 0 0 {name=Vinn value="0.9"}
+C {vsource.sym} -860 310 0 0 {name=Vstart value="0.2"}
+C {vsource.sym} -640 310 0 0 {name=Vstep value="0.05"}
+C {bsource.sym} -300 310 0 1 {name=Binp VAR=V FUNC="v(RSTART) + v(RSTEP)*(time - 5n)/10n" m=1}
+N 0 -40 0 -140 {}
+N 0 -140 200 -140 {}
+N -560 -90 -560 -140 {}
+N -300 -90 -300 -140 {}
+N -780 -140 -300 -140 {}
+N -600 100 -620 100 {}
+N -620 100 -620 20 {}
+N -600 -60 -620 -60 {}
+N -620 -60 -620 20 {}
+N -780 20 -620 20 {}
+N -560 70 -560 20 {}
+N -560 -30 -560 20 {}
+N -340 100 -360 100 {}
+N -360 100 -360 20 {}
+N -340 -60 -360 -60 {}
+N -360 -60 -360 20 {}
+N -560 20 -360 20 {}
+N -80 20 -100 20 {}
+N -300 70 -300 20 {}
+N -300 -30 -300 20 {}
+N -300 20 -100 20 {}
+N 80 20 100 20 {}
+N 100 20 240 20 {}
+N 80 60 100 60 {}
+N 100 60 100 120 {}
+N 100 120 200 120 {}
+N -80 100 -100 100 {}
+N -100 100 -100 240 {}
+N -100 240 40 240 {}
+N -80 60 -140 60 {}
+N -140 60 -140 280 {}
+N -300 280 -140 280 {}
+N -860 280 -860 260 {}
+N -860 260 -820 260 {}
+N -640 280 -640 260 {}
+N -640 260 -600 260 {}
+N 0 160 0 180 {}
+N 200 -80 200 -60 {}
+N -780 -80 -780 -60 {}
+N -780 80 -780 100 {}
+N -560 130 -560 150 {}
+N -300 130 -300 150 {}
+N 240 80 240 100 {}
+N 200 180 200 200 {}
+N 40 300 40 320 {}
+N -860 340 -860 360 {}
+N -640 340 -640 360 {}
+N -300 340 -300 360 {}
+C {lab_wire.sym} 110 -140 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} -410 -140 0 0 {name=l2 sig_type=std_logic lab=VDRV}
+C {lab_wire.sym} -690 20 0 0 {name=l3 sig_type=std_logic lab=CK0}
+C {lab_wire.sym} -450 20 0 0 {name=l4 sig_type=std_logic lab=CK1}
+C {lab_wire.sym} -190 20 0 0 {name=l5 sig_type=std_logic lab=CLK}
+C {lab_wire.sym} 190 20 0 0 {name=l6 sig_type=std_logic lab=OUTP}
+C {lab_wire.sym} 170 120 0 0 {name=l7 sig_type=std_logic lab=OUTN}
+C {lab_wire.sym} -20 240 0 0 {name=l8 sig_type=std_logic lab=INN}
+C {lab_wire.sym} -210 280 0 0 {name=l9 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -820 260 0 1 {name=l10 sig_type=std_logic lab=RSTART}
+C {lab_pin.sym} -600 260 0 1 {name=l11 sig_type=std_logic lab=RSTEP}
+C {gnd.sym} 0 180 0 0 {name=l12 sig_type=std_logic lab=0}
+C {gnd.sym} 200 -60 0 0 {name=l13 sig_type=std_logic lab=0}
+C {gnd.sym} -780 -60 0 0 {name=l14 sig_type=std_logic lab=0}
+C {gnd.sym} -780 100 0 0 {name=l15 sig_type=std_logic lab=0}
+C {gnd.sym} -560 150 0 0 {name=l16 sig_type=std_logic lab=0}
+C {gnd.sym} -300 150 0 0 {name=l17 sig_type=std_logic lab=0}
+C {gnd.sym} 240 100 0 0 {name=l18 sig_type=std_logic lab=0}
+C {gnd.sym} 200 200 0 0 {name=l19 sig_type=std_logic lab=0}
+C {gnd.sym} 40 320 0 0 {name=l20 sig_type=std_logic lab=0}
+C {gnd.sym} -860 360 0 0 {name=l21 sig_type=std_logic lab=0}
+C {gnd.sym} -640 360 0 0 {name=l22 sig_type=std_logic lab=0}
+C {gnd.sym} -300 360 0 0 {name=l23 sig_type=std_logic lab=0}
+C {code_shown.sym} -940 460 0 0 {name=control only_toplevel=false value=".control
+compose steps values 0.05 0.005 0.001
+compose counts values 29 20 20
+let trip = 0
+let reference = 0
+let zone = 0
+let ramp = 0
+while ramp < 3
+  let step = steps[ramp]
+  let count = counts[ramp]
+
+  * the first ramp spans the input range and is never moved
+  if ramp = 0
+    let start = 0.2
+    let tries = 1
+  else
+    let start = trip - step*(count - 1)/2
+    let tries = 2
+  end
+
+  let attempt = 0
+  let found = 0
+  while attempt < tries
+    alter vstart dc = $&start
+    alter vstep dc = $&step
+    let stop = 5e-9 + count*1e-8
+    tran 10p $&stop 0 50p
+    let reference = v(INN)[0]
+    linearize v(OUTP) v(OUTN)
+    let sense = v(OUTP) - v(OUTN)
+
+    * each decision read 4 ns after its rising clock edge
+    let decision = vector(count)*0
+    let k = 0
+    while k < count
+      let index = floor((9e-9 + k*1e-8)/10p + 0.5)
+      if sense[index] > 0
+        let decision[k] = 1
+      end
+      let k = k + 1
+    end
+
+    let first = decision[0]
+    let last = decision[count - 1]
+    if first = 0 and last = 1
+      let found = 1
+      break
+    end
+    if first = 1
+      echo offset: ramp $&ramp from $&start V starts high
+      let start = start - step*count
+    else
+      echo offset: ramp $&ramp from $&start V ends low
+      let start = start + step*count
+    end
+    let attempt = attempt + 1
+  end
+  if found = 0
+    echo offset: ramp $&ramp has no trip point in its window so the run is void
+    quit 1
+  end
+
+  * trip between the last low and the first lasting high decision
+  let k = count - 1
+  while decision[k] = 1
+    let k = k - 1
+  end
+  let lasting = k + 1
+  let k = 0
+  while decision[k] = 0
+    let k = k + 1
+  end
+  let trip = start + step*(lasting - 0.5)
+  let zone = step*(lasting - k)
+  echo offset: ramp $&ramp trip $&trip V
+  let ramp = ramp + 1
+end
+let vos = (trip - reference)*1000
+let zone = zone*1000
+echo vos = $&vos
+echo zone = $&zone
+.endc
+"}
