@@ -30,7 +30,7 @@ fit-size-time:
 	/usr/bin/time -f "wall %e s, user %U s, system %S s" -o build/timing/time.txt sh -c \
 		'$(THURL) fit build/timing && for name in $(BLOCKS); do $(THURL) size $$name build/timing/mismatch.tcl build/timing || exit 1; done'
 	{ echo "# make fit-size-time at commit $$(git rev-parse --short=12 HEAD)"; \
-		echo "$$(cat build/timing/time.txt) on $$(nproc) cores"; } > doc/fit_size_time.txt
+		echo "$$(cat build/timing/time.txt) on $$(env -u OMP_NUM_THREADS nproc) cores"; } > doc/fit_size_time.txt
 
 # VIEWS
 views: views-$(NAME)
