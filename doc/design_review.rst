@@ -29,7 +29,7 @@ First review
      - The 10 mV pair sized as one 1.2 um device and split four ways gave 0.30 um units, under the 0.42 um minimum. Each unit is also its own mismatch draw.
      - high
      - Sizes are given per unit (at least 0.42 um wide), the side's sigma is sigma(unit)/sqrt(n), and the layout draws exactly the sized units.
-     - tests/sizing.test: sizing-limit-1 to sizing-limit-5 and sizing-design-1; the latch_10mv offset row. The sizer that rejects such a target comes with Thurl's fit and sizer, not built yet.
+     - tests/sizing.test: sizing-limit-1 to sizing-limit-5 and sizing-design-1. tests/sizer.test: sizer-unit-1 (no target from 2.5 to 49.5 mV gives a unit under 0.42 um or off the grid), sizer-unit-2 and sizer-unit-3 (a target 1% under the sigma of two 0.42 x 0.15 um units a side is met by them, 1% over fails), sizer-unit-5 (a target 1% under the smallest sigma of the grid fails rather than extrapolating). The offset rows of latch_10mv and latch_30mv.
    * - DR4
      - Equation 14 with equal current factors put the M5/M6 term of the wide mode 1.43 times too high, and six times too high with S low, and took its operating point from a schematic written only after sizing.
      - high
@@ -44,7 +44,7 @@ First review
      - A 40-sample sigma has an 11% standard error, so an accurate latch can fail its window by chance and a poor one can pass.
      - high
      - The 1000-sample run is the proof of record. The locked windows are unchanged.
-     - Partly: the 40-sample offset row of latch_10mv runs in CI. The residual false-fail rate of the 40-sample row is not fixed and stays stated in the plan. The 1000-sample run comes with the prediction table, not built yet.
+     - Partly: the 40-sample offset rows of latch_10mv and latch_30mv run in CI, and ``make mc1000`` with ``thurl report`` sets the prediction against 1000 samples in doc/prediction.md. tests/report.test: report-proof-1 to report-proof-3 (the 30% window in both directions) and the cases of a missing report, row, sample count or sample file. The residual false-fail rate of the 40-sample row is not fixed and stays stated in the plan.
    * - DR7
      - A 5 mV gate source with the 1 mV ramp read M5's 0.8 mV shift as 0 or 1 mV, and the expected sign was wrong.
      - medium
@@ -74,7 +74,7 @@ First review
      - Reported that the nfet_01v8 card has oxide and voff mismatch and no geometry factor, so a fit at 2 uA would over-predict.
      - refuted
      - No change to the design. The report read the older cards; the combined library that every simulation here loads has a threshold term only, with the geometry factor on the nfet term.
-     - The hand check of the fit against the card comes with Thurl's fit, not built yet.
+     - tests/fit.test: fit-card-1 reads the card's constants, and fit-card-3 and fit-card-4 hold the fitted sigma to the card's formula within 10% (nfet_01v8 at 1 x 0.5 um, 7.08 against 7.15 mV; pfet_01v8 at 4 x 1 um, 2.90 against 2.93 mV).
 
 Second review
 -------------
@@ -111,13 +111,13 @@ latch_10mv was run as a new user would, with extra runs on its extracted netlist
    * - BR1
      - The energy bench alternated INP between INN + 10 mV and INN - 10 mV and gave 144.7 fJ. Constant inputs near the trip point, where A and A' hover near mid-rail while the latch and both output inverters conduct, gave up to 188 fJ, 0.1 mV above INN, against the 150 fJ limit.
      - high
-     - The energy bench finds the trip point of a constant input itself, measures ten inputs from 10 mV down to 0.1 mV on either side, prints each energy and reports the largest as e_decision. The design was mended in three recorded steps (output pMOS of 0.4 um, a layout with less coupling on A, A' and CLK, then a 0.6 um tail and 0.2 um latch pMOS), from 179.5 fJ to 148.5 fJ at the worst input.
+     - The energy bench finds the trip point of a constant input itself, measures ten inputs from 10 mV down to 0.1 mV on either side, prints each energy and reports the largest as e_decision. The design was mended in three recorded steps (output pMOS of 0.4 um, a layout with less coupling on A, A' and CLK, then a 0.6 um tail and 0.2 um latch pMOS), from 179.5 fJ to 148.5 fJ at the worst input. The sizing of ``thurl size`` gives 148.8 fJ, and latch_30mv 139.1 fJ.
      - The energy row of ``signoff run``. tests/measure.test: energy-worst-1, energy-order-1, energy-trip-1, the energy-list cases and energy-calibration-1; tests/schematic.test: schematic-lists-1 to schematic-lists-5. Inputs closer than 0.1 mV draw more (155.4 fJ at 10 uV); energy-close-1 is listed in tests/misses.
    * - BR2
      - At ss, within about 25 uV of the trip point, A and A' hover near 0.72 V, below the switching point of the minimum output inverters, so OUTP and OUTN were both above VDD/2 at the read time and still 1.56 V and 1.09 V when CLK fell.
      - high
-     - The output pMOS is 0.42 x 0.4 um, which puts the inverter threshold below the hover level at every corner. The regeneration time constant (0.19 ns at tt, 0.31 ns at ss) and the input window left unresolved when CLK falls are given in the README's port section.
-     - tests/measure.test: both-high-tt, both-high-ss and both-high-ff on the extracted netlist (trip point of a constant input and 5 uV either side), and both-high-strong, in which an output pMOS of 0.84 x 0.15 um leaves both outputs at 1.51 V at ss. ``make regeneration`` and tests/regeneration.test.
+     - The output pMOS is 0.42 x 0.4 um, which puts the inverter threshold below the hover level at every corner. The regeneration time constant (0.18 ns at tt, 0.30 ns at ss with the sizing of ``thurl size``) and the input window left unresolved when CLK falls are given in the README's port section.
+     - tests/measure.test: both-high-tt, both-high-ss and both-high-ff on the extracted netlist (trip point of a constant input and 5 uV either side), the same three for latch_30mv, and both-high-strong, in which an output pMOS of 0.84 x 0.15 um leaves both outputs at 1.51 V at ss. ``make regeneration`` and tests/regeneration.test.
    * - BR3
      - The delay deck started both sides at 0, so a side whose output never rose left tdec equal to the other side's delay (1.49 ns at ss on a mismatch sample in which OUTN never rose).
      - medium
@@ -126,8 +126,8 @@ latch_10mv was run as a new user would, with extra runs on its extracted netlist
    * - BR4
      - The note said that the schematic and extracted offset sigmas came from the same 40 draws, and concluded from their difference that the wiring raises the weight of the latch devices. ``signoff`` hands out draws in netlist order, so the two netlists (17 and 21 devices) take different draws, which correlate at about 0.1 over 300 seeds.
      - medium
-     - The note is corrected, and the hand calculation in designs/latch_10mv.tcl carries the terms of the latch devices.
-     - doc/latch_10mv.md and designs/latch_10mv.tcl; the prediction against 1000 samples comes with Thurl's fit and sizer, not built yet.
+     - The note is corrected, and the prediction in designs/latch_10mv.tcl carries the terms of the latch devices, which ``thurl size`` weighs from its nominal deck.
+     - doc/latch_10mv.md, doc/sizing.md and doc/prediction.md (1000 samples of each extracted latch); tests/measure.test: latch-weight-1 (Thurl's weight of Mn3 against the offset bench with gate sources).
    * - BR5
      - The port table gave no output load. At ss with 10 mV overdrive the minimum output inverters gave 2.10 ns into 20 fF and 2.70 ns into 50 fF.
      - low

@@ -167,6 +167,21 @@ test report-proof-6 {a block whose sign-off has not run fails} -setup {
     set thurl::report::proof_samples 1000
 } -match glob -result "error: thurl report: */build/signoff/proof/report.json is missing"
 
+# FIT TABLE
+test report-fit-1 {every miss of the committed fit is a row of the table, with its signed residual} -body {
+    set lines [thurl::report::fit_section $thurl::root]
+    set fit [thurl::fit::read [file join $thurl::root data mismatch.tcl]]
+    set missing {}
+    foreach miss [dict get $fit misses] {
+        set row [format "| %s | %s x %s | %s | %s | %s |" [dict get $miss type] [dict get $miss w] [dict get $miss l] \
+            [dict get $miss sigma_mv] [dict get $miss fitted_mv] [format %+.2f%% [expr {100 * [dict get $miss residual]}]]]
+        if {$row ni $lines} {
+            lappend missing $row
+        }
+    }
+    list [llength [dict get $fit misses]] $missing
+} -match glob -result {[1-9]* {}}
+
 # RUN TIME
 proc timing_root {name text} {
     set root [makeDirectory $name]

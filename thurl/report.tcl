@@ -221,7 +221,13 @@ proc thurl::report::fit_section {root} {
     lappend lines "" [format "sigma = A_VT (1 + kL/L)(1 + kW/W) / sqrt(W L), fitted to %d instances of each geometry (seed %d)." \
         [dict get $fit samples] [dict get $fit seed]]
     if {[llength [dict get $fit misses]]} {
-        lappend lines "" "Grid points with a residual over 15%: [join [dict get $fit misses] {; }]."
+        lappend lines "" "Grid points whose residual exceeds 15%, printed by thurl fit as misses:" "" \
+            "| device | W x L (um) | measured (mV) | fitted (mV) | residual |" "|---|---|---|---|---|"
+        foreach miss [dict get $fit misses] {
+            lappend lines [format "| %s | %s x %s | %s | %s | %s |" [dict get $miss type] [dict get $miss w] \
+                [dict get $miss l] [dict get $miss sigma_mv] [dict get $miss fitted_mv] \
+                [format %+.2f%% [expr {100 * [dict get $miss residual]}]]]
+        }
     }
     lappend lines ""
     return $lines

@@ -7,10 +7,10 @@ Thurl sizes StrongARM comparators for the comparator bank of a stochastic flash 
 | block | state | what it is |
 |---|---|---|
 | latch_10mv | built | plain StrongARM latch sized for a 10 mV offset sigma |
-| latch_30mv | not built yet | the same latch sized for a 30 mV offset sigma |
+| latch_30mv | built | the same latch sized for a 30 mV offset sigma |
 | spread_comparator | not built yet | the latch with the spread-control bit S |
 
-The measured figures of latch_10mv and the run that made them are in doc/latch_10mv.md. Items that are not met or not built yet are listed in signoff/pending, and failing test cases in tests/misses.
+The measured figures of each latch and the run that made them are in doc/latch_10mv.md and doc/latch_30mv.md, and its predicted offset against 40 and 1000 Monte Carlo samples in doc/prediction.md. Items that are not met or not built yet are listed in signoff/pending, and failing test cases in tests/misses.
 
 ## Ports
 
@@ -27,9 +27,24 @@ OUTP and OUTN are complements only while CLK is high and the decision has been m
 
 The delay row holds for a load of 5 fF on each output, which is one input of a sky130_fd_sc_hd capture latch or gate (1.8 to 2.3 fF) and its wire. OUTP and OUTN do not rise together while the latch nodes hover near the trip point, because the output inverters switch below the hover level. Within 5 uV of the trip point the lower of the two outputs stays under 0.05 V at tt, ss and ff.
 
-Near the trip point the latch regenerates with a time constant of 0.19 ns at tt and 0.31 ns at ss (`make regeneration` on the extracted layout). By that time constant an input 0.26 uV from the trip point at ss, and far less at tt, is still unresolved when CLK falls, and both outputs are then low. The simulation places the trip point itself only to about 0.5 uV, so this window is an estimate. At ss an input 0.07 uV from the trip point resolved 0.35 ns before CLK fell, and one within about 0.1 uV of it was still unresolved 0.2 ns before CLK fell, with both outputs at 0.05 V.
+Near the trip point latch_10mv regenerates with a time constant of 0.18 ns at tt and 0.30 ns at ss (`make regeneration` on the extracted layout). By that time constant an input 0.18 uV from the trip point at ss, and far less at tt, is still unresolved when CLK falls, and both outputs are then low. The simulation places the trip point itself only to about 0.5 uV, so this window is an estimate. On the hand sizing that came before `thurl size`, an input 0.07 uV from the trip point at ss resolved 0.35 ns before CLK fell, and one within about 0.1 uV of it was still unresolved 0.2 ns before CLK fell, with both outputs at 0.05 V.
 
 The offset is Vos = V(INP) at the trip point minus V(INN).
+
+## Thurl
+
+Thurl is a Tcl package with the front end `tclsh bin/thurl`. Each step reads the files of the step before, so each can be rerun alone.
+
+| command | reads | writes |
+|---|---|---|
+| `thurl fit ?DIR?` | the combined sky130 library | DIR/mismatch.tcl (data/ by default): threshold mismatch of nfet_01v8 and pfet_01v8 on a grid of unit sizes, and square-law points at tt, ss and ff |
+| `thurl size NAME ?DATA DIR?` | designs/NAME.targets, data/mismatch.tcl | DIR/NAME.tcl (designs/ by default): sizes, weights of the latch devices, operating point and the predicted sigma term by term |
+| `thurl schematic NAME ?DIR?` | designs/NAME.tcl | the schematic, symbol and testbenches in xschem/ |
+| `thurl layout NAME` | designs/NAME.tcl | build/layout and build/gds |
+| `thurl collect NAME ?COUNT?` | the runs of `signoff sim ... offset --samples COUNT` | doc/mc1000/NAME.csv, with the command and commit |
+| `thurl report ?FILE?` | designs/*.tcl, build/signoff/*/report.json, doc/mc1000, doc/fit_size_time.txt | the prediction table, doc/prediction.md by default |
+
+doc/sizing.md describes the fit and the sizing rules. A target is two lines, for example `topology latch` and `sigma_mv 10`. The committed files in data/ and designs/*.tcl are written by `make update-sizes`, and the sign-off holds them equal to the ones CI writes into build/.
 
 ## Schematics
 
@@ -41,9 +56,12 @@ The drawing of each topology is a table in thurl/schematic.tcl: the row, slot, g
 
 ## Commands
 
-    make            # schematics, netlists, layouts and the sign-off runs of every block
-    make test       # unit tests, measurement checks, then everything that make does
+    make            # fit, sizing, schematics, netlists, layouts and the sign-off runs of every block
+    make test       # unit tests, measurement checks, everything that make does, then the prediction table
     make views NAME=latch_10mv   # schematic, netlist and layout of one block only
+    make update-sizes            # fit and sizing into data/ and designs/
+    make mc1000                  # 1000 offset samples of each extracted latch at tt into doc/mc1000, outside CI
+    make fit-size-time           # time of the fit and both sizings into doc/fit_size_time.txt
     make regeneration            # regeneration time constant of latch_10mv at tt and ss, outside CI
     make svg                     # renderings of the committed schematics into doc/schematics
 

@@ -1,6 +1,6 @@
 # latch_10mv
 
-latch_10mv is the plain StrongARM latch of the reference paper (Section II, Fig. 1) with an inverter on each latch output, sized for an offset sigma of 10 mV. The sizing in designs/latch_10mv.tcl was made by hand from equation 5 and the mismatch cards of the combined sky130 library. Thurl's fit and sizer will replace it.
+latch_10mv is the plain StrongARM latch of the reference paper (Section II, Fig. 1) with an inverter on each latch output, sized for an offset sigma of 10 mV. `thurl size latch_10mv` writes its sizing, designs/latch_10mv.tcl, from the target in designs/latch_10mv.targets and the mismatch fit in data/mismatch.tcl. doc/sizing.md gives the rules and doc/prediction.md the prediction against Monte Carlo. latch_30mv (doc/latch_30mv.md) is the same circuit sized for 30 mV.
 
 ![latch_10mv schematic](schematics/latch_10mv.svg)
 
@@ -8,19 +8,17 @@ latch_10mv is the plain StrongARM latch of the reference paper (Section II, Fig.
 
 | device | W x L (um) | units | role |
 |---|---|---|---|
-| Mn1, Mn2 | 0.7 x 0.5 | 2 a side | input pair, common centroid with dummies |
+| Mn1, Mn2 | 0.715 x 0.51 | 2 a side | input pair, common centroid with dummies |
 | Mtail | 0.6 x 0.15 | 1 | clocked tail |
-| Mn3, Mn4 | 0.42 x 0.3 | 1 | latch nMOS |
+| Mn3, Mn4 | 0.42 x 0.29 | 1 | latch nMOS |
 | Mp1, Mp2 | 0.42 x 0.2 | 1 | latch pMOS |
 | Mr1 to Mr4 | 0.42 x 0.15 | 1 | reset of A, A', B, B' |
 | Mon1, Mon2 | 0.42 x 0.15 | 1 | output inverter nMOS |
 | Mop1, Mop2 | 0.42 x 0.4 | 1 | output inverter pMOS |
 
-The card gives 9.68 mV of threshold sigma for one 0.7 x 0.5 um unit, so each side of the pair has 6.85 mV and equation 5 predicts 9.68 mV of offset sigma. The latch nMOS add to that. Each has 25.47 mV of threshold sigma, and its threshold reaches the input with a weight of 0.0865, so each adds 2.20 mV. Every other device adds 0.21 mV or less. The hand calculation in designs/latch_10mv.tcl sums the terms to 10.18 mV, of which the input pair carries 90.5% of the variance and the latch nMOS 9.4%.
+The fit gives 9.49 mV of threshold sigma for one 0.715 x 0.51 um unit, so equation 5 predicts 9.49 mV of offset sigma for two units a side. Each latch nMOS has 26.2 mV of threshold sigma and a weight of -0.085 at the input, and adds 2.23 mV. Each latch pMOS adds 0.18 mV. The prediction is 10.0 mV, of which the latch devices carry 10%. The 1000-sample sigma of the extracted layout is in doc/prediction.md.
 
-The weights were measured on the nominal schematic at tt with a DC source in series with the gate of each device, oriented V(gate) = V(driving net) + delta, at plus and minus 5, 10, 20 and 50 mV, read with added offset ramps of 0.05 mV and 0.005 mV a cycle. For Mn3 and Mn4 the weight stays between 0.0863 and 0.0870 over those shifts. tests/measure.test (latch-weight-1) repeats the Mn3 weight in CI with a 0.2 mV ramp and holds it within 20% (it measures 0.090).
-
-A Monte Carlo run of the schematic at tt, 320 seeds on the offset bench, gave a sigma of 11.02 mV (95% interval 10.16 to 11.87 mV), 8% above the hand calculation. For the first 100 seeds the threshold shift of every instance was read from the sample and multiplied by its weight. This reproduced each sample's offset with a gain of 0.996 and a residual of 0.47 mV rms, most of it from the 1 mV ramp, and gave 12.27 mV of sigma over those seeds against 12.23 mV simulated. The linear terms therefore hold, and the gap to the hand calculation lies in the draws of these seeds, about two standard errors of a 320-sample sigma. These runs were made outside the repository's scripts, on the schematic netlist that `make views` writes, and are not repeated in CI.
+The first sizing of this block was made by hand from the same equation and the card's own formula: a pair of 0.7 x 0.5 um units and latch nMOS of 0.42 x 0.3 um, with a hand prediction of 10.18 mV. The sizer moved the pair to 0.715 x 0.51 um and the latch nMOS to 0.29 um, because it meets the target with the full prediction and holds the latch devices at 10% of the variance. On that hand sizing, a Monte Carlo run of the schematic at tt with 320 seeds gave 11.02 mV (95% interval 10.16 to 11.87 mV). For its first 100 seeds, the threshold shift of every instance times its weight reproduced each sample's offset with a gain of 0.996 and a residual of 0.47 mV rms. Those runs were made outside the repository's scripts and are not repeated.
 
 ## Output stage
 
@@ -28,7 +26,7 @@ Near the trip point A and A' fall together and hover for a nanosecond or more be
 
 The output pMOS is now 0.42 x 0.4 um. Its inverter switches well below the hover level, so an output rises only once its latch node has fallen most of the way to VSS, and the pMOS limits the crowbar current while the node hovers. The load that the delay row assumes is 5 fF on each output, about one sky130_fd_sc_hd input (1.8 fF for a capture latch, 2.3 fF for a gate) and its wire. Output pMOS lengths from 0.25 um to 0.7 um were compared on the extracted netlist before the final sizing. The energy at the worst input changed by little more than 1 fJ from 0.4 um to 0.7 um, and the ss delay grows with the length, so 0.4 um was chosen.
 
-tests/measure.test finds the trip point of a constant input by bisection on the extracted netlist at tt, ss and ff. It then runs the trip point and 5 uV either side for four cycles and fails if the lower of the two outputs ever exceeds VDD/2. At the final sizing the lower output peaks at 0.028 V at tt, 0.043 V at ss and 0.023 V at ff. A second harness, with its own bisection on the second decision and the sign-off's ss models with high R and C, gave 0.049 V at ss. With the output pMOS replaced by 0.84 x 0.15 um in the same netlist, the lower output reaches 1.51 V at ss and the check fails, as it should. With the final latch, the minimum 0.42 x 0.15 um pMOS of the first layout would give 0.74 V at ss, below VDD/2 but with little margin.
+tests/measure.test finds the trip point of a constant input by bisection on the extracted netlist at tt, ss and ff. It then runs the trip point and 5 uV either side for four cycles and fails if the lower of the two outputs ever exceeds VDD/2. With the sizing of `thurl size` the lower output peaks at 0.028 V at tt, 0.044 V at ss and 0.025 V at ff (tests/measure.test at commit 3c0c3ba). The hand sizing gave 0.028, 0.043 and 0.023 V, and on it a second harness, with its own bisection on the second decision and the sign-off's ss models with high R and C, gave 0.049 V at ss. With the output pMOS replaced by 0.84 x 0.15 um in the same netlist, the lower output reaches 1.52 V at ss and the check fails, as it should (both-high-strong). On the hand sizing, the minimum 0.42 x 0.15 um pMOS of the first layout would give 0.74 V at ss, below VDD/2 but with little margin.
 
 ## Regeneration
 
@@ -36,10 +34,10 @@ tests/measure.test finds the trip point of a constant input by bisection on the 
 
 | corner | trip point (mV) | time constant (ps) | fit rms (ps) | input unresolved when CLK falls |
 |---|---|---|---|---|
-| tt | 0.2095 | 188 | 3.3 | far below 0.5 uV |
-| ss | 0.5515 | 314 | 0.8 | 0.26 uV by the fit |
+| tt | 0.2055 | 182 | 0.6 | far below 0.5 uV |
+| ss | 0.5555 | 304 | 5.1 | 0.18 uV by the fit |
 
-A second harness, written apart from the first, used its own bisection and both signs of the input down to 1 uV. It gave 186 ps at tt from the inputs below the trip point, and 283 to 293 ps at ss. At ss it also ran inputs 0.07, 0.14 and 0.28 uV from the trip point, and all of them resolved before CLK fell, the closest 0.35 ns before. A third run, with its own bisection on the second decision to about 0.1 uV, found A and A' still at 0.77 V and 0.74 V 0.2 ns before CLK fell, with both outputs at 0.05 V. The window is therefore an estimate, because the simulation cannot place the trip point more finely than about 0.5 uV. The README's port section gives these figures.
+These figures are from `make regeneration` at commit 7c9c5ed, with the sizing of `thurl size`. The hand sizing gave 188 ps at tt and 314 ps at ss. On the hand sizing, a second harness, written apart from the first, used its own bisection and both signs of the input down to 1 uV. It gave 186 ps at tt from the inputs below the trip point, and 283 to 293 ps at ss. At ss it also ran inputs 0.07, 0.14 and 0.28 uV from the trip point, and all of them resolved before CLK fell, the closest 0.35 ns before. A third run, with its own bisection on the second decision to about 0.1 uV, found A and A' still at 0.77 V and 0.74 V 0.2 ns before CLK fell, with both outputs at 0.05 V. The window is therefore an estimate, because the simulation cannot place the trip point more finely than about 0.5 uV. The README's port section gives these figures.
 
 ## Energy at the trip point
 
@@ -55,9 +53,9 @@ The bench of the first issue alternated INP between INN + 10 mV and INN - 10 mV 
 | 3a | tail 0.6 um instead of 1.0 um | 149.7 | 2.24 |
 | 3b | latch pMOS 0.42 x 0.2 um instead of 0.42 x 0.3 um (commit 1a35bae) | 148.5 | 2.18 |
 
-Step 2 cut the wiring of A and A' from 6.27 and 6.36 fF to 5.63 and 5.88 fF, CLK from 3.39 to 3.16 fF and each output from 1.92 to 1.62 fF, while B and B' rose from 4.8 to 5.1 fF. The expensive wiring is coupling more than fF: zeroing one pair of wiring capacitors at a time in the energy bench showed CLK to A or A' at about 10 fJ a fF and A to A' at about 7 fJ a fF, against about 3 fJ a fF for a latch node to a supply. Several layouts were rejected on the way. Turning every pMOS gate up cut 2.6 fF of wiring, but it moved the nominal trip point to +8 mV and did not lower the energy. Some track orders saved another 0.3 fJ but moved the trip point by about 1 mV. Metal 2 tracks of 0.20 um at 0.40 um pitch saved 1.6 fJ but failed DRC on the via enclosure. A 0.42 um tail gave 148.1 fJ but 2.45 ns at ss, too close to the 2.5 ns limit, and latch pMOS of 0.15 um gave 148.7 fJ. Latch nMOS of 0.2 um saved about 2.5 fJ when their size was edited in the extracted netlist of step 1, but they would raise the offset from the latch devices.
+Step 2 cut the wiring of A and A' from 6.27 and 6.36 fF to 5.63 and 5.88 fF, CLK from 3.39 to 3.16 fF and each output from 1.92 to 1.62 fF, while B and B' rose from 4.8 to 5.1 fF. The expensive wiring is coupling more than fF: zeroing one pair of wiring capacitors at a time in the energy bench showed CLK to A or A' at about 10 fJ a fF and A to A' at about 7 fJ a fF, against about 3 fJ a fF for a latch node to a supply. Several layouts were rejected on the way. Turning every pMOS gate up cut 2.6 fF of wiring, but it moved the nominal trip point to +8 mV and did not lower the energy. Some track orders saved another 0.3 fJ but moved the trip point by about 1 mV. Metal 2 tracks of 0.20 um at 0.40 um pitch saved 1.6 fJ but failed DRC on the via enclosure. A 0.42 um tail gave 148.1 fJ but 2.45 ns at ss, too close to the 2.5 ns limit, and latch pMOS of 0.15 um gave 148.7 fJ. Latch nMOS of 0.2 um saved about 2.5 fJ when their size was edited in the extracted netlist of step 1, but they would raise the offset from the latch devices. The sizer later moved the pair to 0.715 x 0.51 um and the latch nMOS to 0.29 um, which gives 148.8 fJ.
 
-The energy of the final design splits between the supply paths as below, at tt and 10 mV and 0.1 mV from the trip point. The driver figure includes 11.5 fJ a cycle that the bench's two clock inverters draw with no load at all.
+The energy of the hand sizing (commit 1a35bae) splits between the supply paths as below, at tt and 10 mV and 0.1 mV from the trip point. The driver figure includes 11.5 fJ a cycle that the bench's two clock inverters draw with no load at all.
 
 | path | 10 mV (fJ) | 0.1 mV (fJ) |
 |---|---|---|
@@ -72,22 +70,22 @@ While A and A' hover, the latch pMOS conduct from VDD through the latch nMOS, th
 
 ## Measured figures
 
-The extracted figures come from `signoff run signoff/latch_10mv.toml` at commit 1a35bae, on the layout's netlist from Magic (coupling capacitance, no wire resistance, 34.7 fF of wiring in all).
+The extracted figures come from `signoff run signoff/latch_10mv.toml` at commit 3c0c3ba, on the layout's netlist from Magic (coupling capacitance, no wire resistance, 34.7 fF of wiring in all).
 
 | row | limit | extracted | where |
 |---|---|---|---|
-| offset sigma | 7.69 to 14.29 mV | 10.43 mV | tt, 40 samples |
-| delay | at most 2.5 ns | 1.64 / 2.18 / 1.30 ns | tt / ss / ff |
-| energy | at most 150 fJ | 148.5 fJ, 0.1 mV above the trip point | tt |
-| area | at most 250 um2 | 170.5 um2 | bounding box |
+| offset sigma | 7.69 to 14.29 mV | 9.03 mV | tt, 40 samples |
+| delay | at most 2.5 ns | 1.63 / 2.16 / 1.30 ns | tt / ss / ff |
+| energy | at most 150 fJ | 148.8 fJ, 0.1 mV below the trip point | tt |
+| area | at most 250 um2 | 170.8 um2 | bounding box |
 
 The sign-off run ended in SIGNOFF PASS, with DRC and LVS clean. The energy at each input of the bench was:
 
 | input from the trip point (mV) | +10 | -10 | +3 | -3 | +1 | -1 | +0.3 | -0.3 | +0.1 | -0.1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| energy (fJ) | 135.1 | 134.8 | 138.5 | 138.4 | 141.6 | 141.5 | 145.2 | 145.1 | 148.5 | 148.5 |
+| energy (fJ) | 135.5 | 135.2 | 138.8 | 138.7 | 141.9 | 141.8 | 145.5 | 145.4 | 148.8 | 148.8 |
 
-Equation 5 predicts 9.68 mV and the hand calculation with the latch terms 10.18 mV. The 40-sample sigma of 10.43 mV carries an 11% standard error, so it does not yet test the prediction. The 1000-sample run comes with Thurl's fit and the prediction table.
+Thurl predicts 10.0 mV. The 40-sample sigma of 9.03 mV carries an 11% standard error, and doc/prediction.md sets the prediction against 1000 samples. With the hand sizing of commit 1a35bae the same row gave 10.43 mV. The sizes changed by too little to explain a 13% drop, and whether the two layouts hand each device the same draw was not checked, so the difference is not read as an effect of the sizing.
 
 ## Mismatch draws
 
