@@ -23,15 +23,16 @@ set devices {
 }
 
 # OPERATING POINT
-# Nominal schematic at tt with INP = INN = 0.9 V, when A first reaches VDD - |Vthp| after the clock edge
+# Nominal schematic at tt with INP = INN = 0.9 V, when A first reaches VDD - |Vthp| after the clock edge.
+# The currents are the channel currents of both units of Mn1 and of Mn3.
 set operating_point {
     vthp_v    0.711
     time_ns   0.265
     a_v       1.089
     b_v       0.188
     tail_v    0.044
-    i_mn1_ua  10.222
-    i_mn3_ua  9.670
+    i_mn1_ua  13.279
+    i_mn3_ua  9.128
 }
 
 # WEIGHTS

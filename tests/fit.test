@@ -299,6 +299,51 @@ test fit-square-4 {a sweep point fewer fails} -body {
     thurl::fit::parse_square_law $text synthetic.data
 } -returnCodes error -result {synthetic.data: 14 sweep points, not 15}
 
+# SQUARE LAW BY A SECOND SIMULATION
+# One device of the grid, diode-connected at a |Vgs| between two points of the sweep, in a deck of its own.
+# Its current must match the fitted square law, Id = k' W/L / 2 (|Vgs| - vth)^2, within 10%.
+proc drain_current {type w l vgs} {
+    global env
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set work [makeDirectory square_check]
+    set path [file join $work $type.spice]
+    set channel [open $path w]
+    if {$type eq "nfet_01v8"} {
+        set device "Xd g g 0 0 sky130_fd_pr__$type L=$l W=$w nf=1"
+    } else {
+        set device "Xd 0 0 g g sky130_fd_pr__$type L=$l W=$w nf=1"
+    }
+    puts $channel [join [list "* square-law check" ".lib $library tt" ".temp 27" "Vg g 0 $vgs" $device \
+        .control op "echo current = \$&i(Vg)" .endc .end] \n]
+    close $channel
+    set env(OMP_NUM_THREADS) 1
+    set output [exec ngspice -b $path 2>@1]
+    if {![regexp -line {^current = (\S+)$} $output -> current]} {
+        error "no current from $path"
+    }
+    expr {abs($current)}
+}
+
+proc square_law_current {fit type w l vgs} {
+    foreach point [dict get $fit square_law tt $type] {
+        if {[dict get $point w] == $w && [dict get $point l] == $l} {
+            set vth [dict get $point vth]
+            set kprime [expr {[dict get $point kprime_ua] * 1e-6}]
+            return [expr {$kprime * $w / $l / 2 * ($vgs - $vth) ** 2}]
+        }
+    }
+    error "no square law for $type $w x $l um"
+}
+
+foreach {type vgs} {nfet_01v8 0.875 pfet_01v8 1.225} {
+    test fit-square-check-$type "$type 1 x 0.5 um at $vgs V and tt draws the current of its fitted square law within 10%" -body {
+        set fit [thurl::fit::read $fitted]
+        set simulated [drain_current $type 1 0.5 $vgs]
+        set predicted [square_law_current $fit $type 1 0.5 $vgs]
+        list [expr {abs($predicted - $simulated) <= 0.1 * $simulated}] [format "%.3g A against %.3g A" $predicted $simulated]
+    } -match glob -result {1 *}
+}
+
 # MODELS AND RUNS
 test fit-library-1 {a kit without the combined library fails before any run} -setup {
     set saved $env(PDK_ROOT)

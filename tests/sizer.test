@@ -192,19 +192,28 @@ test sizer-write-1 {a written sizing reads back with its sizes and prediction} -
 # bench with INP = INN, must reach the same instant with the same node voltages.
 source [file join $thurl::root tests bench.tcl]
 
-test sizer-deck-1 {latch_10mv: the schematic's bench reaches A = VDD - |Vthp| at the sizer's time, with its B and tail} -body {
+test sizer-deck-1 {latch_10mv: the schematic's bench reaches A = VDD - |Vthp| at the sizer's time, with its B, tail and currents} -body {
     set point [dict get [thurl::design latch_10mv] operating_point]
     set level [expr {1.8 - [dict get $point vthp_v]}]
-    set control [join [list .control "tran 2p 8n" \
+    set device {@m.xdut.x%s.msky130_fd_pr__nfet_01v8[id]}
+    set control [join [list .control \
+        "save v(CLK) v(xdut.A) v(xdut.B) v(xdut.tail) [format $device mn1_1] [format $device mn1_2] [format $device mn3_1]" \
+        "tran 2p 8n" \
         "meas tran t_edge when v(CLK)=0.9 rise=1" \
         "meas tran t_star when v(xdut.A)=$level fall=1" \
         "meas tran b_v find v(xdut.B) at=t_star" \
         "meas tran tail_v find v(xdut.tail) at=t_star" \
+        "let i_pair = [format $device mn1_1] + [format $device mn1_2]" \
+        "meas tran i_mn1 find i_pair at=t_star" \
+        "meas tran i_mn3 find [format $device mn3_1] at=t_star" \
         "let time_ns = (t_star - t_edge) * 1e9" \
-        "echo time_ns = \$&time_ns" "echo b_v = \$&b_v" "echo tail_v = \$&tail_v" .endc] \n]
+        "let i_mn1_ua = i_mn1 * 1e6" \
+        "let i_mn3_ua = i_mn3 * 1e6" \
+        "echo time_ns = \$&time_ns" "echo b_v = \$&b_v" "echo tail_v = \$&tail_v" \
+        "echo i_mn1_ua = \$&i_mn1_ua" "echo i_mn3_ua = \$&i_mn3_ua" .endc] \n]
     lassign [bench::run sizer_deck [bench::deck latch_10mv_energy {} $control]] code output
     set misses {}
-    foreach {name tolerance} {time_ns 0.05 b_v 0.05 tail_v 0.1} {
+    foreach {name tolerance} {time_ns 0.05 b_v 0.05 tail_v 0.1 i_mn1_ua 0.05 i_mn3_ua 0.05} {
         set measured [bench::figure $output $name]
         set expected [dict get $point $name]
         if {abs($measured - $expected) > $tolerance * abs($expected)} {

@@ -240,7 +240,8 @@ proc thurl::sizer::write {path name target devices weights point prediction data
     }
     lappend lines "\}" "" \
         "# OPERATING POINT" \
-        "# Nominal schematic at tt with INP = INN = 0.9 V, when A first reaches VDD - |Vthp| after the clock edge" \
+        "# Nominal schematic at tt with INP = INN = 0.9 V, when A first reaches VDD - |Vthp| after the clock edge." \
+        "# The currents are the channel currents of both units of Mn1 and of Mn3." \
         "set operating_point \{"
     foreach key {vthp_v time_ns a_v b_v tail_v i_mn1_ua i_mn3_ua} {
         lappend lines [format "    %-9s %s" $key [number [dict get $point $key]]]
@@ -349,21 +350,12 @@ proc thurl::sizer::copy {devices suffix input {gate {}}} {
         if {$device eq $gate} {
             lset nets 1 G_$suffix
         }
-        if {$suffix eq "nominal" && $device eq "Mn1"} {
-            lset nets 0 Bd_nominal
-        }
-        if {$suffix eq "nominal" && $device eq "Mn3"} {
-            lset nets 2 Bs_nominal
-        }
         lappend lines [fet_line [dict get $unit name]_$suffix [dict get $unit type] {*}$nets \
             [dict get $unit w] [dict get $unit l]]
     }
     if {$gate ne ""} {
         set driving [dict get [thurl::circuit::devices latch] $gate g]
         lappend lines "Vg_$suffix G_$suffix ${driving}_$suffix $gate_step"
-    }
-    if {$suffix eq "nominal"} {
-        lappend lines "Vmn1_nominal B_nominal Bd_nominal 0" "Vmn3_nominal Bs_nominal B_nominal 0"
     }
     lappend lines "Cp_$suffix OUTP_$suffix 0 5f" "Cn_$suffix OUTN_$suffix 0 5f"
     return $lines
@@ -379,14 +371,29 @@ proc thurl::sizer::deck {library devices vthp} {
         "Vinn INN 0 0.9" "Vinp INP 0 0.9" "Vinq INQ 0 [expr {0.9 + $input_step}]"]
     lappend lines {*}[copy $devices nominal INP] {*}[copy $devices input INQ] \
         {*}[copy $devices mn3 INP Mn3] {*}[copy $devices mp1 INP Mp1]
-    lappend lines .control "tran 2p 4n" \
+    # Channel currents, without the charge that the gate and junction capacitances carry
+    set currents {}
+    foreach unit [thurl::circuit::units latch $devices] {
+        if {[dict get $unit device] in {Mn1 Mn3}} {
+            dict lappend currents [dict get $unit device] \
+                "@m.x[string tolower [dict get $unit name]]_nominal.msky130_fd_pr__nfet_01v8\[id\]"
+        }
+    }
+    set saved {}
+    foreach suffix {nominal input mn3 mp1} {
+        lappend saved v(A_$suffix) v(Ap_$suffix)
+    }
+    lappend lines .control \
+        "save v(CLK_nominal) v(B_nominal) v(tail_nominal) [join $saved] [join [concat {*}[dict values $currents]]]" \
+        "tran 2p 4n" \
         "meas tran t_edge when v(CLK_nominal)=0.9 rise=1" \
         "meas tran t_star when v(A_nominal)=[expr {1.8 - $vthp}] fall=1" \
         "meas tran a_v find v(A_nominal) at=t_star" \
         "meas tran b_v find v(B_nominal) at=t_star" \
         "meas tran tail_v find v(tail_nominal) at=t_star" \
-        "meas tran i_mn1 find i(Vmn1_nominal) at=t_star" \
-        "meas tran i_mn3 find i(Vmn3_nominal) at=t_star" \
+        "let i_pair = [join [dict get $currents Mn1] { + }]" \
+        "meas tran i_mn1 find i_pair at=t_star" \
+        "meas tran i_mn3 find [join [dict get $currents Mn3] { + }] at=t_star" \
         "let d_input = v(Ap_input) - v(A_input)" \
         "let d_mn3 = v(Ap_mn3) - v(A_mn3)" \
         "let d_mp1 = v(Ap_mp1) - v(A_mp1)" \

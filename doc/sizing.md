@@ -26,7 +26,7 @@ The misses come from the form, not from the search. The card's nfet term carries
 
 The hand check of the fit (tests/fit.test, fit-card-1 to fit-card-4) takes the card's own formula, 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8 over sqrt(W L), times the nfet geometry factor. The test reads the constants from the card. At 1 x 0.5 um the card gives 7.15 mV and the fit 7.08 mV. At 4 x 1 um for the pfet the card gives 2.93 mV and the fit 2.90 mV. Both are within the 10% that the check allows.
 
-The same command fits the square law of each grid geometry at tt (27 C), ss (100 C) and ff (-40 C) from nominal I-V points of the diode-connected device. The nfet points lie between 0.7 and 1.1 V of |Vgs|, around the bias of the input pair. The pfet points lie between 1.0 and 1.4 V, because a pfet of 0.5 um or longer is still in weak inversion below about 1.1 V, where a square law gives no usable threshold. The fit stores the threshold and k' = beta L / W. The plain latch uses only the pfet threshold, which places the instant at which its operating point is read. The equation 14 sizer of the spread comparator will use the rest.
+The same command fits the square law of each grid geometry at tt (27 C), ss (100 C) and ff (-40 C) from nominal I-V points of the diode-connected device. The nfet points lie between 0.7 and 1.1 V of |Vgs|, around the bias of the input pair. The pfet points lie between 1.0 and 1.4 V, because a pfet of 0.5 um or longer is still in weak inversion below about 1.1 V, where a square law gives no usable threshold. The fit stores the threshold and k' = beta L / W. fit-square-check-nfet_01v8 and fit-square-check-pfet_01v8 (tests/fit.test) simulate a 1 x 0.5 um device of each type in a deck of their own, at a |Vgs| halfway between two sweep points (0.875 V and 1.225 V), and hold its current to the fitted square law within 10%. At tt they agree within 1%. The plain latch uses only the pfet threshold, which places the instant at which its operating point is read. The equation 14 sizer of the spread comparator will use the rest.
 
 A fit makes five ngspice runs, started together with one thread each. A mismatch run holds about 2.7 GB, because ngspice copies the kit's binned models into every instance. On this machine one fit took 20.4 s of wall time and 40 s of user CPU time (`/usr/bin/time tclsh bin/thurl fit` on 8 cores). That is twice the 20 CPU seconds of the plan's run-time budget. The time of the fit and both sizings on two cores is in doc/prediction.md.
 
@@ -51,7 +51,7 @@ The plan names the decision instant of the paper, when A first reaches VDD - |Vt
 
 Each weight depends on the sizes, so Thurl repeats the sizing with the weights of the last deck until the sizes stop changing. latch_10mv settled after three decks and latch_30mv after two.
 
-Two tests hold this step to a second simulation. latch-weight-1 (tests/measure.test) puts 20 mV either way in series with the gate of Mn3 on the schematic's offset bench, with a final ramp of 0.2 mV a cycle, and holds the offset change within 20% of Thurl's weight. sizer-deck-1 (tests/sizer.test) runs the schematic's energy bench with INP = INN and holds the time at which A reaches VDD - |Vthp|, and B and the tail at that time, to the operating point in the sizing file.
+Two tests hold this step to a second simulation. latch-weight-1 (tests/measure.test) puts 20 mV either way in series with the gate of Mn3 on the schematic's offset bench, with a final ramp of 0.2 mV a cycle, and holds the offset change within 20% of Thurl's weight. sizer-deck-1 (tests/sizer.test) runs the schematic's energy bench with INP = INN and holds the time at which A reaches VDD - |Vthp|, and B, the tail and the channel currents of Mn1 and Mn3 at that time, to the operating point in the sizing file. The currents are channel currents, read from the devices, because at that instant the capacitances of the pair carry a third of the current at its drains.
 
 ## Sizings
 
