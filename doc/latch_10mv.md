@@ -97,4 +97,4 @@ The layout is mirror-symmetric about the axis of the input pair, because the ext
 
 ## Run time
 
-At commit 3aef557 one offset sample on the extracted netlist took 4.6 s of CPU time, against the plan's budget of 7 s for a latch sample. It was measured with `/usr/bin/time signoff sim signoff/latch_10mv.toml offset --samples N --corner tt` for N = 2 and N = 6, and taken as the difference over four samples. The energy bench now runs 27 transients instead of one, about 9 s on the extracted netlist. `.ci/run` on a clean clone, limited to 2 cores with `taskset`, took 4 min 16 s at commit 37e3b6b.
+At commit 3aef557 one offset sample on the extracted netlist took 4.6 s of CPU time, against the plan's budget of 7 s for a latch sample. It was measured with `/usr/bin/time signoff sim signoff/latch_10mv.toml offset --samples N --corner tt` for N = 2 and N = 6, and taken as the difference over four samples. The energy bench now runs 27 transients instead of one, about 9 s on the extracted netlist. `.ci/run` on a clean clone, limited to 2 cores with `taskset`, took 4 min 16 s at commit 37e3b6b, with latch_10mv alone. With the fit, both sizings and latch_30mv it took 8 min 34 s at commit a7f79cb.

@@ -28,7 +28,7 @@ The hand check of the fit (tests/fit.test, fit-card-1 to fit-card-4) takes the c
 
 The same command fits the square law of each grid geometry at tt (27 C), ss (100 C) and ff (-40 C) from nominal I-V points of the diode-connected device. The nfet points lie between 0.7 and 1.1 V of |Vgs|, around the bias of the input pair. The pfet points lie between 1.0 and 1.4 V, because a pfet of 0.5 um or longer is still in weak inversion below about 1.1 V, where a square law gives no usable threshold. The fit stores the threshold and k' = beta L / W. fit-square-check-nfet_01v8 and fit-square-check-pfet_01v8 (tests/fit.test) simulate a 1 x 0.5 um device of each type in a deck of their own, at a |Vgs| halfway between two sweep points (0.875 V and 1.225 V), and hold its current to the fitted square law within 10%. At tt they agree within 1%. The plain latch uses only the pfet threshold, which places the instant at which its operating point is read. The equation 14 sizer of the spread comparator will use the rest.
 
-A fit makes five ngspice runs, started together with one thread each. A mismatch run holds about 2.7 GB, because ngspice copies the kit's binned models into every instance. On this machine one fit took 20.4 s of wall time and 40 s of user CPU time (`/usr/bin/time tclsh bin/thurl fit` on 8 cores). That is twice the 20 CPU seconds of the plan's run-time budget. The time of the fit and both sizings on two cores is in doc/prediction.md.
+A fit makes five ngspice runs, started together with one thread each. A mismatch run holds about 2.7 GB, because ngspice copies the kit's binned models into every instance. On this machine one fit took 20.4 s of wall time and 40 s of user CPU time (`/usr/bin/time tclsh bin/thurl fit` on 8 cores). That is twice the 20 CPU seconds that the architecture plan budgets for the fit (section Run-time budget). The time of the fit and both sizings on two cores is in doc/prediction.md.
 
 ## Sizing the plain latch
 
@@ -41,13 +41,13 @@ designs/NAME.targets gives the topology and the target sigma. Thurl sizes the la
 | Mn3, Mn4 | 0.42 um wide, the shortest L that keeps the latch devices within 10% of the target's variance |
 | Mp1, Mp2, Mr1 to Mr4, output inverters | the sizes at which latch_10mv met its delay, energy and output rows |
 
-The aspect of the pair sets its current, so both sizings keep the operating point at which the tail, latch and reset devices were set for delay and energy, and only the area of the unit follows the target. The latch share of 10% leaves half of the plan's 20% for the error of the weights. Sizes are snapped to the 5 nm grid. A target that needs a unit narrower than 0.42 um, a pair larger than four units of the largest unit in the grid, or a latch nMOS longer than the grid, stops `thurl size` with an error that says which.
+The aspect of the pair sets its current, so both sizings keep the operating point at which the tail, latch and reset devices were set for delay and energy, and only the area of the unit follows the target. The latch share of 10% leaves half of the 20% that the architecture plan allows (section Sizing the plain latch) for the error of the weights. Sizes are snapped to the 5 nm grid. A target that needs a unit narrower than 0.42 um, a pair larger than four units of the largest unit in the grid, or a latch nMOS longer than the grid, stops `thurl size` with an error that says which.
 
 ### Weights of the latch devices
 
 Thurl writes its own deck of the candidate with four copies of the latch, each with its own two-inverter clock driver: the nominal latch, the latch with INP raised by 10 uV, and the latch with a 0.1 mV source in series with the gate of Mn3 or of Mp1, oriented V(gate) = V(driving net) + delta. One transient at tt runs all four. When the differential of A and A' of the raised-input copy reaches 0.1 V, the differential of each gate copy over that of the input copy, scaled by the two steps, is the device's weight at the input. The weight is written as the offset change per volt of the gate source. A threshold rise moves the offset by minus the weight.
 
-The plan names the decision instant of the paper, when A first reaches VDD - |Vthp|, for this ratio. At that instant Mn3 still works as a cascode on B and the latch pMOS have not yet conducted. On the latch_10mv schematic of commit ddb684a, the same four copies read when A first reached 1.35 V (|Vthp| taken as 0.45 V, before the fit existed) gave 0.059 for Mn3 and almost nothing for Mp1, while the offset bench with gate sources had measured 0.0865 and 0.0103 (doc/latch_10mv.md of that commit). Read as the latch regenerates, the ratios settled at 0.0850 to 0.0860 for Mn3 and 0.0097 to 0.0103 for Mp1 once the differential passed 10 mV. These readings were made outside the repository's scripts. Thurl therefore reads the weights at 0.1 V of differential, and stores the operating point at the paper's instant beside them.
+The architecture plan (section Sizing the plain latch) refers the latch devices through the ratio of their transconductances at the decision instant of the paper, when A first reaches VDD - |Vthp|. At that instant Mn3 still works as a cascode on B and the latch pMOS have not yet conducted. On the latch_10mv schematic of commit ddb684a, the same four copies read when A first reached 1.35 V (|Vthp| taken as 0.45 V, before the fit existed) gave 0.059 for Mn3 and almost nothing for Mp1, while the offset bench with gate sources had measured 0.0865 and 0.0103 (doc/latch_10mv.md of that commit). Read as the latch regenerates, the ratios settled at 0.0850 to 0.0860 for Mn3 and 0.0097 to 0.0103 for Mp1 once the differential passed 10 mV. These readings were made outside the repository's scripts. Thurl therefore reads the weights at 0.1 V of differential, and stores the operating point at the paper's instant beside them.
 
 Each weight depends on the sizes, so Thurl repeats the sizing with the weights of the last deck until the sizes stop changing. latch_10mv settled after three decks and latch_30mv after two.
 
@@ -74,7 +74,7 @@ In latch_30mv the pair is small, so Mn3 weighs more at the input, but its target
 
 ## Prediction against Monte Carlo
 
-Against 1000 samples of each extracted layout at tt, the prediction lies 7.5% under the measured 10.82 mV of latch_10mv and 3.4% under the 31.11 mV of latch_30mv (doc/prediction.md, `make mc1000` at commit 3c0c3ba). Both are inside the 30% of the proof and the 10% that we aim for.
+Against 1000 samples of each extracted layout at tt, the prediction lies 7.5% under the measured 10.82 mV of latch_10mv and 3.4% under the 31.11 mV of latch_30mv (doc/prediction.md, `make mc1000` at commit 3c0c3ba). Both are inside the 30% of the proof and the 10% that we aim for. `make mc1000` took about 7 minutes a block on this machine's 8 cores.
 
 For latch_10mv we looked at where the 7.5% comes from. The same 1000 seeds on the schematic gave 9.80 mV, and the prediction lies 2.0% above that (`signoff sim signoff/latch_10mv.toml offset --samples 1000 --corner tt --schematic` at commit 7c9c5ed, whose sizing is that of 3c0c3ba). The schematic and the extracted netlist take different draws for the same seed, so the two figures are independent, each with a 2.2% standard error. The layout therefore raises the sigma by about 10%. Gate sources of plus and minus 20 or 50 mV on the extracted netlist, with the 0.2 mV final ramp of latch-weight-1, gave these weights:
 
