@@ -145,8 +145,8 @@ test report-proof-4 {a sample file of the wrong size fails} -setup {
 test report-proof-5 {a sizing with no prediction fails} -setup {
     set thurl::report::proof_samples 4
     set root [proof_root bare $cases/proof.tcl 10.0]
-    set channel [open $cases/no_prediction.tcl]
-    set text [string map {no_prediction proof} [read $channel]]
+    set channel [open $cases/proof.tcl]
+    regexp {^(.*?)set prediction} [read $channel] -> text
     close $channel
     set channel [open $root/designs/proof.tcl w]
     puts $channel $text

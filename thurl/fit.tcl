@@ -679,31 +679,8 @@ proc thurl::fit::read {path} {
     variable lengths
     variable corners
 
-    if {![file readable $path]} {
-        fail_file $path "no such fit file"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-
-    # A safe interpreter, so that the file can only set variables
-    set slave [interp create -safe]
-    set result {}
-    try {
-        $slave eval $text
-        foreach key {samples seed widths lengths mismatch measured misses square_law} {
-            if {![$slave eval [list info exists $key]]} {
-                fail_file $path "sets no '$key'"
-            }
-            dict set result $key [$slave eval [list set $key]]
-        }
-    } trap {THURL FIT} {message options} {
-        return -options $options $message
-    } on error {message} {
-        fail_file $path "garbled: $message"
-    } finally {
-        interp delete $slave
-    }
+    set result [thurl::read_settings $path fit \
+        {samples seed widths lengths mismatch measured misses square_law} {} {THURL FIT}]
 
     # Grid
     foreach key {samples seed} {

@@ -15,41 +15,17 @@ proc thurl::sizing::on_grid {value} {
     expr {abs($value / $grid - round($value / $grid)) < 1e-6}
 }
 
-# Run the file in a safe interpreter so that it can only set variables
 proc thurl::sizing::read {path} {
     variable min_width
     variable min_length
     variable min_pair_units
 
-    if {![file readable $path]} {
-        fail $path "no such sizing file"
+    set optional {target_mv operating_point weights prediction}
+    set settings [thurl::read_settings $path sizing {block topology devices} $optional {THURL SIZING}]
+    foreach key {block topology devices} {
+        set $key [dict get $settings $key]
     }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-
-    set slave [interp create -safe]
-    try {
-        $slave eval $text
-        foreach key {block topology devices} {
-            if {![$slave eval [list info exists $key]]} {
-                fail $path "sets no '$key'"
-            }
-            set $key [$slave eval [list set $key]]
-        }
-        set extra {}
-        foreach key {target_mv operating_point weights prediction} {
-            if {[$slave eval [list info exists $key]]} {
-                dict set extra $key [$slave eval [list set $key]]
-            }
-        }
-    } trap {THURL SIZING} {message options} {
-        return -options $options $message
-    } on error {message} {
-        fail $path "garbled: $message"
-    } finally {
-        interp delete $slave
-    }
+    set extra [dict remove $settings block topology devices]
 
     set expected [file rootname [file tail $path]]
     if {$block ne $expected} {

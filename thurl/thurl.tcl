@@ -9,6 +9,40 @@ foreach part {circuit sizing fit sizer report schematic benches layout} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
+# The variables that a generated file sets, read in a safe interpreter so that the file can run nothing else
+proc thurl::read_settings {path kind required optional code} {
+    if {![file readable $path]} {
+        error "$path: no such $kind file" {} $code
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    set slave [interp create -safe]
+    try {
+        $slave eval $text
+        set result {}
+        foreach key $required {
+            if {![$slave eval [list info exists $key]]} {
+                error "$path: sets no '$key'" {} $code
+            }
+            dict set result $key [$slave eval [list set $key]]
+        }
+        foreach key $optional {
+            if {[$slave eval [list info exists $key]]} {
+                dict set result $key [$slave eval [list set $key]]
+            }
+        }
+    } trap $code {message options} {
+        return -options $options $message
+    } on error {message} {
+        error "$path: garbled: $message" {} $code
+    } finally {
+        interp delete $slave
+    }
+    return $result
+}
+
 proc thurl::design {name} {
     variable root
     thurl::sizing::read [file join $root designs $name.tcl]
