@@ -3,12 +3,13 @@ BENCHES := offset delay energy
 NAME ?= latch_10mv
 
 THURL := tclsh bin/thurl
-XSCHEM := xschem -n -s -q -x --rcfile build/xschem/xschemrc
+# Every block has its own schematic and layout folders, so that make -j shares no file between blocks
+XSCHEM = xschem -n -s -q -x --rcfile build/xschem/$*/xschemrc
 VIEWS := $(foreach name,$(BLOCKS),$(name) $(BENCHES:%=tb_$(name)_%))
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views svg test check signoff fit sizes prediction mc1000 fit-size-time update-sizes \
+.PHONY: all views svg test check signoff fit sizes prediction mc1000 fit-size-time update-sizes fixtures \
 	$(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) $(BLOCKS:%=svg-%) $(BLOCKS:%=mc1000-%) update-views regeneration clean
 
 all: signoff
@@ -36,17 +37,28 @@ fit-size-time:
 views: views-$(NAME)
 
 $(BLOCKS:%=views-%): views-%:
-	$(THURL) schematic $* build/xschem
+	$(THURL) schematic $* build/xschem/$*
 	mkdir -p build/netlist build/benches
-	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice build/xschem/$*.sch
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice build/xschem/$*/$*.sch
 	for bench in $(BENCHES); do \
-		$(XSCHEM) -o build/benches -N $*_$$bench.spice build/xschem/tb_$*_$$bench.sch || exit 1; \
+		$(XSCHEM) -o build/benches -N $*_$$bench.spice build/xschem/$*/tb_$*_$$bench.sch || exit 1; \
 	done
-	$(THURL) layout $* build/layout build/gds
+	$(THURL) layout $* build/layout/$* build/gds
 
 update-views:
 	for name in $(BLOCKS); do $(THURL) schematic $$name xschem || exit 1; done
 	$(call render,xschem,doc/schematics,$(VIEWS))
+
+# FIXTURES of the schematic comparison, from the committed views of latch_10mv. The path comments that
+# xschem writes name the checkout, so they are left out.
+fixtures:
+	mkdir -p tests/fixtures/netlists
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o tests/fixtures/netlists \
+		-N latch_10mv.spice xschem/latch_10mv.sch
+	for view in $(BENCHES:%=tb_latch_10mv_%); do \
+		xschem -n -s -q -x --rcfile xschem/xschemrc -o tests/fixtures/netlists -N $$view.spice xschem/$$view.sch || exit 1; \
+	done
+	sed -i '/^\*\* s[cy][hm]_path: /d' tests/fixtures/netlists/*.spice
 
 # RENDERINGS
 # render FROM, INTO, VIEWS: an SVG of each schematic, headed by the command that made it
@@ -65,7 +77,7 @@ svg:
 	$(call render,xschem,doc/schematics,$(VIEWS))
 
 $(BLOCKS:%=svg-%): svg-%: views-%
-	$(call render,build/xschem,build/svg,$* $(BENCHES:%=tb_$*_%))
+	$(call render,build/xschem/$*,build/svg,$* $(BENCHES:%=tb_$*_%))
 
 # SIGN-OFF
 signoff: $(BLOCKS:%=signoff-%)

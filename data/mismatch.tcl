@@ -1,60 +1,56 @@
-# Written by thurl fit (tclsh bin/thurl fit) from the combined sky130 library, section tt_mm, seed 1; do not edit
+# Written by thurl fit (tclsh bin/thurl fit) from the combined sky130 library, section tt_mm; do not edit
 set samples 200
-set seed 1
+set seeds {nfet_01v8 1 pfet_01v8 2}
 set widths {0.42 0.6 1 4}
 set lengths {0.15 0.25 0.5 1}
 
-# Threshold sigma (mV) = avt_mv_um (1 + kl/L) (1 + kw/W) / sqrt(W L), with W, L, kl and kw in um
+# Threshold sigma (mV) = avt_mv_um (1 + kl/L) (1 + kw/W) (1 + ka/(W L)) / sqrt(W L), with W and L in um,
+# and a term that a type's entry lacks is not in its form
 set mismatch {
-    nfet_01v8 {avt_mv_um 2.261 kl 0.1853 kw 0.6148 worst_residual 0.1969}
-    pfet_01v8 {avt_mv_um 5.929 kl -0.0258 kw 0.0126 worst_residual -0.1051}
+    nfet_01v8 {avt_mv_um 3.381 kl 0.0267 kw 0.1448 ka 0.1091 worst_residual 0.0838}
+    pfet_01v8 {avt_mv_um 6.194 kl -0.0317 worst_residual -0.0901}
 }
 
 set measured {
     nfet_01v8 {
-        {w 0.42 l 0.15 sigma_mv 57.66 fitted_mv 49.61 residual 0.1621}
-        {w 0.42 l 0.25 sigma_mv 32.26 fitted_mv 29.94 residual 0.0776}
-        {w 0.42 l 0.5 sigma_mv 16.19 fitted_mv 16.66 residual -0.0285}
-        {w 0.42 l 1 sigma_mv 8.618 fitted_mv 10.19 residual -0.1542}
-        {w 0.6 l 0.15 sigma_mv 35.67 fitted_mv 34.11 residual 0.0457}
-        {w 0.6 l 0.25 sigma_mv 21.91 fitted_mv 20.58 residual 0.0644}
-        {w 0.6 l 0.5 sigma_mv 10.52 fitted_mv 11.46 residual -0.0813}
-        {w 0.6 l 1 sigma_mv 7.127 fitted_mv 7.006 residual 0.0173}
-        {w 1 l 0.15 sigma_mv 20.53 fitted_mv 21.07 residual -0.0259}
-        {w 1 l 0.25 sigma_mv 11.84 fitted_mv 12.72 residual -0.0685}
-        {w 1 l 0.5 sigma_mv 6.976 fitted_mv 7.078 residual -0.0143}
-        {w 1 l 1 sigma_mv 4.323 fitted_mv 4.328 residual -0.0012}
-        {w 4 l 0.15 sigma_mv 6.282 fitted_mv 7.528 residual -0.1655}
-        {w 4 l 0.25 sigma_mv 4.437 fitted_mv 4.542 residual -0.0232}
-        {w 4 l 0.5 sigma_mv 2.71 fitted_mv 2.528 residual 0.0717}
-        {w 4 l 1 sigma_mv 1.85 fitted_mv 1.546 residual 0.1969}
+        {w 0.42 l 0.15 sigma_mv 57.66 fitted_mv 58.32 residual -0.0114}
+        {w 0.42 l 0.25 sigma_mv 32.26 fitted_mv 31.68 residual 0.0184}
+        {w 0.42 l 0.5 sigma_mv 16.19 fitted_mv 15.89 residual 0.0191}
+        {w 0.42 l 1 sigma_mv 8.618 fitted_mv 9.076 residual -0.0504}
+        {w 0.6 l 0.15 sigma_mv 35.67 fitted_mv 36.47 residual -0.0221}
+        {w 0.6 l 0.25 sigma_mv 21.91 fitted_mv 20.72 residual 0.0571}
+        {w 0.6 l 0.5 sigma_mv 10.52 fitted_mv 11.01 residual -0.0441}
+        {w 0.6 l 1 sigma_mv 7.127 fitted_mv 6.576 residual 0.0838}
+        {w 1 l 0.15 sigma_mv 20.53 fitted_mv 20.34 residual 0.0090}
+        {w 1 l 0.25 sigma_mv 11.84 fitted_mv 12.31 residual -0.0379}
+        {w 1 l 0.5 sigma_mv 6.976 fitted_mv 7.026 residual -0.0071}
+        {w 1 l 1 sigma_mv 4.323 fitted_mv 4.408 residual -0.0194}
+        {w 4 l 0.15 sigma_mv 6.282 fitted_mv 6.299 residual -0.0027}
+        {w 4 l 0.25 sigma_mv 4.437 fitted_mv 4.302 residual 0.0314}
+        {w 4 l 0.5 sigma_mv 2.71 fitted_mv 2.753 residual -0.0156}
+        {w 4 l 1 sigma_mv 1.85 fitted_mv 1.848 residual 0.0014}
     }
     pfet_01v8 {
-        {w 0.42 l 0.15 sigma_mv 21.2 fitted_mv 20.14 residual 0.0526}
-        {w 0.42 l 0.25 sigma_mv 17.45 fitted_mv 16.9 residual 0.0328}
-        {w 0.42 l 0.5 sigma_mv 12.73 fitted_mv 12.64 residual 0.0075}
-        {w 0.42 l 1 sigma_mv 8.214 fitted_mv 9.179 residual -0.1051}
-        {w 0.6 l 0.15 sigma_mv 16.5 fitted_mv 16.71 residual -0.0122}
-        {w 0.6 l 0.25 sigma_mv 15.36 fitted_mv 14.02 residual 0.0959}
-        {w 0.6 l 0.5 sigma_mv 9.973 fitted_mv 10.48 residual -0.0485}
-        {w 0.6 l 1 sigma_mv 7.809 fitted_mv 7.613 residual 0.0258}
-        {w 1 l 0.15 sigma_mv 12.31 fitted_mv 12.83 residual -0.0409}
-        {w 1 l 0.25 sigma_mv 10.8 fitted_mv 10.77 residual 0.0034}
-        {w 1 l 0.5 sigma_mv 8.179 fitted_mv 8.052 residual 0.0158}
-        {w 1 l 1 sigma_mv 5.706 fitted_mv 5.848 residual -0.0243}
-        {w 4 l 0.15 sigma_mv 5.848 fitted_mv 6.357 residual -0.0801}
-        {w 4 l 0.25 sigma_mv 5.629 fitted_mv 5.334 residual 0.0553}
-        {w 4 l 0.5 sigma_mv 4.035 fitted_mv 3.988 residual 0.0117}
-        {w 4 l 1 sigma_mv 2.986 fitted_mv 2.897 residual 0.0307}
+        {w 0.42 l 0.15 sigma_mv 20.79 fitted_mv 19.46 residual 0.0686}
+        {w 0.42 l 0.25 sigma_mv 16.75 fitted_mv 16.69 residual 0.0035}
+        {w 0.42 l 0.5 sigma_mv 12.78 fitted_mv 12.66 residual 0.0093}
+        {w 0.42 l 1 sigma_mv 9.911 fitted_mv 9.254 residual 0.0710}
+        {w 0.6 l 0.15 sigma_mv 16.05 fitted_mv 16.28 residual -0.0142}
+        {w 0.6 l 0.25 sigma_mv 12.74 fitted_mv 13.96 residual -0.0874}
+        {w 0.6 l 0.5 sigma_mv 9.637 fitted_mv 10.59 residual -0.0901}
+        {w 0.6 l 1 sigma_mv 7.613 fitted_mv 7.742 residual -0.0166}
+        {w 1 l 0.15 sigma_mv 12.16 fitted_mv 12.61 residual -0.0353}
+        {w 1 l 0.25 sigma_mv 11.04 fitted_mv 10.82 residual 0.0211}
+        {w 1 l 0.5 sigma_mv 8.457 fitted_mv 8.203 residual 0.0309}
+        {w 1 l 1 sigma_mv 6.255 fitted_mv 5.997 residual 0.0430}
+        {w 4 l 0.15 sigma_mv 6.376 fitted_mv 6.305 residual 0.0112}
+        {w 4 l 0.25 sigma_mv 5.532 fitted_mv 5.408 residual 0.0229}
+        {w 4 l 0.5 sigma_mv 4.159 fitted_mv 4.102 residual 0.0140}
+        {w 4 l 1 sigma_mv 2.892 fitted_mv 2.999 residual -0.0354}
     }
 }
 
-set misses {
-    {type nfet_01v8 w 0.42 l 0.15 sigma_mv 57.66 fitted_mv 49.61 residual 0.1621}
-    {type nfet_01v8 w 0.42 l 1 sigma_mv 8.618 fitted_mv 10.19 residual -0.1542}
-    {type nfet_01v8 w 4 l 0.15 sigma_mv 6.282 fitted_mv 7.528 residual -0.1655}
-    {type nfet_01v8 w 4 l 1 sigma_mv 1.85 fitted_mv 1.546 residual 0.1969}
-}
+set misses {}
 
 # vth is a magnitude (V) for pfet_01v8 too, and kprime_ua is beta L / W (uA/V^2)
 set square_law {

@@ -69,17 +69,21 @@ proc square_law_data {vth beta} {
     join $lines \n
 }
 
-# Tables of a fit file, with A_VT 3, kL 0.1 and kW 0.2 for both types
+# Tables of a fit file, with A_VT 3 and each term of a type's form at 0.1
 proc tables {} {
     set mismatch {}
     set measured {}
     set square_law {}
     foreach type $thurl::fit::types {
-        dict set mismatch $type {avt_mv_um 3 kl 0.1000 kw 0.2000 worst_residual 0.0500}
+        set terms {}
+        foreach term [dict get $thurl::fit::forms $type] {
+            dict set terms $term 0.1000
+        }
+        dict set mismatch $type [list avt_mv_um 3 {*}$terms worst_residual 0.0500]
         set rows {}
         foreach w $thurl::fit::widths {
             foreach l $thurl::fit::lengths {
-                set sigma [thurl::fit::model 3 0.1 0.2 $w $l]
+                set sigma [thurl::fit::model 3 $terms $w $l]
                 lappend rows [list w $w l $l sigma_mv [thurl::fit::digits $sigma] fitted_mv [thurl::fit::digits $sigma] residual 0.0000]
             }
         }
@@ -138,44 +142,91 @@ test fit-card-2 {the card gives 7.15 mV for nfet 1 x 0.5 um and 2.93 mV for pfet
     list [format %.2f [card nfet_01v8 1 0.5]] [format %.2f [card pfet_01v8 4 1]]
 } -result {7.15 2.93}
 
-test fit-card-3 {the fitted nfet sigma at 1 x 0.5 um is within 10% of the card} -body {
-    set fit [thurl::fit::read $fitted]
-    set ratio [expr {[thurl::fit::sigma $fit nfet_01v8 1 0.5] / [card nfet_01v8 1 0.5]}]
-    expr {abs($ratio - 1) < 0.1 ? "within" : "off by [format %+.1f%% [expr {100 * ($ratio - 1)}]]"}
-} -result within
+test fit-card-5 {the card gives 55.45 mV for nfet 0.42 x 0.15 um and 1.84 mV for nfet 4 x 1 um} -body {
+    list [format %.2f [card nfet_01v8 0.42 0.15]] [format %.2f [card nfet_01v8 4 1]]
+} -result {55.45 1.84}
 
-test fit-card-4 {the fitted pfet sigma at 4 x 1 um is within 10% of the card} -body {
-    set fit [thurl::fit::read $fitted]
-    set ratio [expr {[thurl::fit::sigma $fit pfet_01v8 4 1] / [card pfet_01v8 4 1]}]
+# The fitted sigma of the project's fit file against the card
+proc against_card {type w l} {
+    set fit [thurl::fit::read $::fitted]
+    set ratio [expr {[thurl::fit::sigma $fit $type $w $l] / [card $type $w $l]}]
     expr {abs($ratio - 1) < 0.1 ? "within" : "off by [format %+.1f%% [expr {100 * ($ratio - 1)}]]"}
-} -result within
+}
+
+foreach {name type w l} {
+    3 nfet_01v8 1 0.5
+    4 pfet_01v8 4 1
+    6 nfet_01v8 0.42 0.15
+    7 nfet_01v8 4 1
+    8 pfet_01v8 0.42 0.15
+} {
+    test fit-card-$name "the fitted $type sigma at $w x $l um is within 10% of the card" -body {
+        against_card $type $w $l
+    } -result within
+}
 
 # FIT
-test fit-pelgrom-1 {points on the model give back its coefficient and terms} -body {
+# Every grid point on the model of the given coefficient and terms
+proc on_model {avt terms} {
     set points {}
     foreach w $thurl::fit::widths {
         foreach l $thurl::fit::lengths {
-            lappend points [list $w $l [thurl::fit::model 3.2 0.08 0.25 $w $l]]
+            lappend points [list $w $l [thurl::fit::model $avt $terms $w $l]]
         }
     }
-    set fit [thurl::fit::pelgrom $points]
-    lmap key {avt_mv_um kl kw} {format %.4f [dict get $fit $key]}
-} -result {3.2000 0.0800 0.2500}
+    return $points
+}
 
-test fit-pelgrom-2 {a plain Pelgrom law gives no length or width term} -body {
-    set points {}
-    foreach w $thurl::fit::widths {
-        foreach l $thurl::fit::lengths {
-            lappend points [list $w $l [expr {5.0 / sqrt($w * $l)}]]
-        }
-    }
-    set fit [thurl::fit::pelgrom $points]
-    lmap key {avt_mv_um kl kw} {thurl::fit::decimals [dict get $fit $key]}
-} -result {5.0000 0.0000 0.0000}
+test fit-forms-1 {nfet_01v8 is fitted with the three factors of its card and pfet_01v8 with the length term alone} -body {
+    set thurl::fit::forms
+} -result {nfet_01v8 {kl kw ka} pfet_01v8 {kl}}
 
-test fit-pelgrom-3 {two points are too few} -body {
-    thurl::fit::pelgrom {{0.42 0.15 50} {4 1 2}}
-} -returnCodes error -result {thurl fit: 2 points, fewer than the 3 a fit of A_VT, kL and kW needs}
+test fit-pelgrom-1 {points on the nfet form give back its coefficient and three terms} -body {
+    set fit [thurl::fit::pelgrom [on_model 3.2 {kl 0.08 kw 0.25 ka 0.05}] {kl kw ka}]
+    lmap key {avt_mv_um kl kw ka} {format %.4f [dict get $fit $key]}
+} -result {3.2000 0.0800 0.2500 0.0500}
+
+test fit-pelgrom-4 {points on the pfet form give back its coefficient and length term} -body {
+    set fit [thurl::fit::pelgrom [on_model 6.0 {kl -0.03}] {kl}]
+    list [dict keys $fit] [lmap key {avt_mv_um kl} {format %.4f [dict get $fit $key]}]
+} -result {{avt_mv_um kl} {6.0000 -0.0300}}
+
+test fit-pelgrom-2 {a plain Pelgrom law gives no geometry term} -body {
+    set fit [thurl::fit::pelgrom [on_model 5.0 {}] {kl kw ka}]
+    lmap key {avt_mv_um kl kw ka} {thurl::fit::decimals [dict get $fit $key]}
+} -result {5.0000 0.0000 0.0000 0.0000}
+
+test fit-pelgrom-3 {four points are too few for A_VT and three terms} -body {
+    thurl::fit::pelgrom [lrange [on_model 3.2 {kl 0.08 kw 0.25 ka 0.05}] 0 3] {kl kw ka}
+} -returnCodes error -result {thurl fit: 4 points, too few for a fit of A_VT and 3 terms}
+
+test fit-pelgrom-5 {the card's own nfet factor is followed within 1% at every grid point} -body {
+    set points [lmap point [on_model 1 {}] {
+        lassign $point w l
+        list $w $l [card nfet_01v8 $w $l]
+    }]
+    set fit [thurl::fit::pelgrom $points {kl kw ka}]
+    lassign [thurl::fit::compare nfet_01v8 $points $fit] table misses residuals
+    expr {[tcl::mathfunc::max {*}[lmap residual $residuals {expr {abs($residual)}}]] < 0.01}
+} -result 1
+
+# MISS RULE
+# A fit with one measured point 16% or 14% off its fitted value, above or below it
+proc one_off {factor} {
+    set fit {avt_mv_um 3.2 kl 0.08 kw 0.25 ka 0.05}
+    set points [on_model 3.2 {kl 0.08 kw 0.25 ka 0.05}]
+    lset points 5 2 [expr {[lindex $points 5 2] * $factor}]
+    lassign [thurl::fit::compare nfet_01v8 $points $fit] table misses residuals
+    list [llength $misses] [lmap row $misses {list [dict get $row w] [dict get $row l] [dict get $row residual]}]
+}
+
+test fit-rule-1 {a point 16% above its fit is a miss and one 14% above is not} -body {
+    list [one_off 1.16] [one_off 1.14]
+} -result {{1 {{0.6 0.25 0.1600}}} {0 {}}}
+
+test fit-rule-2 {a point 16% below its fit is a miss and one 14% below is not} -body {
+    list [one_off 0.84] [one_off 0.86]
+} -result {{1 {{0.6 0.25 -0.1600}}} {0 {}}}
 
 # RESIDUALS
 test fit-worst-1 {the worst residual is found in either order} -body {
@@ -198,24 +249,29 @@ test fit-miss-1 {a residual of 15.1% is a miss and one of 14.9% is not} -body {
 
 # SIGMA
 test fit-sigma-1 {the grid corners are accepted} -body {
-    set fit [dict create mismatch {nfet_01v8 {avt_mv_um 3 kl 0.1 kw 0.2 worst_residual 0.05}}]
+    set fit [dict create mismatch {nfet_01v8 {avt_mv_um 3 kl 0.1 kw 0.2 ka 0.05 worst_residual 0.05}}]
     lmap {w l} {0.42 0.15 0.42 1 4 0.15 4 1} {
         format %.3f [thurl::fit::sigma $fit nfet_01v8 $w $l]
     }
-} -result {29.406 7.517 6.778 1.733}
+} -result {52.745 8.412 7.343 1.754}
+
+test fit-sigma-5 {an nfet fit without the area term fails} -body {
+    set fit [dict create mismatch {nfet_01v8 {avt_mv_um 3 kl 0.1 kw 0.2 worst_residual 0.05}}]
+    thurl::fit::sigma $fit nfet_01v8 1 1
+} -returnCodes error -result {thurl fit: the mismatch fit of nfet_01v8 has no ka}
 
 test fit-sigma-2 {a unit 0.415 um wide is refused} -body {
-    set fit [dict create mismatch {nfet_01v8 {avt_mv_um 3 kl 0.1 kw 0.2 worst_residual 0.05}}]
+    set fit [dict create mismatch {nfet_01v8 {avt_mv_um 3 kl 0.1 kw 0.2 ka 0.05 worst_residual 0.05}}]
     thurl::fit::sigma $fit nfet_01v8 0.415 0.5
 } -returnCodes error -result {thurl fit: W = 0.415 um of nfet_01v8 is outside the fitted 0.42 to 4 um; the fit is never extrapolated}
 
 test fit-sigma-3 {a unit 1.005 um long is refused} -body {
-    set fit [dict create mismatch {nfet_01v8 {avt_mv_um 3 kl 0.1 kw 0.2 worst_residual 0.05}}]
+    set fit [dict create mismatch {nfet_01v8 {avt_mv_um 3 kl 0.1 kw 0.2 ka 0.05 worst_residual 0.05}}]
     thurl::fit::sigma $fit nfet_01v8 1 1.005
 } -returnCodes error -result {thurl fit: L = 1.005 um of nfet_01v8 is outside the fitted 0.15 to 1 um; the fit is never extrapolated}
 
 test fit-sigma-4 {a type with no fit fails} -body {
-    set fit [dict create mismatch {nfet_01v8 {avt_mv_um 3 kl 0.1 kw 0.2 worst_residual 0.05}}]
+    set fit [dict create mismatch {nfet_01v8 {avt_mv_um 3 kl 0.1 kw 0.2 ka 0.05 worst_residual 0.05}}]
     thurl::fit::sigma $fit pfet_01v8 1 1
 } -returnCodes error -result {thurl fit: no mismatch fit of pfet_01v8}
 
@@ -382,8 +438,14 @@ test fit-ngspice-1 {a deck that ngspice rejects fails and names the deck and the
 # FIT FILES
 test fit-read-1 {the fit file of the project reads} -body {
     set fit [thurl::fit::read $fitted]
-    list [dict get $fit samples] [dict get $fit seed] [dict keys [dict get $fit mismatch]] [dict keys [dict get $fit square_law]]
-} -result {200 1 {nfet_01v8 pfet_01v8} {tt ss ff}}
+    list [dict get $fit samples] [dict get $fit seeds] [dict keys [dict get $fit mismatch]] [dict keys [dict get $fit square_law]]
+} -result {200 {nfet_01v8 1 pfet_01v8 2} {nfet_01v8 pfet_01v8} {tt ss ff}}
+
+test fit-seeds-1 {the two mismatch decks run with different seeds} -body {
+    lmap type $thurl::fit::types {
+        lindex [regexp -inline -line {^\.option seed=\d+$} [thurl::fit::mismatch_deck nokit.lib $type]] 0
+    }
+} -result {{.option seed=1} {.option seed=2}}
 
 test fit-read-2 {a written fit file reads back and is the same when written twice} -setup {
     set first [fit_file first.tcl]
@@ -397,12 +459,12 @@ test fit-read-2 {a written fit file reads back and is the same when written twic
     set two [read $channel]
     close $channel
     list [expr {$one eq $two}] [string match "# Written by thurl fit (tclsh bin/thurl fit) *" $one] \
-        [regexp {\d{4}-\d\d-\d\d|[0-9:]{8}} $one] [string first $thurl::root $one] [dict get $fit mismatch pfet_01v8 kw] \
+        [regexp {\d{4}-\d\d-\d\d|[0-9:]{8}} $one] [string first $thurl::root $one] [dict get $fit mismatch pfet_01v8 kl] \
         [dict get $fit misses]
 } -cleanup {
     removeFile first.tcl
     removeFile second.tcl
-} -result {1 1 0 -1 0.2000 {}}
+} -result {1 1 0 -1 0.1000 {}}
 
 test fit-read-3 {a missing fit file fails and names it} -body {
     thurl::fit::read $cases/absent.tcl
@@ -451,6 +513,38 @@ test fit-read-10 {a grid other than the fitted one fails} -setup {
 } -cleanup {
     removeFile grid.tcl
 } -returnCodes error -match glob -result {*/grid.tcl: the widths are {0.42 0.6 1 2}, not {0.42 0.6 1 4}}
+
+test fit-read-12 {a pfet entry with a width term, which its form lacks, fails} -setup {
+    set path [fit_file pfet_width.tcl {(pfet_01v8 \{avt_mv_um 3 kl 0.1000)} {\1 kw 0.1000}]
+} -body {
+    thurl::fit::read $path
+} -cleanup {
+    removeFile pfet_width.tcl
+} -returnCodes error -match glob -result {*/pfet_width.tcl: mismatch of pfet_01v8 has kw, which its form {kl} lacks}
+
+test fit-read-13 {an nfet entry without the area term fails} -setup {
+    set path [fit_file nfet_area.tcl {(nfet_01v8 \{avt_mv_um 3 kl 0.1000 kw 0.1000) ka 0.1000} {\1}]
+} -body {
+    thurl::fit::read $path
+} -cleanup {
+    removeFile nfet_area.tcl
+} -returnCodes error -match glob -result {*/nfet_area.tcl: mismatch of nfet_01v8 has no ka}
+
+test fit-read-14 {an area term that makes the smallest unit's sigma negative fails} -setup {
+    set path [fit_file negative.tcl {ka 0.1000} {ka -0.0700}]
+} -body {
+    thurl::fit::read $path
+} -cleanup {
+    removeFile negative.tcl
+} -returnCodes error -match glob -result {*/negative.tcl: ka of nfet_01v8 makes the sigma of the smallest unit negative}
+
+test fit-read-15 {a seed list without the pfet seed fails} -setup {
+    set path [fit_file seeds.tcl {^set seeds .*} "set seeds {nfet_01v8 1}"]
+} -body {
+    thurl::fit::read $path
+} -cleanup {
+    removeFile seeds.tcl
+} -returnCodes error -match glob -result {*/seeds.tcl: seeds is 'nfet_01v8 1', not a seed for each of nfet_01v8 pfet_01v8}
 
 test fit-read-11 {a coefficient that is not a number fails} -setup {
     set path [fit_file number.tcl {avt_mv_um 3 kl} "avt_mv_um 3mV kl"]

@@ -40,13 +40,14 @@ foreach {name file message} {
 }
 
 # EQUATION 5
-# data/mismatch.tcl gives nfet_01v8 A_VT = 2.261 mV um, kL = 0.1853 um, kW = 0.6148 um. A 0.7 x 0.5 um unit has
-# 2.261 x (1 + 0.1853/0.5) x (1 + 0.6148/0.7) / sqrt(0.35) = 2.261 x 1.3706 x 1.8783 / 0.59161 = 9.839 mV,
-# and two units a side give sqrt(2) x 9.839 / sqrt(2) = 9.839 mV of offset sigma.
+# data/mismatch.tcl gives nfet_01v8 A_VT = 3.381 mV um, kL = 0.0267 um, kW = 0.1448 um, kA = 0.1091 um2. A 0.7 x 0.5 um
+# unit has 3.381 x (1 + 0.0267/0.5) x (1 + 0.1448/0.7) x (1 + 0.1091/0.35) / sqrt(0.35)
+# = 3.381 x 1.0534 x 1.2069 x 1.3117 / 0.59161 = 9.530 mV, and two units a side give sqrt(2) x 9.530 / sqrt(2) = 9.530 mV
+# of offset sigma.
 test sizer-equation5-1 {equation 5 on the fitted coefficient matches the hand calculation within 1%} -body {
     set sigma [thurl::sizer::equation5 $fit 0.7 0.5 2]
-    list [expr {abs($sigma - 9.839) <= 0.01 * 9.839}] [format %.3f $sigma]
-} -result {1 9.839}
+    list [expr {abs($sigma - 9.530) <= 0.01 * 9.530}] [format %.3f $sigma]
+} -result {1 9.530}
 
 test sizer-equation5-2 {four units a side halve the variance of two} -body {
     format %.4f [expr {[thurl::sizer::equation5 $fit 0.7 0.5 2] / [thurl::sizer::equation5 $fit 0.7 0.5 4]}]
@@ -123,7 +124,7 @@ test sizer-prediction-1 {the total is the root sum of squares of equation 5 and 
     set prediction [thurl::sizer::prediction $fit $devices {Mn3 -0.1 Mp1 -0.01}]
     set nmos [expr {0.1 * [thurl::fit::sigma $fit nfet_01v8 0.42 0.3]}]
     set pmos [expr {0.01 * [thurl::fit::sigma $fit pfet_01v8 0.42 0.2]}]
-    set total [expr {sqrt(9.839 ** 2 + 2 * $nmos ** 2 + 2 * $pmos ** 2)}]
+    set total [expr {sqrt(9.530 ** 2 + 2 * $nmos ** 2 + 2 * $pmos ** 2)}]
     list [expr {abs([dict get $prediction total_mv] - $total) < 0.01}] \
         [expr {abs([dict get $prediction latch_nmos_mv] - $nmos) < 1e-9}]
 } -result {1 1}

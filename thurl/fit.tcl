@@ -3,13 +3,17 @@ namespace eval thurl::fit {
     variable widths {0.42 0.6 1 4}
     variable lengths {0.15 0.25 0.5 1}
     variable samples 200
-    variable seed 1
+    variable seeds {nfet_01v8 1 pfet_01v8 2}   ;# apart, so that the two tables are independent draws
     variable current_per_square 1e-6   ;# drain current of a mismatch instance per W/L (A)
     variable supply 1.8
     variable miss_limit 0.15
     variable slack 1e-6                ;# um past the grid ends still accepted
     variable corners {tt 27 ss 100 ff -40}
     variable sweep {0.7 1.4 0.05}      ;# |Vgs| from, to, step (V)
+
+    # The geometry factors of each card's threshold term: 1 + kl/L, 1 + kw/W and 1 + ka/(W L)
+    variable forms {nfet_01v8 {kl kw ka} pfet_01v8 {kl}}
+    variable iterations 200            ;# steps of the least-squares search before it fails
 
     # |Vgs| of each square-law fit (V): the nfet around the input pair's bias, the pfet above 1 V,
     # where the long pfet first leave weak inversion
@@ -54,12 +58,13 @@ proc thurl::fit::mismatch_deck {library type} {
     variable widths
     variable lengths
     variable samples
-    variable seed
+    variable seeds
     variable current_per_square
     variable supply
     variable marker
     variable end_marker
 
+    set seed [dict get $seeds $type]
     set lines [list "* thurl fit: $type threshold mismatch, $samples instances a geometry, tt_mm, seed $seed"]
     lappend lines ".lib $library tt_mm" ".option seed=$seed" ".temp 27"
     if {$type eq "pfet_01v8"} {
@@ -317,31 +322,113 @@ proc thurl::fit::deviation {values} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
-proc thurl::fit::model {avt kl kw w l} {
-    expr {$avt * (1.0 + $kl / $l) * (1.0 + $kw / $w) / sqrt($w * $l)}
+# The size that a term divides: L for kl, W for kw, W L for ka (um or um2)
+proc thurl::fit::extent {term w l} {
+    switch -- $term {
+        kl {return $l}
+        kw {return $w}
+        ka {return [expr {$w * $l}]}
+    }
+    fail "unknown geometry term '$term'"
 }
 
-# For given kL and kW the best log A_VT is the mean of the log ratios, so only the two terms are searched
-proc thurl::fit::cost {points kl kw} {
-    set ratios {}
-    foreach point $points {
-        lassign $point w l sigma
-        lappend ratios [expr {log($sigma * sqrt($w * $l) / ((1.0 + $kl / $l) * (1.0 + $kw / $w)))}]
+# TERMS is a dict from term to coefficient
+proc thurl::fit::model {avt terms w l} {
+    set sigma [expr {$avt / sqrt($w * $l)}]
+    dict for {term k} $terms {
+        set sigma [expr {$sigma * (1.0 + $k / [extent $term $w $l])}]
     }
-    set mean [expr {[tcl::mathop::+ {*}$ratios] / double([llength $ratios])}]
-    set sum 0.0
-    foreach ratio $ratios {
-        set sum [expr {$sum + ($ratio - $mean) ** 2}]
-    }
-    return [list $sum [expr {exp($mean)}]]
+    return $sigma
 }
 
-# Points are {w l sigma_mv}; a grid over kL and kW, narrowed around its best node until the step is below 1e-7 um
-proc thurl::fit::pelgrom {points} {
+# The smallest size a term divides on the grid; every factor must stay positive down to it
+proc thurl::fit::smallest {term} {
     variable widths
     variable lengths
-    if {[llength $points] < 3} {
-        fail "[llength $points] points, fewer than the 3 a fit of A_VT, kL and kW needs"
+    extent $term [tcl::mathfunc::min {*}$widths] [tcl::mathfunc::min {*}$lengths]
+}
+
+# For given terms the best log A_VT is the mean of the log ratios, so only the terms are searched.
+# Returns the deviations of the log ratios from their mean, the mean, and the slopes of each deviation.
+proc thurl::fit::deviations {points form coefficients} {
+    set ratios {}
+    set slopes {}
+    foreach point $points {
+        lassign $point w l sigma
+        set ratio [expr {log($sigma * sqrt($w * $l))}]
+        set row {}
+        foreach term $form k $coefficients {
+            set size [extent $term $w $l]
+            set ratio [expr {$ratio - log(1.0 + $k / $size)}]
+            lappend row [expr {-1.0 / ($size + $k)}]
+        }
+        lappend ratios $ratio
+        lappend slopes $row
+    }
+    set count [llength $ratios]
+    set mean [expr {[tcl::mathop::+ {*}$ratios] / double($count)}]
+    set means {}
+    for {set j 0} {$j < [llength $form]} {incr j} {
+        lappend means [expr {[tcl::mathop::+ {*}[lmap row $slopes {lindex $row $j}]] / double($count)}]
+    }
+    set residuals [lmap ratio $ratios {expr {$ratio - $mean}}]
+    set jacobian [lmap row $slopes {lmap slope $row average $means {expr {$slope - $average}}}]
+    list $residuals $mean $jacobian
+}
+
+proc thurl::fit::squares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+# Solves the small system A x = b by elimination with partial pivoting
+proc thurl::fit::solve {matrix vector} {
+    set size [llength $vector]
+    for {set i 0} {$i < $size} {incr i} {
+        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i [expr {$column + 1}]} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            fail "the least-squares system is singular"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set i [expr {$column + 1}]} {$i < $size} {incr i} {
+            set factor [expr {[lindex $matrix $i $column] / [lindex $matrix $column $column]}]
+            for {set j $column} {$j <= $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $column $j]}]
+            }
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $matrix $i $size]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+# Points are {w l sigma_mv}. Least squares on the logarithm by damped Gauss-Newton steps from all terms
+# at zero; a step that would make a factor negative at 10% of the smallest size is refused like one
+# that raises the sum.
+proc thurl::fit::pelgrom {points form} {
+    variable iterations
+    set unknowns [expr {[llength $form] + 1}]
+    if {[llength $points] < $unknowns + 1} {
+        fail "[llength $points] points, too few for a fit of A_VT and [llength $form] terms"
     }
     foreach point $points {
         lassign $point w l sigma
@@ -349,38 +436,67 @@ proc thurl::fit::pelgrom {points} {
             fail "the sigma of $w x $l um is '$sigma', not a positive number"
         }
     }
+    set bounds [lmap term $form {expr {-0.9 * [smallest $term]}}]
 
-    # Both factors stay positive down to 10% of the smallest size
-    set low_l [expr {-0.9 * [tcl::mathfunc::min {*}$lengths]}]
-    set low_w [expr {-0.9 * [tcl::mathfunc::min {*}$widths]}]
-    set bounds [list $low_l 5.0 $low_w 10.0]
-    lassign $bounds kl_from kl_to kw_from kw_to
-    set nodes 20
-    set best {}
-    while 1 {
-        set kl_step [expr {($kl_to - $kl_from) / $nodes}]
-        set kw_step [expr {($kw_to - $kw_from) / $nodes}]
-        for {set i 0} {$i <= $nodes} {incr i} {
-            set kl [expr {$kl_from + $i * $kl_step}]
-            for {set j 0} {$j <= $nodes} {incr j} {
-                set kw [expr {$kw_from + $j * $kw_step}]
-                lassign [cost $points $kl $kw] sum avt
-                if {$best eq "" || $sum < [lindex $best 0]} {
-                    set best [list $sum $kl $kw $avt]
+    set coefficients [lrepeat [llength $form] 0.0]
+    lassign [deviations $points $form $coefficients] residuals mean jacobian
+    set sum [squares $residuals]
+    set damping 1e-3
+    set settled [expr {[llength $form] == 0}]
+    for {set step 0} {!$settled && $step < $iterations} {incr step} {
+        set normal {}
+        set gradient {}
+        for {set i 0} {$i < [llength $form]} {incr i} {
+            set row {}
+            for {set j 0} {$j < [llength $form]} {incr j} {
+                set value 0.0
+                foreach slopes $jacobian {
+                    set value [expr {$value + [lindex $slopes $i] * [lindex $slopes $j]}]
                 }
+                lappend row [expr {$i == $j ? $value * (1.0 + $damping) : $value}]
+            }
+            lappend normal $row
+            set value 0.0
+            foreach slopes $jacobian residual $residuals {
+                set value [expr {$value - [lindex $slopes $i] * $residual}]
+            }
+            lappend gradient $value
+        }
+        set change [solve $normal $gradient]
+        set trial [lmap k $coefficients delta $change {expr {$k + $delta}}]
+        set inside 1
+        foreach k $trial bound $bounds {
+            if {$k <= $bound} {
+                set inside 0
             }
         }
-        if {max($kl_step, $kw_step) < 1e-7} {
-            break
+        if {$inside} {
+            lassign [deviations $points $form $trial] trial_residuals trial_mean trial_jacobian
+            set trial_sum [squares $trial_residuals]
         }
-        lassign $best - kl kw
-        set kl_from [expr {max($kl - 2 * $kl_step, [lindex $bounds 0])}]
-        set kl_to [expr {min($kl + 2 * $kl_step, [lindex $bounds 1])}]
-        set kw_from [expr {max($kw - 2 * $kw_step, [lindex $bounds 2])}]
-        set kw_to [expr {min($kw + 2 * $kw_step, [lindex $bounds 3])}]
+        if {$inside && $trial_sum <= $sum} {
+            set largest [tcl::mathfunc::max {*}[lmap delta $change {expr {abs($delta)}}]]
+            lassign [list $trial $trial_residuals $trial_mean $trial_jacobian $trial_sum] \
+                coefficients residuals mean jacobian sum
+            set damping [expr {max($damping / 10.0, 1e-12)}]
+            if {$largest < 1e-9} {
+                set settled 1
+            }
+        } else {
+            set damping [expr {$damping * 10.0}]
+            if {$damping > 1e12} {
+                set settled 1
+            }
+        }
     }
-    lassign $best - kl kw avt
-    return [dict create avt_mv_um $avt kl $kl kw $kw]
+    if {!$settled} {
+        fail "the fit of [join $form {, }] had not settled after $iterations steps"
+    }
+    set fit [dict create avt_mv_um [expr {exp($mean)}]]
+    foreach term $form k $coefficients {
+        dict set fit $term $k
+    }
+    return $fit
 }
 
 proc thurl::fit::residual {measured fitted} {
@@ -390,6 +506,27 @@ proc thurl::fit::residual {measured fitted} {
 proc thurl::fit::miss {residual} {
     variable miss_limit
     expr {abs($residual) > $miss_limit}
+}
+
+# The measured table of one type against its fit, the rows that miss by more than the limit, and the residuals
+proc thurl::fit::compare {type points fit} {
+    set avt [dict get $fit avt_mv_um]
+    set terms [dict remove $fit avt_mv_um]
+    set table {}
+    set misses {}
+    set residuals {}
+    foreach point $points {
+        lassign $point w l sigma
+        set fitted [model $avt $terms $w $l]
+        set residual [residual $sigma $fitted]
+        lappend residuals $residual
+        set row [list w $w l $l sigma_mv [digits $sigma] fitted_mv [digits $fitted] residual [decimals $residual]]
+        lappend table $row
+        if {[miss $residual]} {
+            lappend misses [list type $type {*}$row]
+        }
+    }
+    list $table $misses $residuals
 }
 
 # The residual of largest magnitude; the first of equal ones
@@ -463,6 +600,7 @@ proc thurl::fit::decimals {value} {
 # COMMAND
 proc thurl::fit::command {directory} {
     variable types
+    variable forms
     variable widths
     variable lengths
     variable corners
@@ -510,30 +648,27 @@ proc thurl::fit::command {directory} {
                 lappend points [list $w $l [expr {1000.0 * [deviation [dict get $values [label $w $l]]]}]]
             }
         }
-        set fit [pelgrom $points]
-        dict with fit {}
-
-        set residuals {}
-        set table {}
-        foreach point $points {
-            lassign $point w l sigma
-            set fitted [model $avt_mv_um $kl $kw $w $l]
-            set residual [residual $sigma $fitted]
-            lappend residuals $residual
-            set row [list w $w l $l sigma_mv [digits $sigma] fitted_mv [digits $fitted] residual [decimals $residual]]
-            lappend table $row
-            if {[miss $residual]} {
-                puts [format "fit: miss %s %s x %s um: measured %.1f mV, fitted %.1f mV, residual %+.1f%%" \
-                    $type $w $l $sigma $fitted [expr {100 * $residual}]]
-                lappend misses [list type $type {*}$row]
+        set fit [pelgrom $points [dict get $forms $type]]
+        set avt_mv_um [dict get $fit avt_mv_um]
+        set terms [dict remove $fit avt_mv_um]
+        lassign [compare $type $points $fit] table type_misses residuals
+        foreach row $type_misses {
+            dict with row {
+                puts [format "fit: miss %s %s x %s um: measured %s mV, fitted %s mV, residual %+.1f%%" \
+                    $type $w $l $sigma_mv $fitted_mv [expr {100 * $residual}]]
             }
+            lappend misses $row
         }
         set worst [worst $residuals]
         set at [lindex $points [lsearch -exact $residuals $worst]]
-        puts [format "fit: %s A_VT %.4g mV um, kL %.4f um, kW %.4f um, worst residual %+.1f%% at %s x %s um" \
-            $type $avt_mv_um $kl $kw [expr {100 * $worst}] [lindex $at 0] [lindex $at 1]]
-        dict set mismatch $type [list avt_mv_um [digits $avt_mv_um] kl [decimals $kl] kw [decimals $kw] \
-            worst_residual [decimals $worst]]
+        set printed [lmap {term k} $terms {format "%s %.4f" $term $k}]
+        puts [format "fit: %s A_VT %.4g mV um, %s, worst residual %+.1f%% at %s x %s um" \
+            $type $avt_mv_um [join $printed {, }] [expr {100 * $worst}] [lindex $at 0] [lindex $at 1]]
+        set entry [list avt_mv_um [digits $avt_mv_um]]
+        dict for {term k} $terms {
+            lappend entry $term [decimals $k]
+        }
+        dict set mismatch $type [concat $entry [list worst_residual [decimals $worst]]]
         dict set measured $type $table
     }
 
@@ -572,12 +707,13 @@ proc thurl::fit::write {path mismatch measured misses square_law} {
     variable widths
     variable lengths
     variable samples
-    variable seed
+    variable seeds
 
-    set lines [list "# Written by thurl fit (tclsh bin/thurl fit) from the combined sky130 library, section tt_mm, seed $seed; do not edit"]
-    lappend lines "set samples $samples" "set seed $seed" "set widths {$widths}" "set lengths {$lengths}" ""
+    set lines [list "# Written by thurl fit (tclsh bin/thurl fit) from the combined sky130 library, section tt_mm; do not edit"]
+    lappend lines "set samples $samples" "set seeds {$seeds}" "set widths {$widths}" "set lengths {$lengths}" ""
 
-    lappend lines "# Threshold sigma (mV) = avt_mv_um (1 + kl/L) (1 + kw/W) / sqrt(W L), with W, L, kl and kw in um"
+    lappend lines "# Threshold sigma (mV) = avt_mv_um (1 + kl/L) (1 + kw/W) (1 + ka/(W L)) / sqrt(W L), with W and L in um," \
+        "# and a term that a type's entry lacks is not in its form"
     lappend lines "set mismatch \{"
     foreach type $types {
         lappend lines "    $type {[dict get $mismatch $type]}"
@@ -675,17 +811,26 @@ proc thurl::fit::check_table {path what table keys} {
 
 proc thurl::fit::read {path} {
     variable types
+    variable forms
     variable widths
     variable lengths
     variable corners
 
     set result [thurl::read_settings $path fit \
-        {samples seed widths lengths mismatch measured misses square_law} {} {THURL FIT}]
+        {samples seeds widths lengths mismatch measured misses square_law} {} {THURL FIT}]
 
-    # Grid
-    foreach key {samples seed} {
-        if {![string is integer -strict [dict get $result $key]] || [dict get $result $key] < 1} {
-            fail_file $path "$key is '[dict get $result $key]', not a positive integer"
+    # Grid and seeds
+    set samples [dict get $result samples]
+    if {![string is integer -strict $samples] || $samples < 1} {
+        fail_file $path "samples is '$samples', not a positive integer"
+    }
+    set seeds [dict get $result seeds]
+    if {[catch {dict size $seeds}] || [lsort [dict keys $seeds]] ne [lsort $types]} {
+        fail_file $path "seeds is '$seeds', not a seed for each of $types"
+    }
+    dict for {type seed} $seeds {
+        if {![string is integer -strict $seed] || $seed < 1} {
+            fail_file $path "the seed of $type is '$seed', not a positive integer"
         }
     }
     foreach key {widths lengths} {
@@ -717,17 +862,26 @@ proc thurl::fit::read {path} {
         if {[catch {dict size $entry}]} {
             fail_file $path "mismatch of $type is garbled"
         }
-        foreach key {avt_mv_um kl kw worst_residual} {
+        set form [dict get $forms $type]
+        set keys [concat avt_mv_um $form worst_residual]
+        foreach key $keys {
             if {![dict exists $entry $key]} {
                 fail_file $path "mismatch of $type has no $key"
             }
             number $path "$key of $type" [dict get $entry $key]
         }
+        foreach key [dict keys $entry] {
+            if {$key ni $keys} {
+                fail_file $path "mismatch of $type has $key, which its form {$form} lacks"
+            }
+        }
         if {[dict get $entry avt_mv_um] <= 0} {
             fail_file $path "avt_mv_um of $type is not positive"
         }
-        if {1.0 + [dict get $entry kl] / [lindex $lengths 0] <= 0 || 1.0 + [dict get $entry kw] / [lindex $widths 0] <= 0} {
-            fail_file $path "kl or kw of $type makes the sigma of the smallest unit negative"
+        foreach term $form {
+            if {1.0 + [dict get $entry $term] / [smallest $term] <= 0} {
+                fail_file $path "$term of $type makes the sigma of the smallest unit negative"
+            }
         }
         if {![dict exists $measured $type]} {
             fail_file $path "measured has no $type"
@@ -771,6 +925,7 @@ proc thurl::fit::read {path} {
 
 # SIGMA
 proc thurl::fit::sigma {fit type w l} {
+    variable forms
     variable widths
     variable lengths
     variable slack
@@ -787,6 +942,13 @@ proc thurl::fit::sigma {fit type w l} {
             fail "$name = $value um of $type is outside the fitted $low to $high um; the fit is never extrapolated"
         }
     }
-    dict with fit mismatch $type {}
-    model $avt_mv_um $kl $kw $w $l
+    set entry [dict get $fit mismatch $type]
+    set terms {}
+    foreach term [dict get $forms $type] {
+        if {![dict exists $entry $term]} {
+            fail "the mismatch fit of $type has no $term"
+        }
+        dict set terms $term [dict get $entry $term]
+    }
+    model [dict get $entry avt_mv_um] $terms $w $l
 }

@@ -211,15 +211,20 @@ proc thurl::report::block_section {block root} {
 proc thurl::report::fit_section {root} {
     set fit [thurl::fit::read [file join $root data mismatch.tcl]]
     set lines [list "## Mismatch fit" "" \
-        "| device | A_VT (mV um) | kL (um) | kW (um) | worst residual |" \
-        "|---|---|---|---|---|"]
-    foreach type {nfet_01v8 pfet_01v8} {
+        "| device | A_VT (mV um) | kL (um) | kW (um) | kA (um2) | seed | worst residual |" \
+        "|---|---|---|---|---|---|---|"]
+    foreach type $thurl::fit::types {
         set row [dict get $fit mismatch $type]
-        lappend lines [format "| %s | %.3f | %.4f | %.4f | %s |" $type [dict get $row avt_mv_um] \
-            [dict get $row kl] [dict get $row kw] [percent [dict get $row worst_residual]]]
+        set cells [list $type [format %.3f [dict get $row avt_mv_um]]]
+        foreach term {kl kw ka} {
+            lappend cells [expr {[dict exists $row $term] ? [format %.4f [dict get $row $term]] : "not in the form"}]
+        }
+        lappend cells [dict get $fit seeds $type] [percent [dict get $row worst_residual]]
+        lappend lines "| [join $cells { | }] |"
     }
-    lappend lines "" [format "sigma = A_VT (1 + kL/L)(1 + kW/W) / sqrt(W L), fitted to %d instances of each geometry (seed %d)." \
-        [dict get $fit samples] [dict get $fit seed]]
+    lappend lines "" [format "sigma = A_VT (1 + kL/L)(1 + kW/W)(1 + kA/(W L)) / sqrt(W L) for nfet_01v8, whose card has\
+        these three factors, and A_VT (1 + kL/L) / sqrt(W L) for pfet_01v8, fitted by least squares on the logarithm\
+        to %d instances of each geometry." [dict get $fit samples]]
     if {[llength [dict get $fit misses]]} {
         lappend lines "" "Grid points whose residual exceeds 15%, printed by thurl fit as misses:" "" \
             "| device | W x L (um) | measured (mV) | fitted (mV) | residual |" "|---|---|---|---|---|"

@@ -125,7 +125,7 @@ proc thurl::main {arguments} {
         layout {
             lassign $arguments - - layout_directory gds_directory
             if {$layout_directory eq ""} {
-                set layout_directory build/layout
+                set layout_directory [file join build layout $name]
                 set gds_directory build/gds
             }
             layout_command $name $layout_directory $gds_directory

@@ -84,7 +84,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -120 -160 0 1 {name=Mn3_1
-L=0.29
+L=0.305
 W=0.42
 body=VSS
 nf=1
@@ -92,7 +92,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 120 -160 0 0 {name=Mn4_1
-L=0.29
+L=0.305
 W=0.42
 body=VSS
 nf=1
@@ -116,32 +116,32 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -160 0 0 0 {name=Mn1_1
-L=0.51
-W=0.715
+L=0.5
+W=0.7
 body=VSS
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -380 0 0 0 {name=Mn1_2
-L=0.51
-W=0.715
+L=0.5
+W=0.7
 body=VSS
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 160 0 0 1 {name=Mn2_1
-L=0.51
-W=0.715
+L=0.5
+W=0.7
 body=VSS
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 380 0 0 1 {name=Mn2_2
-L=0.51
-W=0.715
+L=0.5
+W=0.7
 body=VSS
 nf=1
 mult=1

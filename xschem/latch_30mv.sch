@@ -77,14 +77,14 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -20 160 0 0 {name=Mtail_1
 L=0.15
-W=0.695
+W=0.655
 body=VSS
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -120 -160 0 1 {name=Mn3_1
-L=0.15
+L=0.155
 W=0.42
 body=VSS
 nf=1
@@ -92,7 +92,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 120 -160 0 0 {name=Mn4_1
-L=0.15
+L=0.155
 W=0.42
 body=VSS
 nf=1
@@ -116,7 +116,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -160 0 0 0 {name=Mn1_1
-L=0.26
+L=0.275
 W=0.42
 body=VSS
 nf=1
@@ -124,7 +124,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -380 0 0 0 {name=Mn1_2
-L=0.26
+L=0.275
 W=0.42
 body=VSS
 nf=1
@@ -132,7 +132,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 160 0 0 1 {name=Mn2_1
-L=0.26
+L=0.275
 W=0.42
 body=VSS
 nf=1
@@ -140,7 +140,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 380 0 0 1 {name=Mn2_2
-L=0.26
+L=0.275
 W=0.42
 body=VSS
 nf=1

@@ -1,9 +1,9 @@
-# Written by thurl fit (tclsh bin/thurl fit) from the combined sky130 library, section tt_mm, seed 1; do not edit
+# Written by thurl fit (tclsh bin/thurl fit) from the combined sky130 library, section tt_mm; do not edit
 set samples 200
-set seed 1
+set seeds {nfet_01v8 1 pfet_01v8 2}
 set widths {0.42 0.6 1 4}
 set lengths {0.15 0.25 0.5 1}
 set mismatch {
-    nfet_01v8 {avt_mv_um 2.261 kl 0.1853 kw 0.6148 worst_residual 0.1969}
-    pfet_01v8 {avt_mv_um 5.929 kl -0.0258 kw 0.0126 worst_residual -0.1051}
+    nfet_01v8 {avt_mv_um 3.381 kl 0.0267 kw 0.1448 ka 0.1091 worst_residual 0.0838}
+    pfet_01v8 {avt_mv_um 6.194 kl -0.0317 worst_residual -0.0901}
 }

@@ -4,31 +4,37 @@ Thurl sizes a latch in two steps. `thurl fit` measures the threshold mismatch of
 
 ## Mismatch fit
 
-`thurl fit` writes one deck a device type with every geometry of the grid (W of 0.42, 0.6, 1 and 4 um by L of 0.15, 0.25, 0.5 and 1 um), 200 diode-connected instances a geometry, each fed 1 uA times W/L. It loads the section tt_mm of `libs.tech/combined/sky130.lib.spice` with seed 1 and reads Vgs of every instance from one operating point. In that library only the threshold carries mismatch, so the spread of Vgs is the threshold sigma.
+`thurl fit` writes one deck a device type with every geometry of the grid (W of 0.42, 0.6, 1 and 4 um by L of 0.15, 0.25, 0.5 and 1 um), 200 diode-connected instances a geometry, each fed 1 uA times W/L. It loads the section tt_mm of `libs.tech/combined/sky130.lib.spice` and reads Vgs of every instance from one operating point. In that library only the threshold carries mismatch, so the spread of Vgs is the threshold sigma. The nfet deck runs with seed 1 and the pfet deck with seed 2. Both decks hold their instances in the same order, so with one seed the two tables were the same draws and their sampling errors agreed point by point.
 
-It fits sigma = A_VT (1 + kL/L)(1 + kW/W) / sqrt(W L) by least squares on the logarithm.
+The fitted form follows the card. The nfet_01v8 threshold term of the combined card is its constant (3.356 mV um) over sqrt(W L mult) times (0.992 + 0.064/L)(0.965 + 0.245/W)(0.999 + 0.056/(W L)), and the pfet_01v8 term (5.856 mV um) has no geometry factor. Thurl fits
 
-| device | A_VT (mV um) | kL (um) | kW (um) | worst residual |
+- nfet_01v8: sigma = A_VT (1 + kL/L)(1 + kW/W)(1 + kA/(W L)) / sqrt(W L),
+- pfet_01v8: sigma = A_VT (1 + kL/L) / sqrt(W L),
+
+by least squares on the logarithm, with damped Gauss-Newton steps from all terms at zero. A_VT is the mean of the log ratios for given terms, so only the terms are searched. A step that would make a factor negative at a tenth of the smallest size is refused, and a fit that has not settled after 200 steps stops `thurl fit`.
+
+| device | A_VT (mV um) | kL (um) | kW (um) | kA (um2) | worst residual |
+|---|---|---|---|---|---|
+| nfet_01v8 | 3.381 | 0.0267 | 0.1448 | 0.1091 | +8.4% at 0.6 x 1 um |
+| pfet_01v8 | 6.194 | -0.0317 | | | -9.0% at 0.6 x 0.5 um |
+
+Every point of both tables lies within the 15% that the miss rule allows, and 200 instances carry about 5% of sampling error. The form used before, A_VT (1 + kL/L)(1 + kW/W) / sqrt(W L), could not follow the card's area factor, which nearly doubles the sigma of a 0.42 x 0.15 um nfet. It missed four corner points of the nfet grid by 15 to 20%, and at 0.42 x 0.15 um, where the spread comparator's M5/M6 will sit, it lay 10.5% under the card. The nfet table is unchanged by the new seeds, because the nfet deck keeps seed 1.
+
+The hand check (tests/fit.test, fit-card-1 to fit-card-8) takes the card's formula with the constants read from the card itself.
+
+| device | W x L (um) | fit (mV) | card (mV) | fit against card |
 |---|---|---|---|---|
-| nfet_01v8 | 2.261 | 0.1853 | 0.6148 | +19.7% at 4 x 1 um |
-| pfet_01v8 | 5.929 | -0.0258 | 0.0126 | -10.5% at 0.42 x 1 um |
+| nfet_01v8 | 0.42 x 0.15 | 58.29 | 55.45 | +5.1% |
+| nfet_01v8 | 1 x 0.5 | 7.02 | 7.15 | -1.7% |
+| nfet_01v8 | 4 x 1 | 1.85 | 1.84 | +0.3% |
+| pfet_01v8 | 4 x 1 | 3.00 | 2.93 | +2.4% |
+| pfet_01v8 | 0.42 x 0.15 | 19.46 | 23.33 | -16.6% |
 
-Four nfet points miss the fit by more than 15%, and `thurl fit` prints them:
-
-| W x L (um) | measured (mV) | fitted (mV) | residual |
-|---|---|---|---|
-| 0.42 x 0.15 | 57.66 | 49.61 | +16.2% |
-| 0.42 x 1 | 8.618 | 10.19 | -15.4% |
-| 4 x 0.15 | 6.282 | 7.528 | -16.5% |
-| 4 x 1 | 1.85 | 1.546 | +19.7% |
-
-The misses come from the form, not from the search. The card's nfet term carries a third factor, 0.056/(W L) + 0.999, which doubles the sigma of a 0.42 x 0.15 um device and which the two factors of the form cannot follow. Three attempts were made. The least-squares fit on the logarithm misses by up to 19.7%. A dense search over kL and kW, run outside the repository's scripts, found no better least-squares point. A fit of the same form that minimises the largest residual, run over the measured table with a script outside the repository, still misses by 18.7% (A_VT 2.318 mV um, kL 0.175 um, kW 0.6 um), so no choice of the three coefficients brings every point within 15%. The misses lie at the corners of the grid. At the sizes that the two latches use, the fit stays within 2% of the card for the input pairs and the latch nMOS of latch_10mv, and gives 10.5% less than the card for the 0.42 x 0.15 um latch nMOS of latch_30mv. The row thurl:fit:nfet_01v8 stays in signoff/pending with these figures.
-
-The hand check of the fit (tests/fit.test, fit-card-1 to fit-card-4) takes the card's own formula, 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8 over sqrt(W L), times the nfet geometry factor. The test reads the constants from the card. At 1 x 0.5 um the card gives 7.15 mV and the fit 7.08 mV. At 4 x 1 um for the pfet the card gives 2.93 mV and the fit 2.90 mV. Both are within the 10% that the check allows.
+The pfet at 0.42 x 0.15 um misses the 10% of the check, and fit-card-8 is listed in tests/misses. The fit is not at fault there. The Monte Carlo table itself lies 11 to 20% under the card's plain 5.856 mV um / sqrt(W L) at L = 0.15 um for every width (20.79 mV measured at 0.42 x 0.15 um), so the Vgs spread that the deck measures on a short pfet is smaller than the card's threshold term, and the fitted length term follows the table. The latches use pfets only as latch, reset and output devices, whose share of the offset is under 1% of the variance.
 
 The same command fits the square law of each grid geometry at tt (27 C), ss (100 C) and ff (-40 C) from nominal I-V points of the diode-connected device. The nfet points lie between 0.7 and 1.1 V of |Vgs|, around the bias of the input pair. The pfet points lie between 1.0 and 1.4 V, because a pfet of 0.5 um or longer is still in weak inversion below about 1.1 V, where a square law gives no usable threshold. The fit stores the threshold and k' = beta L / W. fit-square-check-nfet_01v8 and fit-square-check-pfet_01v8 (tests/fit.test) simulate a 1 x 0.5 um device of each type in a deck of their own, at a |Vgs| halfway between two sweep points (0.875 V and 1.225 V), and hold its current to the fitted square law within 10%. At tt they agree within 1%. The plain latch uses only the pfet threshold, which places the instant at which its operating point is read. The equation 14 sizer of the spread comparator will use the rest.
 
-A fit makes five ngspice runs, started together with one thread each. A mismatch run holds about 2.7 GB, because ngspice copies the kit's binned models into every instance. On this machine one fit took 20.4 s of wall time and 40 s of user CPU time (`/usr/bin/time tclsh bin/thurl fit` on 8 cores). That is twice the 20 CPU seconds that the architecture plan budgets for the fit (section Run-time budget). The time of the fit and both sizings on two cores is in doc/prediction.md.
+A fit makes five ngspice runs, started together with one thread each. A mismatch run holds about 2.7 GB, because ngspice copies the kit's binned models into every instance. `make fit-size-time` times the fit and both sizings on two cores and writes doc/fit_size_time.txt with its commit, and doc/prediction.md quotes it.
 
 ## Sizing the plain latch
 
