@@ -73,13 +73,22 @@ signoff: $(BLOCKS:%=signoff-%)
 $(BLOCKS:%=signoff-%): signoff-%: svg-% sizes
 	signoff run signoff/$*.toml
 
+# Each sign-off run holds build/prediction.md equal to doc/prediction.md
+$(BLOCKS:%=signoff-%): prediction
+
 # PREDICTION TABLE
 prediction:
 	$(THURL) report build/prediction.md
 	cat build/prediction.md
 
+# PROOF
+.PHONY: proof
+proof: signoff
+	$(THURL) proof
+
 # 1000 offset samples of each extracted layout at tt, outside CI
 mc1000: $(BLOCKS:%=mc1000-%)
+	$(THURL) report
 
 $(BLOCKS:%=mc1000-%): mc1000-%: views-%
 	signoff sim signoff/$*.toml offset --samples 1000 --corner tt
@@ -89,7 +98,7 @@ $(BLOCKS:%=mc1000-%): mc1000-%: views-%
 check: $(BLOCKS:%=svg-%)
 	tclsh tests/all.tcl
 
-test: check signoff prediction
+test: check signoff prediction proof
 	@tclsh tests/summary.tcl
 
 # CHARACTERISATION, outside CI

@@ -1,8 +1,9 @@
 package require json
 
 namespace eval thurl::report {
-    variable proof_limit 0.30          ;# largest error against the 1000-sample sigma
+    variable proof_limit 0.30          ;# largest error against either measured sigma
     variable proof_samples 1000
+    variable signoff_samples 40
 }
 
 proc thurl::report::fail {message} {
@@ -78,11 +79,13 @@ proc thurl::report::samples {directory count} {
     return $rows
 }
 
-proc thurl::report::collect {block directory count path header} {
+proc thurl::report::collect {block directory count path header devices} {
     set rows [samples $directory $count]
+    set sizes [device_line $devices]
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel "# $header"
+    puts $channel "# devices $sizes"
     puts $channel "sample,seed,vos_mv,zone_mv"
     foreach row $rows {
         puts $channel [join $row ,]
@@ -133,6 +136,89 @@ proc thurl::report::read_samples {path} {
     return $offsets
 }
 
+# HEADER OF A SAMPLE FILE
+# The devices dict on one line, with each size as a plain list, so that it reads back as written
+proc thurl::report::device_line {devices} {
+    set line [dict map {name size} $devices {list {*}$size}]
+    if {[string first \n $line] >= 0} {
+        fail "the devices do not fit on one line"
+    }
+    return $line
+}
+
+proc thurl::report::commit_of {path line} {
+    if {![regexp {at commit ([0-9a-f]{7,40})$} $line -> commit]} {
+        fail "$path: the line '$line' names no commit"
+    }
+    return $commit
+}
+
+# The commit and the devices that the '#' lines of a sample file name
+proc thurl::report::run_header {path} {
+    set header {}
+    foreach line [split [read_text $path] \n] {
+        if {![string match #* $line]} {
+            continue
+        }
+        if {[string match "# Written by thurl collect *" $line]} {
+            set key commit
+            set value [commit_of $path $line]
+        } elseif {[regexp {^# devices (.*)$} $line -> text]} {
+            set key devices
+            set value [read_devices $path $text]
+        } else {
+            fail "$path: the line '$line' is neither the command nor the devices line"
+        }
+        if {[dict exists $header $key]} {
+            fail "$path gives its $key twice"
+        }
+        dict set header $key $value
+    }
+    if {![dict exists $header commit]} {
+        fail "$path names no command and commit"
+    }
+    return $header
+}
+
+proc thurl::report::read_devices {path text} {
+    if {[catch {dict size $text} size] || [llength $text] != 2 * $size} {
+        fail "$path: the devices line is not a dict"
+    }
+    dict for {name sizes} $text {
+        if {[catch {dict size $sizes} size] || $size != 3 || [llength $sizes] != 6} {
+            fail "$path: device '$name' of the devices line needs exactly w, l and units"
+        }
+        foreach key {w l units} {
+            if {![dict exists $sizes $key]} {
+                fail "$path: device '$name' of the devices line has no $key"
+            }
+        }
+        if {![string is double -strict [dict get $sizes w]] || ![string is double -strict [dict get $sizes l]]
+                || ![string is integer -strict [dict get $sizes units]]} {
+            fail "$path: device '$name' of the devices line has a size that is not a number"
+        }
+    }
+    device_line $text
+}
+
+# The names of the devices whose sizes differ between two devices dicts
+proc thurl::report::size_changes {committed design} {
+    set changed {}
+    foreach name [lsort -unique [concat [dict keys $committed] [dict keys $design]]] {
+        if {![dict exists $committed $name] || ![dict exists $design $name]} {
+            lappend changed $name
+            continue
+        }
+        foreach key {w l units} {
+            if {[dict get $committed $name $key] != [dict get $design $name $key]} {
+                lappend changed $name
+                break
+            }
+        }
+    }
+    return $changed
+}
+
 proc thurl::report::statistics {values} {
     set count [llength $values]
     if {$count < 2} {
@@ -175,7 +261,6 @@ proc thurl::report::block_section {block root} {
         }
     }
     set total [dict get $prediction total_mv]
-    lassign [signoff_sigma [file join $root build signoff $block report.json]] signoff signoff_count
     lassign [statistics [read_samples [file join $root doc mc1000 $block.csv]]] mean sigma count
     if {$count != $proof_samples} {
         fail "doc/mc1000/$block.csv holds $count samples, not $proof_samples"
@@ -187,8 +272,6 @@ proc thurl::report::block_section {block root} {
         [format "| target | %.2f | | |" [dict get $design target_mv]] \
         [format "| equation 5 alone | %.2f | | |" [dict get $prediction equation5_mv]] \
         [format "| Thurl: equation 5 and the latch devices | %.2f | | |" $total] \
-        [format "| sign-off, extracted layout at tt | %.2f | %d | %s |" $signoff $signoff_count \
-            [percent [error_of $total $signoff]]] \
         [format "| make mc1000, extracted layout at tt | %.2f | %d | %s |" $sigma $count \
             [percent [error_of $total $sigma]]] \
         ""]
@@ -246,21 +329,37 @@ proc thurl::report::timing_section {root} {
             $wall [expr {$user + $system}] $cores $command] ""
 }
 
-proc thurl::report::command {path} {
-    set root $thurl::root
+proc thurl::report::blocks {root} {
     set blocks [lmap target [lsort [glob -nocomplain -directory [file join $root designs] *.targets]] {
         file rootname [file tail $target]
     }]
     if {![llength $blocks]} {
         fail "designs/ holds no targets"
     }
-    set lines [list "<!-- Written by thurl report (tclsh bin/thurl report) from designs/*.tcl, build/signoff/*/report.json,\
-        doc/mc1000/*.csv, data/mismatch.tcl and doc/fit_size_time.txt -->" \
+    return $blocks
+}
+
+# The table is built from committed files only, so that CI can rebuild it before the sign-off runs
+proc thurl::report::command {root path} {
+    set blocks [blocks $root]
+    set runs [lmap block $blocks {
+        format "%s at commit %s" $block [dict get [run_header [file join $root doc mc1000 $block.csv]] commit]
+    }]
+    set timing [file join $root doc fit_size_time.txt]
+    if {![regexp -line {^# .*$} [read_text $timing] line]} {
+        fail "doc/fit_size_time.txt names no command"
+    }
+    set timing_commit [commit_of $timing $line]
+    set lines [list "<!-- Written by thurl report (tclsh bin/thurl report) from designs/*.tcl, data/mismatch.tcl,\
+        doc/mc1000/*.csv and doc/fit_size_time.txt. 1000-sample runs: [join $runs {, }]. Run time at commit $timing_commit. -->" \
         "# Offset prediction against Monte Carlo" "" \
         "Thurl predicts the offset sigma of each latch from its mismatch fit and equation 5 of the reference paper,\
-        and refers the latch devices to the input by the weights that its nominal deck gives. The 40 samples of the\
-        sign-off carry an 11% standard error and guard CI. The 1000 samples of make mc1000 carry 2.2% and are the\
-        proof of record. An error is the prediction minus the measured sigma, over the measured sigma." ""]
+        and refers the latch devices to the input by the weights that its nominal deck gives. The 1000 samples of\
+        make mc1000 carry a 2.2% standard error and are the proof of record. An error is the prediction minus the\
+        measured sigma, over the measured sigma." "" \
+        "The table is built from committed files only, so that CI can rebuild it before the sign-off runs, and it\
+        leaves out the 40 samples of each sign-off run. thurl proof sets the prediction against the 40-sample and the\
+        1000-sample sigma once the sign-off runs are done." ""]
     lappend lines {*}[fit_section $root]
     foreach block $blocks {
         lappend lines {*}[block_section $block $root]
@@ -283,7 +382,115 @@ proc thurl::report::collect_command {block directory count} {
     if {$changes ne ""} {
         fail "the design has changes that are not committed, so the samples could name no commit"
     }
+    set devices [dict get [thurl::sizing::read [file join $root designs $block.tcl]] devices]
     set header "Written by thurl collect from signoff sim signoff/$block.toml offset --samples $count --corner tt"
     append header " on the extracted netlist at commit $commit"
-    collect $block $directory $count [file join $root doc mc1000 $block.csv] $header
+    collect $block $directory $count [file join $root doc mc1000 $block.csv] $header $devices
+}
+
+# PROOF
+# The keys of the rows of a pending list
+proc thurl::report::pending_rows {path} {
+    set keys {}
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+\S} $line -> key]} {
+            fail "$path: the row '$line' gives no reason"
+        }
+        if {$key in $keys} {
+            fail "$path lists $key twice"
+        }
+        lappend keys $key
+    }
+    return $keys
+}
+
+# Whether one block passes (1) or fails (0), and its line
+proc thurl::report::proof_block {block root} {
+    variable proof_limit
+    variable proof_samples
+    variable signoff_samples
+    set sample_file doc/mc1000/$block.csv
+    set key thurl:proof:$block
+
+    # INPUTS
+    try {
+        set design [thurl::sizing::read [file join $root designs $block.tcl]]
+        if {[catch {dict get $design prediction total_mv} total] || ![string is double -strict $total]} {
+            fail "designs/$block.tcl predicts no total_mv"
+        }
+        set report build/signoff/$block/report.json
+        lassign [signoff_sigma [file join $root $report]] signoff signoff_count
+        if {$signoff_count != $signoff_samples} {
+            fail "$report gives the sigma of $signoff_count samples, not $signoff_samples"
+        }
+        if {$signoff <= 0} {
+            fail "$report gives a sigma of $signoff mV"
+        }
+        lassign [statistics [read_samples [file join $root $sample_file]]] - sigma count
+        if {$count != $proof_samples} {
+            fail "$sample_file holds $count samples, not $proof_samples"
+        }
+        if {$sigma <= 0} {
+            fail "$sample_file gives a sigma of $sigma mV"
+        }
+        set header [run_header [file join $root $sample_file]]
+        set pending [pending_rows [file join $root signoff pending]]
+    } on error {message} {
+        regsub {^thurl report: } $message {} message
+        set message [string map [list $root/ ""] $message]
+        return [list 0 "$block: $message: FAIL"]
+    }
+
+    # VERDICT
+    set errors [list [error_of $total $signoff] [error_of $total $sigma]]
+    set met 1
+    foreach miss $errors {
+        if {abs($miss) > $proof_limit} {
+            set met 0
+        }
+    }
+    set listed [expr {$key in $pending}]
+    set passed [expr {$met != $listed}]
+    set window [format %.0f%% [expr {100 * $proof_limit}]]
+    if {$met && $listed} {
+        set verdict "within $window but $key is still in signoff/pending"
+    } elseif {$met} {
+        set verdict "within $window"
+    } elseif {$listed} {
+        set verdict "more than $window and $key is pending"
+    } else {
+        set verdict "more than $window and $key is not in signoff/pending"
+    }
+    if {![dict exists $header devices]} {
+        append verdict ", $sample_file names no devices"
+        set passed 0
+    } else {
+        set changed [size_changes [dict get $header devices] [dict get $design devices]]
+        if {[llength $changed]} {
+            append verdict ", $sample_file was made from other sizes than designs/$block.tcl ([join $changed {, }])"
+            set passed 0
+        }
+    }
+    set line [format "%s: prediction %.2f mV, %s against %d samples (%.2f mV), %s against %d samples (%.2f mV), %s: %s" \
+        $block $total [percent [lindex $errors 0]] $signoff_count $signoff [percent [lindex $errors 1]] $count $sigma \
+        $verdict [expr {$passed ? "PASS" : "FAIL"}]]
+    list $passed $line
+}
+
+proc thurl::report::proof_command {root} {
+    set failed {}
+    foreach block [blocks $root] {
+        lassign [proof_block $block $root] passed line
+        puts $line
+        if {!$passed} {
+            lappend failed $block
+        }
+    }
+    if {[llength $failed]} {
+        error "thurl proof: [join $failed {, }] failed" {} [list THURL PROOF]
+    }
 }

@@ -77,7 +77,7 @@ proc thurl::layout_command {name layout_directory gds_directory} {
 }
 
 proc thurl::main {arguments} {
-    set usage "usage: thurl fit ?DIR? | thurl size NAME ?DATA DIR? | thurl report ?FILE? | thurl collect NAME ?COUNT? | thurl schematic NAME ?DIR? | thurl layout NAME ?LAYOUT_DIR GDS_DIR?"
+    set usage "usage: thurl fit ?DIR? | thurl size NAME ?DATA DIR? | thurl report ?FILE? | thurl proof | thurl collect NAME ?COUNT? | thurl schematic NAME ?DIR? | thurl layout NAME ?LAYOUT_DIR GDS_DIR?"
     lassign $arguments command name
     switch -- $command {
         fit {
@@ -91,7 +91,14 @@ proc thurl::main {arguments} {
             if {[llength $arguments] > 2} {
                 error $usage
             }
-            thurl::report::command [expr {$name eq "" ? "doc/prediction.md" : $name}]
+            thurl::report::command $thurl::root [expr {$name eq "" ? "doc/prediction.md" : $name}]
+            return
+        }
+        proof {
+            if {[llength $arguments] > 1} {
+                error $usage
+            }
+            thurl::report::proof_command $thurl::root
             return
         }
     }

@@ -10,7 +10,7 @@ Thurl sizes StrongARM comparators for the comparator bank of a stochastic flash 
 | latch_30mv | built | the same latch sized for a 30 mV offset sigma |
 | spread_comparator | not built yet | the latch with the spread-control bit S |
 
-The measured figures of each latch and the run that made them are in doc/latch_10mv.md and doc/latch_30mv.md, and its predicted offset against 40 and 1000 Monte Carlo samples in doc/prediction.md. Items that are not met or not built yet are listed in signoff/pending, and failing test cases in tests/misses.
+The measured figures of each latch and the run that made them are in doc/latch_10mv.md and doc/latch_30mv.md, and its predicted offset against 1000 Monte Carlo samples in doc/prediction.md. Items that are not met or not built yet are listed in signoff/pending, and failing test cases in tests/misses.
 
 ## Ports
 
@@ -41,8 +41,20 @@ Thurl is a Tcl package with the front end `tclsh bin/thurl`. Each step reads the
 | `thurl size NAME ?DATA DIR?` | designs/NAME.targets, data/mismatch.tcl | DIR/NAME.tcl (designs/ by default): sizes, weights of the latch devices, operating point and the predicted sigma term by term |
 | `thurl schematic NAME ?DIR?` | designs/NAME.tcl | the schematic, symbol and testbenches in xschem/ |
 | `thurl layout NAME` | designs/NAME.tcl | build/layout and build/gds |
-| `thurl collect NAME ?COUNT?` | the runs of `signoff sim ... offset --samples COUNT` | doc/mc1000/NAME.csv, with the command and commit |
-| `thurl report ?FILE?` | designs/*.tcl, build/signoff/*/report.json, doc/mc1000, doc/fit_size_time.txt | the prediction table, doc/prediction.md by default |
+| `thurl collect NAME ?COUNT?` | the runs of `signoff sim ... offset --samples COUNT`, designs/NAME.tcl | doc/mc1000/NAME.csv, with the command, the commit and the devices of designs/NAME.tcl |
+| `thurl report ?FILE?` | designs/*.tcl, data/mismatch.tcl, doc/mc1000, doc/fit_size_time.txt | the prediction table, doc/prediction.md by default |
+| `thurl proof` | designs/*.tcl, build/signoff/*/report.json, doc/mc1000, signoff/pending | a line for each block with both errors and the verdict, and exit status 1 on any failure |
+
+The prediction table is built from committed files only, so CI rebuilds it into build/prediction.md before the sign-off runs, and each sign-off run holds it equal to doc/prediction.md. Its first line names the commit of each 1000-sample run and of the run time. The table must be written again with `tclsh bin/thurl report` and committed whenever one of its inputs changes (`make mc1000` does this itself).
+
+`thurl proof` runs after the sign-off runs. The error of the prediction (total_mv in designs/NAME.tcl) is taken against the 40-sample sigma of build/signoff/NAME/report.json and against the sigma of the 1000 samples in doc/mc1000/NAME.csv, as the prediction minus the measured sigma, over the measured sigma. A block fails when:
+
+- either error exceeds 30% and thurl:proof:NAME is not a row of signoff/pending,
+- thurl:proof:NAME is a row of signoff/pending while both errors are within 30%,
+- the devices line of doc/mc1000/NAME.csv is missing or differs from the devices of designs/NAME.tcl,
+- an input is missing or cannot be read.
+
+A row of signoff/pending is a line whose first word is its key, followed by a reason. Lines that begin with '#' and blank lines are not rows.
 
 doc/sizing.md describes the fit and the sizing rules. A target is two lines, for example `topology latch` and `sigma_mv 10`. The committed files in data/ and designs/*.tcl are written by `make update-sizes`, and the sign-off holds them equal to the ones CI writes into build/.
 
@@ -57,10 +69,11 @@ The drawing of each topology is a table in thurl/schematic.tcl: the row, slot, g
 ## Commands
 
     make            # fit, sizing, schematics, netlists, layouts and the sign-off runs of every block
-    make test       # unit tests, measurement checks, everything that make does, then the prediction table
+    make test       # unit tests, measurement checks, everything that make does, the prediction table and the proof check
+    make proof                   # sign-off runs of every block, then thurl proof
     make views NAME=latch_10mv   # schematic, netlist and layout of one block only
     make update-sizes            # fit and sizing into data/ and designs/
-    make mc1000                  # 1000 offset samples of each extracted latch at tt into doc/mc1000, outside CI
+    make mc1000                  # 1000 offset samples of each extracted latch at tt into doc/mc1000 and doc/prediction.md, outside CI
     make fit-size-time           # time of the fit and both sizings into doc/fit_size_time.txt
     make regeneration            # regeneration time constant of latch_10mv at tt and ss, outside CI
     make svg                     # renderings of the committed schematics into doc/schematics

@@ -1,7 +1,9 @@
-<!-- Written by thurl report (tclsh bin/thurl report) from designs/*.tcl, build/signoff/*/report.json, doc/mc1000/*.csv, data/mismatch.tcl and doc/fit_size_time.txt -->
+<!-- Written by thurl report (tclsh bin/thurl report) from designs/*.tcl, data/mismatch.tcl, doc/mc1000/*.csv and doc/fit_size_time.txt. 1000-sample runs: latch_10mv at commit 3c0c3bab95df, latch_30mv at commit 3c0c3bab95df. Run time at commit 7c9c5ed2492e. -->
 # Offset prediction against Monte Carlo
 
-Thurl predicts the offset sigma of each latch from its mismatch fit and equation 5 of the reference paper, and refers the latch devices to the input by the weights that its nominal deck gives. The 40 samples of the sign-off carry an 11% standard error and guard CI. The 1000 samples of make mc1000 carry 2.2% and are the proof of record. An error is the prediction minus the measured sigma, over the measured sigma.
+Thurl predicts the offset sigma of each latch from its mismatch fit and equation 5 of the reference paper, and refers the latch devices to the input by the weights that its nominal deck gives. The 1000 samples of make mc1000 carry a 2.2% standard error and are the proof of record. An error is the prediction minus the measured sigma, over the measured sigma.
+
+The table is built from committed files only, so that CI can rebuild it before the sign-off runs, and it leaves out the 40 samples of each sign-off run. thurl proof sets the prediction against the 40-sample and the 1000-sample sigma once the sign-off runs are done.
 
 ## Mismatch fit
 
@@ -28,7 +30,6 @@ Grid points whose residual exceeds 15%, printed by thurl fit as misses:
 | target | 10.00 | | |
 | equation 5 alone | 9.49 | | |
 | Thurl: equation 5 and the latch devices | 10.01 | | |
-| sign-off, extracted layout at tt | 9.03 | 40 | +10.8% |
 | make mc1000, extracted layout at tt | 10.82 | 1000 | -7.5% |
 
 Each latch nMOS adds 2.23 mV and each latch pMOS 0.18 mV, so the latch devices carry 10.0% of the predicted variance. The mean offset of the 1000 samples is +0.36 mV.
@@ -42,7 +43,6 @@ The prediction is within 30% of the 1000-sample sigma.
 | target | 30.00 | | |
 | equation 5 alone | 28.87 | | |
 | Thurl: equation 5 and the latch devices | 30.06 | | |
-| sign-off, extracted layout at tt | 36.51 | 40 | -17.7% |
 | make mc1000, extracted layout at tt | 31.11 | 1000 | -3.4% |
 
 Each latch nMOS adds 5.92 mV and each latch pMOS 0.18 mV, so the latch devices carry 7.8% of the predicted variance. The mean offset of the 1000 samples is +0.14 mV.
