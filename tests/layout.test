@@ -62,4 +62,38 @@ test layout-5 {units whose width or length is an odd number of 5 nm steps are dr
         [gate_size $scratch/stretched_nfet_01v8_w0p685_l0p15_up.mag]
 } -result {{0.700 0.265} {0.685 0.150}}
 
+# BLOCKS DRAWN AT ONCE
+# Each block draws into its own layout folder and both share the GDS folder, as make -j runs them
+proc draw_at_once {directory blocks} {
+    set pipes {}
+    foreach block $blocks {
+        lappend pipes [open |[list [info nameofexecutable] [file join $thurl::root bin thurl] layout $block \
+            [file join $directory layout $block] [file join $directory gds] 2>@1] r]
+    }
+    set failures {}
+    foreach pipe $pipes {
+        set output [read $pipe]
+        if {[catch {close $pipe} message]} {
+            lappend failures "$output $message"
+        }
+    }
+    return $failures
+}
+
+proc same_gds {first second} {
+    expr {[catch {exec strmcmp $first $second}] == 0}
+}
+
+test layout-6 {two layouts drawn at once give the GDS of each drawn alone} -body {
+    set failures [draw_at_once $scratch/together {latch_10mv latch_30mv}]
+    foreach block {latch_10mv latch_30mv} {
+        lappend failures {*}[draw_at_once $scratch/alone_$block $block]
+    }
+    list $failures \
+        [same_gds $scratch/together/gds/latch_10mv.gds $scratch/alone_latch_10mv/gds/latch_10mv.gds] \
+        [same_gds $scratch/together/gds/latch_30mv.gds $scratch/alone_latch_30mv/gds/latch_30mv.gds] \
+        [same_gds $scratch/together/gds/latch_10mv.gds $scratch/alone_latch_30mv/gds/latch_30mv.gds] \
+        [file exists $scratch/together/layout/latch_10mv/magic.log] [file exists $scratch/together/layout/latch_30mv/magic.log]
+} -result {{} 1 1 0 1 1}
+
 cleanupTests

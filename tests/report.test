@@ -381,16 +381,75 @@ test report-check-29 {a pending row listed twice fails} -setup {
 } -result {0 {proof: signoff/pending lists thurl:proof:proof twice: FAIL}}
 
 # COMMAND
-test report-check-30 {the command prints a line a block and fails when one of two blocks fails} -setup {
+test report-check-30 {the command prints a line a fit and a block and fails when one of two blocks fails} -setup {
     set root [check_root two_blocks 10.0 10.0]
     foreach block {proof other} {
         write_file $root/designs/$block.targets "topology latch\nsigma_mv 10\n"
     }
     file copy -force $cases/proof.tcl $root/designs/other.tcl
+    file mkdir $root/data
+    file copy -force [file join $thurl::root data mismatch.tcl] $root/data/mismatch.tcl
 } -body {
     outcome {thurl::report::proof_command $root}
-} -output "other: designs/other.tcl: names block 'proof', not 'other': FAIL\n*proof: prediction 10.00 mV, *: PASS\n" \
+} -output "fit nfet_01v8: *: PASS\nfit pfet_01v8: *: PASS\nother: designs/other.tcl: names block 'proof', not 'other': FAIL\n*proof: prediction 10.00 mV, *: PASS\n" \
     -match glob -result "error: thurl proof: other failed"
+
+# FIT ROWS
+# A root with the committed fit, with an nfet miss added when asked, and the rows of a pending list
+proc fit_root {name miss rows} {
+    set root [makeDirectory $name]
+    file mkdir $root/data $root/signoff
+    set channel [open [file join $thurl::root data mismatch.tcl]]
+    set text [read $channel]
+    close $channel
+    if {$miss} {
+        set row {{type nfet_01v8 w 4 l 1 sigma_mv 2.2 fitted_mv 1.848 residual 0.1905}}
+        if {![regsub -line {^set misses \{\}$} $text "set misses {$row}" text]} {
+            error "the committed fit has misses already"
+        }
+    }
+    write_file $root/data/mismatch.tcl $text
+    write_file $root/signoff/pending [join [concat {{spread_comparator:*  not built yet}} $rows] \n]\n
+    return $root
+}
+
+test report-fit-rows-1 {a fit with no miss and no pending row passes for both types} -setup {
+    set root [fit_root fit_clean 0 {}]
+} -body {
+    lmap type {nfet_01v8 pfet_01v8} {thurl::report::fit_block $type $root}
+} -match glob -result {{1 {fit nfet_01v8: worst residual *, no point over 15%: PASS}} {1 {fit pfet_01v8: *: PASS}}}
+
+test report-fit-rows-2 {a miss without its pending row fails, and the other type still passes} -setup {
+    set root [fit_root fit_missed 1 {}]
+} -body {
+    lmap type {nfet_01v8 pfet_01v8} {lindex [thurl::report::fit_block $type $root] 0}
+} -result {0 1}
+
+test report-fit-rows-3 {a miss with its pending row passes} -setup {
+    set root [fit_root fit_listed 1 {{thurl:fit:nfet_01v8  one point over 15%}}]
+} -body {
+    thurl::report::fit_block nfet_01v8 $root
+} -match glob -result {1 {fit nfet_01v8: *, 1 points over 15% and thurl:fit:nfet_01v8 is pending: PASS}}
+
+test report-fit-rows-4 {a pending row while no point misses fails} -setup {
+    set root [fit_root fit_stale 0 {{thurl:fit:pfet_01v8  one point over 15%}}]
+} -body {
+    thurl::report::fit_block pfet_01v8 $root
+} -match glob -result {0 {fit pfet_01v8: *, no point over 15% but thurl:fit:pfet_01v8 is still in signoff/pending: FAIL}}
+
+test report-fit-rows-5 {a missing fit file fails} -setup {
+    set root [fit_root fit_absent 0 {}]
+    file delete $root/data/mismatch.tcl
+} -body {
+    thurl::report::fit_block nfet_01v8 $root
+} -result {0 {fit nfet_01v8: data/mismatch.tcl: no such fit file: FAIL}}
+
+test report-fit-rows-6 {a garbled fit file fails} -setup {
+    set root [fit_root fit_garbled 0 {}]
+    write_file $root/data/mismatch.tcl "set samples \{200\n"
+} -body {
+    thurl::report::fit_block nfet_01v8 $root
+} -match glob -result {0 {fit nfet_01v8: data/mismatch.tcl: garbled: *: FAIL}}
 
 # PREDICTION TABLE
 proc table_root {name} {
@@ -444,19 +503,22 @@ test report-table-4 {a run-time record whose command names no commit fails} -set
 } -match glob -result "error: thurl report: */doc/fit_size_time.txt: the line '# make fit-size-time' names no commit"
 
 # FIT TABLE
-test report-fit-1 {every miss of the committed fit is a row of the table, with its signed residual} -body {
-    set lines [thurl::report::fit_section $thurl::root]
-    set fit [thurl::fit::read [file join $thurl::root data mismatch.tcl]]
-    set missing {}
-    foreach miss [dict get $fit misses] {
-        set row [format "| %s | %s x %s | %s | %s | %s |" [dict get $miss type] [dict get $miss w] [dict get $miss l] \
-            [dict get $miss sigma_mv] [dict get $miss fitted_mv] [format %+.2f%% [expr {100 * [dict get $miss residual]}]]]
-        if {$row ni $lines} {
-            lappend missing $row
-        }
+test report-fit-1 {every miss of a fit is a row of the table, with its signed residual} -setup {
+    set root [makeDirectory fit_misses]
+    file mkdir $root/data
+    set channel [open [file join $thurl::root data mismatch.tcl]]
+    set text [read $channel]
+    close $channel
+    set miss {{type nfet_01v8 w 4 l 1 sigma_mv 2.2 fitted_mv 1.848 residual 0.1905}}
+    if {![regsub -line {^set misses \{\}$} $text "set misses {$miss}" text]} {
+        error "the committed fit has misses already"
     }
-    list [llength [dict get $fit misses]] $missing
-} -match glob -result {[1-9]* {}}
+    set channel [open $root/data/mismatch.tcl w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    lsearch -inline -all [thurl::report::fit_section $root] {| nfet_01v8 | 4 x 1 |*}
+} -result {{| nfet_01v8 | 4 x 1 | 2.2 | 1.848 | +19.05% |}}
 
 # RUN TIME
 proc timing_root {name text} {

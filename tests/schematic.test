@@ -213,6 +213,23 @@ test netlist-compare-7 {a missing netlist fails} -body {
     netlist::compare [netlist_case reference] [netlist_case absent]
 } -returnCodes error -match glob -result "netlist: */absent.spice is missing"
 
+test netlist-compare-8 {path comments that differ leave two netlists equal} -body {
+    netlist::compare [netlist_case reference] [netlist_case paths]
+} -result {}
+
+test schematic-fixtures-1 {no fixture keeps the path comments that name the checkout} -body {
+    set found {}
+    foreach path [lsort [glob [file join $thurl::root tests fixtures netlists *.spice]]] {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {[regexp -line {^\*\* s[cy][hm]_path:} $text]} {
+            lappend found [file tail $path]
+        }
+    }
+    set found
+} -result {}
+
 # DRAWING CHECK
 proc drawing_faults {name} {
     global scratch

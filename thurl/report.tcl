@@ -486,8 +486,43 @@ proc thurl::report::proof_block {block root} {
     list $passed $line
 }
 
+# A type whose fit misses a grid point must be pending as thurl:fit:TYPE, and one that misses none must not
+proc thurl::report::fit_block {type root} {
+    set key thurl:fit:$type
+    try {
+        set fit [thurl::fit::read [file join $root data mismatch.tcl]]
+        set pending [pending_rows [file join $root signoff pending]]
+    } on error {message} {
+        regsub {^thurl report: } $message {} message
+        set message [string map [list $root/ ""] $message]
+        return [list 0 "fit $type: $message: FAIL"]
+    }
+    set misses [llength [lsearch -all -index 1 -exact [dict get $fit misses] $type]]
+    set listed [expr {$key in $pending}]
+    set worst [percent [dict get $fit mismatch $type worst_residual]]
+    set window [format %.0f%% [expr {100 * $thurl::fit::miss_limit}]]
+    if {$misses && $listed} {
+        set verdict "$misses points over $window and $key is pending"
+    } elseif {$misses} {
+        set verdict "$misses points over $window and $key is not in signoff/pending"
+    } elseif {$listed} {
+        set verdict "no point over $window but $key is still in signoff/pending"
+    } else {
+        set verdict "no point over $window"
+    }
+    set passed [expr {($misses > 0) == $listed}]
+    list $passed "fit $type: worst residual $worst, $verdict: [expr {$passed ? "PASS" : "FAIL"}]"
+}
+
 proc thurl::report::proof_command {root} {
     set failed {}
+    foreach type $thurl::fit::types {
+        lassign [fit_block $type $root] passed line
+        puts $line
+        if {!$passed} {
+            lappend failed "the fit of $type"
+        }
+    }
     foreach block [blocks $root] {
         lassign [proof_block $block $root] passed line
         puts $line
