@@ -4,6 +4,7 @@ compose counts values 29 20 20
 let trip = 0
 let reference = 0
 let zone = 0
+let reached = 0
 let ramp = 0
 while ramp < 3
   let step = steps[ramp]
@@ -24,7 +25,16 @@ while ramp < 3
     alter vstart dc = $&start
     alter vstep dc = $&step
     let stop = 5e-9 + count*1e-8
+
+    * an aborted tran leaves the previous plot current, so the plot name is compared across it
+    set before = $curplot
     tran 10p $&stop 0 50p
+    strcmp same $before $curplot
+    let reached = time[length(time) - 1]
+    if $same = 0 or reached < stop - 1p
+      echo offset: the transient of ramp $&ramp from $&start V did not run to $&stop s so the run is void
+      quit 1
+    end
     let reference = v(INN)[0]
     linearize v(OUTP) v(OUTN)
     let sense = v(OUTP) - v(OUTN)

@@ -129,6 +129,17 @@ let energies = vector(1)
 let e_decision = 0
 let worst_input = 0
 
+* A failed meas leaves its vector as it was, so each is set to unmeasured just before and checked after.
+* A tran that aborts leaves the previous plot current, so the plot name is compared across it. An integ
+* window that is not inside the data reads 0 or is clipped without a failure, so it is checked first.
+let unmeasured = -1e30
+let reached = 0
+let decided_outp = 0
+let decided_outn = 0
+let e_two = 0
+let window_start = 24n
+let window_end = 44n
+
 * INPUT LIST
 if count < 1
   echo energy: no input list
@@ -182,9 +193,26 @@ while step < 17
     let vin = middle
   end
   alter vinp dc = $&vin
+  set before = $curplot
   tran 10p 30n 0 20p
+  strcmp same $before $curplot
+  let reached = time[length(time) - 1]
+  if $same = 0 or reached < 30n - 1p
+    echo energy: the transient of bisection step $&step did not run to 30 ns so the run is void
+    quit 1
+  end
+  let decided_outp = unmeasured
   meas tran decided_outp find v(OUTP) at=29.8n
+  if decided_outp = unmeasured
+    echo energy: decided_outp was not measured in bisection step $&step so the run is void
+    quit 1
+  end
+  let decided_outn = unmeasured
   meas tran decided_outn find v(OUTN) at=29.8n
+  if decided_outn = unmeasured
+    echo energy: decided_outn was not measured in bisection step $&step so the run is void
+    quit 1
+  end
   let decision = 0
   if decided_outp > decided_outn
     let decision = 1
@@ -225,11 +253,27 @@ let k = 0
 while k < count
   let vin = trip + inputs[k]*1e-3
   alter vinp dc = $&vin
-  tran 10p 44.5n 0 20p
-  let power = -(v(VDD)*i(Vdd) + v(VDRV)*i(Vdrv))
-  meas tran e_two integ power from=24n to=44n
-  let energies[k] = e_two/2*1e15
   let j = k + 1
+  set before = $curplot
+  tran 10p 44.5n 0 20p
+  strcmp same $before $curplot
+  let reached = time[length(time) - 1]
+  if $same = 0 or reached < 44.5n - 1p
+    echo energy: the transient of input $&j did not run to 44.5 ns so the run is void
+    quit 1
+  end
+  let power = -(v(VDD)*i(Vdd) + v(VDRV)*i(Vdrv))
+  if window_start >= window_end or window_end > reached
+    echo energy: the e_two window from $&window_start to $&window_end s is not inside the transient of input $&j so the run is void
+    quit 1
+  end
+  let e_two = unmeasured
+  meas tran e_two integ power from=$&window_start to=$&window_end
+  if e_two = unmeasured
+    echo energy: e_two was not measured for input $&j so the run is void
+    quit 1
+  end
+  let energies[k] = e_two/2*1e15
   let input = inputs[k]
   let energy = energies[k]
   echo input_$&j = $&input
