@@ -17,9 +17,29 @@ proc bench::read_file {path} {
     return $text
 }
 
-# The built netlist with the models, vdd and temperature of a corner after its title line, edited by a
-# list of string maps in which a literal \n stands for a new line. A subcircuit file, such as the
-# extracted netlist, takes the place of the schematic's block before the edits.
+# Text edited by a list of string maps, in which a literal \n stands for a new line
+proc bench::edit {name text edits} {
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            error "bench $name has no '$from' to edit"
+        }
+        set text [string map [list $from [string map [list \\n \n] $to]] $text]
+    }
+    return $text
+}
+
+# The edits of a case file, as pairs of from and to
+proc bench::edits {path} {
+    set edits [read_file $path]
+    if {[catch {llength $edits} count] || $count == 0 || $count % 2} {
+        error "[file tail $path] does not hold pairs of from and to"
+    }
+    return $edits
+}
+
+# The built netlist with the models, vdd and temperature of a corner after its title line, edited by
+# bench::edit. A subcircuit file, such as the extracted netlist, takes the place of the schematic's block
+# before the edits.
 proc bench::deck {name edits {control {}} {corner tt} {subcircuit {}}} {
     variable root
     variable corners
@@ -39,12 +59,7 @@ proc bench::deck {name edits {control {}} {corner tt} {subcircuit {}}} {
             error "bench $name has no subcircuit $block to replace"
         }
     }
-    foreach {from to} $edits {
-        if {[string first $from $text] < 0} {
-            error "bench $name has no '$from' to edit"
-        }
-        set text [string map [list $from [string map [list \\n \n] $to]] $text]
-    }
+    set text [edit $name $text $edits]
     if {$control ne ""} {
         if {![regexp {(?s)^(.*?)\.control.*?\.endc(.*)$} $text -> before after]} {
             error "bench $name has no control script"
@@ -110,6 +125,11 @@ proc bench::figures {output} {
         dict set result $name $value
     }
     return $result
+}
+
+# The names of the printed figures that match a pattern
+proc bench::printed {output pattern} {
+    lsearch -all -inline -regexp [dict keys [figures $output]] $pattern
 }
 
 proc bench::figure {output name} {

@@ -32,6 +32,12 @@ test sense-3 {a ramp whose last decision is low voids the run} -body {
     list $code [string match "*ramp 0 from 0.2 V ends low*so the run is void*" $output] [dict exists [bench::figures $output] vos]
 } -result {1 1 0}
 
+test sense-measure-fail-1 {a first decision read past the end of the transient fails the run with no figure} -body {
+    lassign [bench::run sense_late [bench::deck latch_10mv_delay {} \
+        [bench::edit sense [bench::read_file $cases/sense.ctl] [bench::edits $cases/sense_late.edit]]]] code output
+    list $code [string match "*sense: first_outp was not measured*" $output] [bench::printed $output .]
+} -result {1 1 {}}
+
 # SHIFTED INPUTS
 test offset-shift-1 {20 mV in series with INP, V(gate) = V(INP) + 20 mV, moves vos by -20 mV} -body {
     lassign [bench::run shift_inp [bench::deck latch_10mv_offset \
@@ -81,6 +87,19 @@ test ramp-window-2 {a window with no trip even after its move voids the run} -bo
         [dict exists [bench::figures $output] vos]
 } -result {1 1 0}
 
+# FAILED TRANSIENTS
+test offset-tran-fail-1 {a transient that aborts in the second ramp, leaving the first ramp's plot current, voids the run} -body {
+    lassign [bench::run offset_abort [bench::deck latch_10mv_offset [bench::edits $cases/offset_abort.edit]]] code output
+    list $code [string match "*offset: the transient of ramp 1 from * V did not run to 2.05E-07 s so the run is void*" $output] \
+        [bench::printed $output {^(vos|zone)$}]
+} -result {1 1 {}}
+
+test offset-tran-fail-2 {a transient that stops part way voids the run} -body {
+    lassign [bench::run offset_pause [bench::deck latch_10mv_offset [bench::edits $cases/offset_pause.edit]]] code output
+    list $code [string match "*offset: the transient of ramp 0 from 0.2 V did not run to 2.95E-07 s so the run is void*" $output] \
+        [bench::printed $output {^(vos|zone)$}]
+} -result {1 1 {}}
+
 # TOGGLE ZONE
 # A square wave of plus or minus 2 mV on INP that flips every cycle makes the decisions toggle over about
 # 4 mV of the 1 mV ramp, whichever cycle it starts on. The midpoint between the last low and the first
@@ -126,6 +145,18 @@ test delay-one-sided-2 {a run in which OUTP never rises ends in an error and pri
     list $code [string match "*delay: OUTP never rose after the second clock edge so the run is void*" $output] \
         [dict exists [bench::figures $output] tdec]
 } -result {1 1 0}
+
+test delay-measure-fail-1 {a clock edge past the end of the transient fails the run with no figure} -body {
+    lassign [bench::run delay_late_edge [bench::deck latch_10mv_delay [bench::edits $cases/delay_late_edge.edit]]] code output
+    list $code [string match "*delay: no second clock edge with INP above INN so the run is void*" $output] \
+        [bench::printed $output .]
+} -result {1 1 {}}
+
+test delay-tran-fail-1 {a second transient that stops part way fails the run with no tdec} -body {
+    lassign [bench::run delay_pause [bench::deck latch_10mv_delay [bench::edits $cases/delay_pause.edit]]] code output
+    list $code [string match "*delay: the transient with INP below INN did not run to 27 ns so the run is void*" $output] \
+        [bench::printed $output {^(t_outn_high|tdec)$}]
+} -result {1 1 {}}
 
 # ENERGY
 set magnitudes "compose magnitudes values 10 3 1 0.3 0.1"
@@ -181,6 +212,32 @@ foreach {name list message} {
     } -result {1 1 0}
 }
 
+# FAILED MEASURES AND TRANSIENTS
+test energy-measure-fail-1 {a bisection measure past the end of the transient fails the run with no figure} -body {
+    lassign [bench::run energy_trip_late [bench::deck latch_10mv_energy [bench::edits $cases/energy_trip_late.edit]]] code output
+    list $code [string match "*energy: decided_outp was not measured in bisection step 0 so the run is void*" $output] \
+        [bench::printed $output .]
+} -result {1 1 {}}
+
+# ngspice clips an integ window that ends after the data, and reads 0 for one that starts after it.
+test energy-measure-fail-2 {an energy window past the end of the transient fails the run before its input is printed} -body {
+    lassign [bench::run energy_window_late [bench::deck latch_10mv_energy [bench::edits $cases/energy_window_late.edit]]] code output
+    list $code [string match "*energy: the e_two window from 2.4E-08 to 4.5E-08 s is not inside the transient of input 1 so the run is void*" $output] \
+        [bench::printed $output {^(e_two|input_\d+|e_\d+|worst_input|e_decision)$}]
+} -result {1 1 {}}
+
+test energy-measure-fail-3 {an energy of a missing supply current fails the run before its input is printed} -body {
+    lassign [bench::run energy_power_missing [bench::deck latch_10mv_energy [bench::edits $cases/energy_power_missing.edit]]] code output
+    list $code [string match "*energy: e_two was not measured for input 1 so the run is void*" $output] \
+        [bench::printed $output {^(e_two|input_\d+|e_\d+|worst_input|e_decision)$}]
+} -result {1 1 {}}
+
+test energy-tran-fail-1 {an energy transient that aborts, leaving the last bisection plot current, fails the run} -body {
+    lassign [bench::run energy_abort [bench::deck latch_10mv_energy [bench::edits $cases/energy_abort.edit]]] code output
+    list $code [string match "*energy: the transient of input 1 did not run to 44.5 ns so the run is void*" $output] \
+        [bench::printed $output {^(input_\d+|e_\d+|worst_input|e_decision)$}]
+} -result {1 1 {}}
+
 test energy-calibration-1 {100 fF on the clock driver output adds C VDD^2 = 324 fJ within 10%} -body {
     lassign [bench::run energy_calibration [bench::deck latch_10mv_energy \
         {{xdut CLK INP INN} {Ccal CLK 0 100f\nxdut CLK INP INN}}]] code output
@@ -219,6 +276,21 @@ test both-high-strong {an output pMOS of 0.84 x 0.15 um, which switches above th
     list $code [expr {[bench::figure $output both_high] > 0.8}]
 } -result {0 1}
 
+# The failed runs are on the schematic netlist at tt
+test both-high-measure-fail-1 {a window of the lower output past the end of the transient fails the run with no both_high} -body {
+    lassign [bench::run both_window_late [bench::deck latch_10mv_delay {} \
+        [bench::edit both_high $both_control [bench::edits $cases/both_window_late.edit]]]] code output
+    list $code [string match "*both: the lower_peak window from 1E-08 to 4.1E-08 s is not inside the transient of input 0*" $output] \
+        [bench::printed $output {^(lower_peak|both_high)$}]
+} -result {1 1 {}}
+
+test both-high-measure-fail-2 {a peak of a missing lower output fails the run with no both_high} -body {
+    lassign [bench::run both_lower_missing [bench::deck latch_10mv_delay {} \
+        [bench::edit both_high $both_control [bench::edits $cases/both_lower_missing.edit]]]] code output
+    list $code [string match "*both: lower_peak was not measured for input 0*" $output] \
+        [bench::printed $output {^(lower_peak|both_high)$}]
+} -result {1 1 {}}
+
 # ENERGY CLOSER THAN THE ROW'S INPUTS
 # The energy row stops at 0.1 mV from the trip point. Closer inputs hover longer and draw more.
 test energy-close-1 {on the extracted netlist an input 10 uV from the trip point draws no more than 150 fJ} -body {
@@ -239,6 +311,12 @@ test reset-outputs-1 {the decision holds until CLK falls, then both outputs are 
         [expr {[dict get $values late_outp] < 0.18 && [dict get $values late_outn] < 0.18}]
 } -result {0 1 1 1}
 
+test reset-measure-fail-1 {a decision read past the end of the transient fails the run with no figure} -body {
+    lassign [bench::run reset_late [bench::deck latch_10mv_delay {} \
+        [bench::edit reset [bench::read_file $cases/reset.ctl] [bench::edits $cases/reset_late.edit]]]] code output
+    list $code [string match "*reset: decided_outp was not measured*" $output] [bench::printed $output .]
+} -result {1 1 {}}
+
 # FIGURE PARSER
 test figures-1 {a garbled figure value fails} -body {
     bench::figures "vos = 1.2.3\n"
@@ -247,5 +325,13 @@ test figures-1 {a garbled figure value fails} -body {
 test figures-2 {a missing figure fails} -body {
     bench::figure "zone = 0\n" vos
 } -returnCodes error -result {the run printed no vos}
+
+test edits-1 {a case file that does not hold pairs of edits fails} -setup {
+    set odd [makeFile "{at=9n} {at=11n} {at=12n}" odd.edit]
+} -body {
+    bench::edits $odd
+} -cleanup {
+    removeFile odd.edit
+} -returnCodes error -result {odd.edit does not hold pairs of from and to}
 
 cleanupTests

@@ -55,4 +55,38 @@ test regeneration-missing-2 {a run with no clock_high fails} -body {
     regeneration::analyse {offset_1 1000 decision_1 2900 offset_2 100 decision_2 3600 offset_3 10 decision_3 4300}
 } -returnCodes error -result {regeneration: the run printed no clock_high}
 
+# FAILED MEASURES
+# The deck runs on the schematic netlist at tt. Only t_apart may fail, and it marks its offset unresolved.
+set cases [file join [file dirname [file normalize [info script]]] cases benches]
+set control [bench::read_file [file join $bench::root benches regeneration.ctl]]
+
+proc run_case {name} {
+    bench::run regeneration_$name [bench::deck latch_10mv_delay {} \
+        [bench::edit regeneration $::control [bench::edits [file join $::cases regeneration_$name.edit]]]]
+}
+
+test regeneration-measure-fail-1 {a bisection measure past the end of the transient fails the run with no figure} -body {
+    lassign [run_case trip_late] code output
+    list $code [string match "*regeneration: decided_a was not measured in bisection step 0*" $output] \
+        [bench::printed $output .]
+} -result {1 1 {}}
+
+test regeneration-measure-fail-2 {a third rising clock edge past the end of the transient fails the run with no decision time} -body {
+    lassign [run_case rise_late] code output
+    list $code [string match "*regeneration: t_rise was not measured for offset 1*" $output] \
+        [bench::printed $output {^(t_rise|offset_\d+|decision_\d+|unresolved_\d+|clock_high)$}]
+} -result {1 1 {}}
+
+test regeneration-measure-fail-3 {a third falling clock edge past the end of the transient fails the run with no clock_high} -body {
+    lassign [run_case fall_late] code output
+    list $code [string match "*regeneration: t_fall was not measured for offset 1*" $output] \
+        [bench::printed $output {^(t_fall|offset_\d+|decision_\d+|unresolved_\d+|clock_high)$}]
+} -result {1 1 {}}
+
+test regeneration-unresolved-1 {offsets whose A and Ap never part are printed as unresolved, and the run passes} -body {
+    lassign [run_case apart_never] code output
+    list $code [llength [bench::printed $output {^unresolved_\d+$}]] [llength [bench::printed $output {^decision_\d+$}]] \
+        [bench::printed $output {^clock_high$}]
+} -result {0 5 0 clock_high}
+
 cleanupTests
