@@ -254,6 +254,7 @@ proc lower_output {label block corner netlist} {
     lassign [bench::run $label [bench::deck ${block}_delay {} $::both_control $corner $netlist]] code output
     set vdd [lindex [dict get $bench::corners $corner] 1]
     set lower [bench::figure $output both_high]
+    puts [format "%s at %s: the lower output peaks at %.3f V" $block $corner $lower]
     list $code [expr {$lower < $vdd / 2}] $lower
 }
 
@@ -273,7 +274,9 @@ foreach corner {tt ss ff} {
 test both-high-strong {an output pMOS of 0.84 x 0.15 um, which switches above the hover level, leaves both outputs high at ss} -body {
     lassign [bench::run both_strong_stage [bench::deck latch_10mv_delay {{w=0.42 l=0.4} {w=0.84 l=0.15}} \
         $both_control ss $extracted]] code output
-    list $code [expr {[bench::figure $output both_high] > 0.8}]
+    set lower [bench::figure $output both_high]
+    puts [format "latch_10mv with a 0.84 x 0.15 um output pMOS at ss: the lower output peaks at %.3f V" $lower]
+    list $code [expr {$lower > 0.8}]
 } -result {0 1}
 
 # The failed runs are on the schematic netlist at tt
