@@ -44,7 +44,7 @@ First review
      - A 40-sample sigma has an 11% standard error, so an accurate latch can fail its window by chance and a poor one can pass.
      - high
      - The 1000-sample run is the proof of record. The locked windows are unchanged.
-     - Partly: the 40-sample offset rows of latch_10mv and latch_30mv run in CI, and ``make mc1000`` with ``thurl report`` sets the prediction against 1000 samples in doc/prediction.md. tests/report.test: report-proof-1 to report-proof-3 (the 30% window in both directions) and the cases of a missing report, row, sample count or sample file. The residual false-fail rate of the 40-sample row is not fixed and stays stated in the plan.
+     - Partly: the 40-sample offset rows of latch_10mv and latch_30mv run in CI, and ``make mc1000`` with ``thurl report`` sets the prediction against 1000 samples in doc/prediction.md. ``thurl proof`` fails CI when the prediction misses either figure by more than 30% and its row is not pending (UR2). tests/report.test: report-proof-1 to report-proof-6, report-check-1 to report-check-30 and the cases of a missing report, row, sample count or sample file. The residual false-fail rate of the 40-sample row is not fixed and stays stated in the plan.
    * - DR7
      - A 5 mV gate source with the 1 mV ramp read M5's 0.8 mV shift as 0 or 1 mV, and the expected sign was wrong.
      - medium
@@ -74,7 +74,7 @@ First review
      - Reported that the nfet_01v8 card has oxide and voff mismatch and no geometry factor, so a fit at 2 uA would over-predict.
      - refuted
      - No change to the design. The report read the older cards; the combined library that every simulation here loads has a threshold term only, with the geometry factor on the nfet term.
-     - tests/fit.test: fit-card-1 reads the card's constants, and fit-card-3 and fit-card-4 hold the fitted sigma to the card's formula within 10% (nfet_01v8 at 1 x 0.5 um, 7.08 against 7.15 mV; pfet_01v8 at 4 x 1 um, 2.90 against 2.93 mV).
+     - tests/fit.test: fit-card-1 reads the card's constants, and fit-card-3 and fit-card-4 hold the fitted sigma to the card's formula within 10% (nfet_01v8 at 1 x 0.5 um, 7.02 against 7.15 mV; pfet_01v8 at 4 x 1 um, 3.00 against 2.93 mV).
 
 Second review
 -------------
@@ -111,13 +111,13 @@ latch_10mv was run as a new user would, with extra runs on its extracted netlist
    * - BR1
      - The energy bench alternated INP between INN + 10 mV and INN - 10 mV and gave 144.7 fJ. Constant inputs near the trip point, where A and A' hover near mid-rail while the latch and both output inverters conduct, gave up to 188 fJ, 0.1 mV above INN, against the 150 fJ limit.
      - high
-     - The energy bench finds the trip point of a constant input itself, measures ten inputs from 10 mV down to 0.1 mV on either side, prints each energy and reports the largest as e_decision. The design was mended in three recorded steps (output pMOS of 0.4 um, a layout with less coupling on A, A' and CLK, then a 0.6 um tail and 0.2 um latch pMOS), from 179.5 fJ to 148.5 fJ at the worst input. The sizing of ``thurl size`` gives 148.8 fJ, and latch_30mv 139.1 fJ.
+     - The energy bench finds the trip point of a constant input itself, measures ten inputs from 10 mV down to 0.1 mV on either side, prints each energy and reports the largest as e_decision. The design was mended in three recorded steps (output pMOS of 0.4 um, a layout with less coupling on A, A' and CLK, then a 0.6 um tail and 0.2 um latch pMOS), from 179.5 fJ to 148.5 fJ at the worst input. The sizing of ``thurl size`` with the fit of the card's form gives 148.6 fJ, and latch_30mv 139.1 fJ.
      - The energy row of ``signoff run``. tests/measure.test: energy-worst-1, energy-order-1, energy-trip-1, the energy-list cases and energy-calibration-1; tests/schematic.test: schematic-lists-1 to schematic-lists-5. Inputs closer than 0.1 mV draw more (155.4 fJ at 10 uV); energy-close-1 is listed in tests/misses.
    * - BR2
      - At ss, within about 25 uV of the trip point, A and A' hover near 0.72 V, below the switching point of the minimum output inverters, so OUTP and OUTN were both above VDD/2 at the read time and still 1.56 V and 1.09 V when CLK fell.
      - high
-     - The output pMOS is 0.42 x 0.4 um, which puts the inverter threshold below the hover level at every corner. The regeneration time constant (0.18 ns at tt, 0.30 ns at ss with the sizing of ``thurl size``) and the input window left unresolved when CLK falls are given in the README's port section.
-     - tests/measure.test: both-high-tt, both-high-ss and both-high-ff on the extracted netlist (trip point of a constant input and 5 uV either side), the same three for latch_30mv, and both-high-strong, in which an output pMOS of 0.84 x 0.15 um leaves both outputs at 1.51 V at ss. ``make regeneration`` and tests/regeneration.test.
+     - The output pMOS is 0.42 x 0.4 um, which puts the inverter threshold below the hover level at every corner. The regeneration time constant (0.19 ns at tt, 0.31 ns at ss with the sizing of ``thurl size``) and the input window left unresolved when CLK falls are given in the README's port section.
+     - tests/measure.test: both-high-tt, both-high-ss and both-high-ff on the extracted netlist (trip point of a constant input and 5 uV either side), the same three for latch_30mv, and both-high-strong, in which an output pMOS of 0.84 x 0.15 um leaves both outputs at 1.52 V at ss. ``make regeneration`` and tests/regeneration.test.
    * - BR3
      - The delay deck started both sides at 0, so a side whose output never rose left tdec equal to the other side's delay (1.49 ns at ss on a mismatch sample in which OUTN never rose).
      - medium
@@ -133,3 +133,43 @@ latch_10mv was run as a new user would, with extra runs on its extracted netlist
      - low
      - The port table states the load that the delay row assumes, 5 fF a output (a capture latch or gate input of sky130_fd_sc_hd, 1.8 to 2.3 fF, and its wire).
      - The delay row of ``signoff run``, whose bench loads each output with 5 fF.
+
+Use of release 1
+----------------
+
+Release 1 was tried on a clean clone of commit 135a878 as a new user would, with a reading of the kit's model files, a second fit of the measured table and a read of every test and bench. These are its cases. UR1 is the plan's RR1, and UR2 and UR3 are its RR4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - UR1
+     - The fitted form A_VT (1 + kL/L)(1 + kW/W) / sqrt(W L) has no term in 1/(W L), which the nfet card carries. Four nfet points missed by 15 to 20%, and at 0.42 x 0.15 um, where the spread comparator's M5/M6 belong, the fit lay 10.5% under the card. Both mismatch decks also used seed 1 with the same instance order, so the two tables were the same draws.
+     - high
+     - nfet_01v8 is fitted with the three factors of its card, A_VT (1 + kL/L)(1 + kW/W)(1 + kA/(W L)) / sqrt(W L), and pfet_01v8 with the length term alone, by least squares on the logarithm. The nfet deck keeps seed 1 and the pfet deck takes seed 2. Every point lies within 8.4% (nfet) and 9.0% (pfet), so thurl:fit:nfet_01v8 left signoff/pending. Both latches were sized again and signed off.
+     - tests/fit.test: fit-card-5 to fit-card-8 (the card at 0.42 x 0.15 um and 4 x 1 um), fit-forms-1, fit-pelgrom-1, fit-pelgrom-4 and fit-pelgrom-5 (the card's own factor followed within 1%), fit-rule-1 and fit-rule-2 (a point 16% off either way is a miss, 14% is not), fit-seeds-1, fit-read-12 to fit-read-15; the rebuilt item of data/mismatch.tcl. fit-card-8 (pfet at 0.42 x 0.15 um, 16.6% under the card's plain 1/sqrt(W L)) is listed in tests/misses, because the measured pfet table itself lies 11 to 20% under that formula at L = 0.15 um.
+   * - UR2
+     - Once thurl:proof:latch_10mv and thurl:proof:latch_30mv had left signoff/pending, a prediction that moved more than 30% from the measured sigma only made ``thurl report`` print a sentence, and CI passed.
+     - high
+     - ``thurl proof`` runs after the sign-off runs in ``make test``. It fails a block whose prediction misses the 40-sample or the 1000-sample sigma by more than 30% while its row is not pending, a block whose row is pending while both are met, and a 1000-sample file made from other sizes than designs/NAME.tcl holds (``thurl collect`` writes the devices into its header). The prediction table is built from committed files only, so each sign-off run holds doc/prediction.md equal to the rebuilt table.
+     - tests/report.test: report-check-1 to report-check-30 (29% and 31% in both directions for both figures, both orders, a missing or garbled report.json, sample file, sizing or pending list, a sample file of other sizes or without its devices line, the row pending while met) and report-collect-7; the rebuilt item of doc/prediction.md.
+   * - UR3
+     - In the energy bench ``energies`` started at zero and the worst-input pick took the largest, so an input whose measure failed would have dropped out quietly, and the trip-point bisection compared two ``find`` results that might not exist. The both-high deck started ``worst`` at 0, so a failed measure printed ``both_high = 0``. The offset bench never checked that each transient ran, and a transient that aborts leaves the previous plot current, so the decisions of the last ramp would have been read again.
+     - medium
+     - Every bench and test deck sets each measure to a marker value just before it and ends with an error when the marker is still there, compares the plot name across each transient and checks that the transient reached its stop time, and checks that an integration or peak window lies inside the data, because ngspice reads such a window as 0 or cuts it short without a failure. The regeneration bench still marks an input whose A and A' never part as unresolved.
+     - tests/measure.test: offset-tran-fail-1 and offset-tran-fail-2, delay-measure-fail-1 and delay-tran-fail-1, energy-measure-fail-1 to energy-measure-fail-3 and energy-tran-fail-1, both-high-measure-fail-1 and both-high-measure-fail-2, sense-measure-fail-1, reset-measure-fail-1, edits-1; tests/regeneration.test: regeneration-measure-fail-1 to regeneration-measure-fail-3 and regeneration-unresolved-1.
+   * - UR4
+     - The fixtures in tests/fixtures/netlists carried the checkout's absolute path in their path comments. Several figures in the notes named no run that can be repeated, the latch_10mv note gave the specification as the source of the energy row's inputs, which our plan sets, and the README stated that the lower output stays under 0.05 V within 5 uV of the trip point although only the trip point and 5 uV either side had been run.
+     - low
+     - ``make fixtures`` writes the fixtures from the committed views and leaves out the path comments, and the netlist comparison skips every comment line. Figures without a repeatable run were dropped from the notes, the rest name their command and commit, and the README states what the both-high test runs.
+     - tests/schematic.test: schematic-fixtures-1 (no fixture line names a path) and netlist-compare-8 (path comments that differ leave two netlists equal).
+   * - UR5
+     - Both latches wrote build/layout/magic.log and build/xschem/xschemrc, so ``make -j`` could mix their logs and overwrite one block's xschemrc while the other read it.
+     - medium
+     - Every block has its own schematic folder (build/xschem/NAME) and layout folder (build/layout/NAME).
+     - ``make -j2 views-latch_10mv views-latch_30mv`` on a clean clone against the two run one after the other, with strmcmp on both GDS files (in the note of this change); tests/layout.test: layout-6 (two layouts drawn at once give the GDS of each drawn alone).

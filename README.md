@@ -25,9 +25,9 @@ The measured figures of each latch and the run that made them are in doc/latch_1
 
 OUTP and OUTN are complements only while CLK is high and the decision has been made. A decision can be captured from the clock edge plus the delay (tdec) until CLK falls. While CLK is low the latch nodes are precharged and both outputs are low, so a register that samples OUTP at the next rising edge of CLK reads 0. The decision must be captured on the falling edge of CLK or by a latch that is transparent while CLK is high.
 
-The delay row holds for a load of 5 fF on each output, which is one input of a sky130_fd_sc_hd capture latch or gate (1.8 to 2.3 fF) and its wire. OUTP and OUTN do not rise together while the latch nodes hover near the trip point, because the output inverters switch below the hover level. Within 5 uV of the trip point the lower of the two outputs stays under 0.05 V at tt, ss and ff.
+The delay row holds for a load of 5 fF on each output, which is one input of a sky130_fd_sc_hd capture latch or gate (1.8 to 2.3 fF) and its wire. OUTP and OUTN do not rise together while the latch nodes hover near the trip point, because the output inverters switch below the hover level. tests/measure.test runs each latch's extracted netlist at its trip point, found by bisection to 1 uV, and 5 uV either side, at tt, ss and ff. There the lower of the two outputs peaked at 0.041 V (latch_10mv at ss, commit 0b2003f). Inputs between those three points were not run, and the output of an input closer to the trip point can hover higher.
 
-Near the trip point latch_10mv regenerates with a time constant of 0.18 ns at tt and 0.30 ns at ss (`make regeneration` on the extracted layout). By that time constant an input 0.18 uV from the trip point at ss, and far less at tt, is still unresolved when CLK falls, and both outputs are then low. The simulation places the trip point itself only to about 0.5 uV, so this window is an estimate. On the hand sizing that came before `thurl size`, an input 0.07 uV from the trip point at ss resolved 0.35 ns before CLK fell, and one within about 0.1 uV of it was still unresolved 0.2 ns before CLK fell, with both outputs at 0.05 V.
+Near the trip point latch_10mv regenerates with a time constant of 0.19 ns at tt and 0.31 ns at ss (`make regeneration` on the extracted layout at commit 2991c93). By that time constant an input 0.24 uV from the trip point at ss, and far less at tt, is still unresolved when CLK falls, and both outputs are then low. The simulation places the trip point itself only to about 0.5 uV, so this window is an estimate from the fit and was not run as an input.
 
 The offset is Vos = V(INP) at the trip point minus V(INN).
 
@@ -40,10 +40,10 @@ Thurl is a Tcl package with the front end `tclsh bin/thurl`. Each step reads the
 | `thurl fit ?DIR?` | the combined sky130 library | DIR/mismatch.tcl (data/ by default): threshold mismatch of nfet_01v8 and pfet_01v8 on a grid of unit sizes, and square-law points at tt, ss and ff |
 | `thurl size NAME ?DATA DIR?` | designs/NAME.targets, data/mismatch.tcl | DIR/NAME.tcl (designs/ by default): sizes, weights of the latch devices, operating point and the predicted sigma term by term |
 | `thurl schematic NAME ?DIR?` | designs/NAME.tcl | the schematic, symbol and testbenches in xschem/ |
-| `thurl layout NAME` | designs/NAME.tcl | build/layout and build/gds |
+| `thurl layout NAME` | designs/NAME.tcl | build/layout/NAME and build/gds |
 | `thurl collect NAME ?COUNT?` | the runs of `signoff sim ... offset --samples COUNT`, designs/NAME.tcl | doc/mc1000/NAME.csv, with the command, the commit and the devices of designs/NAME.tcl |
 | `thurl report ?FILE?` | designs/*.tcl, data/mismatch.tcl, doc/mc1000, doc/fit_size_time.txt | the prediction table, doc/prediction.md by default |
-| `thurl proof` | designs/*.tcl, build/signoff/*/report.json, doc/mc1000, signoff/pending | a line for each block with both errors and the verdict, and exit status 1 on any failure |
+| `thurl proof` | data/mismatch.tcl, designs/*.tcl, build/signoff/*/report.json, doc/mc1000, signoff/pending | a line for each device type's fit and for each block with both errors, each with its verdict, and exit status 1 on any failure |
 
 The prediction table is built from committed files only, so CI rebuilds it into build/prediction.md before the sign-off runs, and each sign-off run holds it equal to doc/prediction.md. Its first line names the commit of each 1000-sample run and of the run time. The table must be written again with `tclsh bin/thurl report` and committed whenever one of its inputs changes (`make mc1000` does this itself).
 
@@ -53,6 +53,8 @@ The prediction table is built from committed files only, so CI rebuilds it into 
 - thurl:proof:NAME is a row of signoff/pending while both errors are within 30%,
 - the devices line of doc/mc1000/NAME.csv is missing or differs from the devices of designs/NAME.tcl,
 - an input is missing or cannot be read.
+
+`thurl proof` holds the fit in the same way. A device type whose fit in data/mismatch.tcl misses a grid point by more than 15% fails unless thurl:fit:TYPE is a row of signoff/pending, and one that misses no point fails while that row is listed.
 
 A row of signoff/pending is a line whose first word is its key, followed by a reason. Lines that begin with '#' and blank lines are not rows.
 
@@ -77,8 +79,9 @@ The drawing of each topology is a table in thurl/schematic.tcl: the row, slot, g
     make fit-size-time           # time of the fit and both sizings into doc/fit_size_time.txt
     make regeneration            # regeneration time constant of latch_10mv at tt and ss, outside CI
     make svg                     # renderings of the committed schematics into doc/schematics
+    make fixtures                # netlists of the committed latch_10mv views into tests/fixtures/netlists
 
-`tclsh bin/thurl schematic NAME [DIR]` writes the block schematic, its symbol, its testbenches and an xschemrc into DIR (xschem/ by default). `tclsh bin/thurl layout NAME` draws the layout into build/layout and build/gds. `make update-views` refreshes the committed schematics in xschem/ and their renderings in doc/schematics, which the sign-off holds equal to the rebuilt ones. To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/latch_10mv.sch`.
+`tclsh bin/thurl schematic NAME [DIR]` writes the block schematic, its symbol, its testbenches and an xschemrc into DIR (xschem/ by default). `tclsh bin/thurl layout NAME` draws the layout into build/layout/NAME and build/gds. Every block builds in its own folders (build/xschem/NAME, build/layout/NAME), so `make -j` shares no file between blocks. `make update-views` refreshes the committed schematics in xschem/ and their renderings in doc/schematics, which the sign-off holds equal to the rebuilt ones. To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/latch_10mv.sch`.
 
 ## Tools
 

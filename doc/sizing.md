@@ -53,46 +53,37 @@ The aspect of the pair sets its current, so both sizings keep the operating poin
 
 Thurl writes its own deck of the candidate with four copies of the latch, each with its own two-inverter clock driver: the nominal latch, the latch with INP raised by 10 uV, and the latch with a 0.1 mV source in series with the gate of Mn3 or of Mp1, oriented V(gate) = V(driving net) + delta. One transient at tt runs all four. When the differential of A and A' of the raised-input copy reaches 0.1 V, the differential of each gate copy over that of the input copy, scaled by the two steps, is the device's weight at the input. The weight is written as the offset change per volt of the gate source. A threshold rise moves the offset by minus the weight.
 
-The architecture plan (section Sizing the plain latch) refers the latch devices through the ratio of their transconductances at the decision instant of the paper, when A first reaches VDD - |Vthp|. At that instant Mn3 still works as a cascode on B and the latch pMOS have not yet conducted. On the latch_10mv schematic of commit ddb684a, the same four copies read when A first reached 1.35 V (|Vthp| taken as 0.45 V, before the fit existed) gave 0.059 for Mn3 and almost nothing for Mp1, while the offset bench with gate sources had measured 0.0865 and 0.0103 (doc/latch_10mv.md of that commit). Read as the latch regenerates, the ratios settled at 0.0850 to 0.0860 for Mn3 and 0.0097 to 0.0103 for Mp1 once the differential passed 10 mV. These readings were made outside the repository's scripts. Thurl therefore reads the weights at 0.1 V of differential, and stores the operating point at the paper's instant beside them.
+The architecture plan (section Sizing the plain latch) refers the latch devices through the ratio of their transconductances at the decision instant of the paper, when A first reaches VDD - |Vthp|. At that instant Mn3 still works as a cascode on B and the latch pMOS have not yet conducted, so the ratio there gives too little weight to both. Thurl therefore reads the weights at 0.1 V of differential, once the latch regenerates, and stores the operating point at the paper's instant beside them. latch-weight-1 below holds the weight read there to the offset bench.
 
-Each weight depends on the sizes, so Thurl repeats the sizing with the weights of the last deck until the sizes stop changing. latch_10mv settled after three decks and latch_30mv after two.
+Each weight depends on the sizes, so Thurl repeats the sizing with the weights of the last deck until the sizes stop changing, at most five decks.
 
 Two tests hold this step to a second simulation. latch-weight-1 (tests/measure.test) puts 20 mV either way in series with the gate of Mn3 on the schematic's offset bench, with a final ramp of 0.2 mV a cycle, and holds the offset change within 20% of Thurl's weight. sizer-deck-1 (tests/sizer.test) runs the schematic's energy bench with INP = INN and holds the time at which A reaches VDD - |Vthp|, and B, the tail and the channel currents of Mn1 and Mn3 at that time, to the operating point in the sizing file. The currents are channel currents, read from the devices, because at that instant the capacitances of the pair carry a third of the current at its drains.
 
 ## Sizings
 
-Written by `thurl size` at commit 3c0c3ba:
+Written by `thurl size` with the fit of data/mismatch.tcl (commit af68f77):
 
 | | latch_10mv | latch_30mv |
 |---|---|---|
 | target (mV) | 10 | 30 |
-| Mn1, Mn2 (um) | 2 x 0.715 x 0.51 a side | 2 x 0.42 x 0.26 a side |
-| Mtail (um) | 0.6 x 0.15 | 0.695 x 0.15 |
-| Mn3, Mn4 (um) | 0.42 x 0.29 | 0.42 x 0.15 |
-| weight of Mn3, Mp1 | -0.0850, -0.0096 | -0.1192, -0.0100 |
-| equation 5 alone (mV) | 9.494 | 28.872 |
-| each latch nMOS (mV) | 2.225 | 5.915 |
-| each latch pMOS (mV) | 0.176 | 0.183 |
-| share of the latch devices | 10.0% | 7.8% |
-| prediction (mV) | 10.005 | 30.060 |
+| Mn1, Mn2 (um) | 2 x 0.7 x 0.5 a side | 2 x 0.42 x 0.275 a side |
+| Mtail (um) | 0.6 x 0.15 | 0.655 x 0.15 |
+| Mn3, Mn4 (um) | 0.42 x 0.305 | 0.42 x 0.155 |
+| weight of Mn3, Mp1 | -0.0858, -0.0102 | -0.1174, -0.0104 |
+| equation 5 alone (mV) | 9.530 | 28.541 |
+| each latch nMOS (mV) | 2.194 | 6.562 |
+| each latch pMOS (mV) | 0.184 | 0.186 |
+| share of the latch devices | 9.6% | 9.6% |
+| prediction (mV) | 10.026 | 30.013 |
 
-In latch_30mv the pair is small, so Mn3 weighs more at the input, but its target leaves room for the minimum latch nMOS. The unit of 0.42 x 0.26 um has a W/L of 1.62, above the aspect of 1.4, because a unit of that aspect at 0.42 um would be too precise. The pair of latch_30mv therefore has 3.23 squares a side against 2.80 for latch_10mv, and its tail is wider by the same ratio.
+In latch_30mv the pair is small, so Mn3 weighs more at the input, and its latch nMOS stay near the minimum length only because the target is wide. The unit of 0.42 x 0.275 um has a W/L of 1.53, above the aspect of 1.4, because a unit of that aspect at 0.42 um would be too precise. The pair of latch_30mv therefore has 3.05 squares a side against 2.80 for latch_10mv, and its tail is wider by the same ratio.
 
 ## Prediction against Monte Carlo
 
-Against 1000 samples of each extracted layout at tt, the prediction lies 7.5% under the measured 10.82 mV of latch_10mv and 3.4% under the 31.11 mV of latch_30mv (doc/prediction.md, `make mc1000` at commit 3c0c3ba). Both are inside the 30% of the proof and the 10% that we aim for. `make mc1000` took about 7 minutes a block on this machine's 8 cores.
+Against 1000 samples of each extracted layout at tt, the prediction lies 5.8% under the measured 10.64 mV of latch_10mv and 4.1% over the 28.84 mV of latch_30mv (doc/prediction.md, `make mc1000` at commit 6253503, whose sizes are those of this note). Both are inside the 30% of the proof and the 10% that we aim for. `make mc1000` took 843 s of wall time for both blocks on this machine's 8 cores, with other runs sharing them. `thurl proof` holds the prediction to these figures and to the 40 samples of each sign-off run in CI.
 
-For latch_10mv we looked at where the 7.5% comes from. The same 1000 seeds on the schematic gave 9.80 mV, and the prediction lies 2.0% above that (`signoff sim signoff/latch_10mv.toml offset --samples 1000 --corner tt --schematic` at commit 7c9c5ed, whose sizing is that of 3c0c3ba). The schematic and the extracted netlist take different draws for the same seed, so the two figures are independent, each with a 2.2% standard error. The layout therefore raises the sigma by about 10%. Gate sources of plus and minus 20 or 50 mV on the extracted netlist, with the 0.2 mV final ramp of latch-weight-1, gave these weights:
-
-| device | weight, Thurl | weight, schematic | weight, extracted layout |
-|---|---|---|---|
-| Mn3 | -0.085 | -0.090 | -0.100 |
-| Mp1 | -0.0096 | | -0.014 |
-| Mr1 | | | +0.004 |
-| Mr3, Mon1, Mop1, Mtail | | | under 0.002 |
-
-With the weights of the extracted layout the prediction would be 10.19 mV, which covers less than 2% of the 10%. The rest was not traced. These gate-source runs were made with a script outside the repository on the extracted netlist that tests/measure.test writes.
+The same 1000 seeds on the schematic of latch_10mv gave 10.06 mV, and the prediction lies 0.4% under it (`signoff sim signoff/latch_10mv.toml offset --samples 1000 --corner tt --schematic` at commit 764775c). The schematic and the extracted netlist take different draws for the same seed, so the two figures are independent, each with a 2.2% standard error. The layout therefore raises the sigma by about 6%, about twice the standard error of that difference. It was not traced to the devices that carry it.
 
 ## Run time
 
-`thurl size latch_10mv` took 19.5 s and `thurl size latch_30mv` 10.9 s of wall time on this machine, almost all of it the model load of each nominal deck. Limited to two cores (`taskset -c 0,1 make fit-size-time` at commit 7c9c5ed), the fit and both sizings took 85.3 s of wall time and 130.2 s of CPU time, under the two minutes that we aim for. An earlier run of the same target took 75.5 s.
+Limited to two cores (`taskset -c 0,1 make fit-size-time`), the fit and both sizings took 55.1 s of wall time and 86.0 s of CPU time at commit ab3a181 (doc/fit_size_time.txt).
