@@ -413,6 +413,12 @@ proc thurl::report::pending_rows {path} {
     return $keys
 }
 
+# The message of an input that could not be read, with paths relative to the root
+proc thurl::report::input_failure {message root} {
+    regsub {^thurl report: } $message {} message
+    string map [list $root/ ""] $message
+}
+
 # Whether one block passes (1) or fails (0), and its line
 proc thurl::report::proof_block {block root} {
     variable proof_limit
@@ -445,9 +451,7 @@ proc thurl::report::proof_block {block root} {
         set header [run_header [file join $root $sample_file]]
         set pending [pending_rows [file join $root signoff pending]]
     } on error {message} {
-        regsub {^thurl report: } $message {} message
-        set message [string map [list $root/ ""] $message]
-        return [list 0 "$block: $message: FAIL"]
+        return [list 0 "$block: [input_failure $message $root]: FAIL"]
     }
 
     # VERDICT
@@ -493,9 +497,7 @@ proc thurl::report::fit_block {type root} {
         set fit [thurl::fit::read [file join $root data mismatch.tcl]]
         set pending [pending_rows [file join $root signoff pending]]
     } on error {message} {
-        regsub {^thurl report: } $message {} message
-        set message [string map [list $root/ ""] $message]
-        return [list 0 "fit $type: $message: FAIL"]
+        return [list 0 "fit $type: [input_failure $message $root]: FAIL"]
     }
     set misses [llength [lsearch -all -index 1 -exact [dict get $fit misses] $type]]
     set listed [expr {$key in $pending}]
