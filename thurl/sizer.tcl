@@ -2,23 +2,24 @@ namespace eval thurl::sizer {
     variable grid 0.005
     variable min_width 0.42
     variable pair_units {2 4}          ;# a side, for the common-centroid layouts
-    variable pair_aspect 1.4           ;# W/L of an input pair unit
-    variable tail_ratio 1.43           ;# tail W/L over the W/L of one side of the pair
+    variable pair_aspect 2.8           ;# W/L of an input pair unit
+    variable tail_ratio 0.95           ;# tail W/L over the W/L of one side of the pair
+    variable latch_min_length 0.25     ;# latch nMOS; the nfet threshold is highest at 0.15 um
     variable latch_share 0.10          ;# of the offset variance, for Mn3, Mn4, Mp1 and Mp2 together
     variable decks 5                   ;# nominal decks before a sizing that has not settled fails
 
     # The sizes at which latch_10mv met its delay, energy and output rows
     variable fixed {
-        Mp1  {w 0.42 l 0.2  units 1}
-        Mp2  {w 0.42 l 0.2  units 1}
+        Mp1  {w 1.0  l 0.15 units 1}
+        Mp2  {w 1.0  l 0.15 units 1}
         Mr1  {w 0.42 l 0.15 units 1}
         Mr2  {w 0.42 l 0.15 units 1}
         Mr3  {w 0.42 l 0.15 units 1}
         Mr4  {w 0.42 l 0.15 units 1}
         Mon1 {w 0.42 l 0.15 units 1}
-        Mop1 {w 0.42 l 0.4  units 1}
+        Mop1 {w 0.42 l 0.25 units 1}
         Mon2 {w 0.42 l 0.15 units 1}
-        Mop2 {w 0.42 l 0.4  units 1}
+        Mop2 {w 0.42 l 0.25 units 1}
     }
 
     # Perturbations of the nominal deck (V): the input, and a source in series with a gate
@@ -140,13 +141,16 @@ proc thurl::sizer::latch_variance {fit weights nmos_length} {
     expr {2 * $nmos * $nmos + 2 * $pmos * $pmos}
 }
 
-# The shortest latch nMOS of 0.42 um that keeps the latch devices within their share of the target
+# The shortest latch nMOS of 0.42 um that keeps the latch devices within their share of the target.
+# It is never shorter than latch_min_length, because at slow and cold the latch nMOS and pMOS share
+# little more than their two thresholds of supply, and a short nfet has the higher threshold.
 proc thurl::sizer::latch_length {fit weights target_mv} {
     variable latch_share
+    variable latch_min_length
     variable grid
     set lengths [dict get $fit lengths]
     set limit [expr {$latch_share * $target_mv * $target_mv}]
-    for {set length [lindex $lengths 0]} {$length <= [lindex $lengths end] + 1e-9} \
+    for {set length [expr {max([lindex $lengths 0], $latch_min_length)}]} {$length <= [lindex $lengths end] + 1e-9} \
             {set length [snap [expr {$length + $grid}]]} {
         if {[latch_variance $fit $weights $length] <= $limit} {
             return $length
