@@ -4,7 +4,7 @@ namespace eval thurl::sizer {
     variable pair_units {2 4}          ;# a side, for the common-centroid layouts
     variable pair_aspect 2.8           ;# W/L of an input pair unit
     variable tail_ratio 0.95           ;# tail W/L over the W/L of one side of the pair
-    variable latch_min_length 0.25     ;# latch nMOS; the nfet threshold is highest at 0.15 um
+    variable nfet_min_length 0.25      ;# pair and latch nMOS; the nfet threshold is highest at 0.15 um
     variable latch_share 0.10          ;# of the offset variance, for Mn3, Mn4, Mp1 and Mp2 together
     variable decks 5                   ;# nominal decks before a sizing that has not settled fails
 
@@ -85,14 +85,16 @@ proc thurl::sizer::equation5 {fit w l units} {
 }
 
 # The unit of one side, as {units w l}, for an equation 5 sigma. A unit keeps the pair's aspect, which
-# holds the current of the pair, and only a unit too small for that aspect at 0.42 um is made shorter.
+# holds the current of the pair. A unit too small for that aspect is made narrower at the shortest
+# length, and one too small for it at 0.42 um is made shorter.
 proc thurl::sizer::pair_unit {fit equation5_mv} {
     variable pair_units
     variable pair_aspect
     variable min_width
     set widths [dict get $fit widths]
     set lengths [dict get $fit lengths]
-    set shortest [lindex $lengths 0]
+    variable nfet_min_length
+    set shortest [expr {max([lindex $lengths 0], $nfet_min_length)}]
     set longest [lindex $lengths end]
     set low [expr {max($shortest, $min_width / $pair_aspect)}]
     set high [expr {min($longest, [lindex $widths end] / $pair_aspect)}]
@@ -103,8 +105,12 @@ proc thurl::sizer::pair_unit {fit equation5_mv} {
                 $equation5_mv $min_width]
         }
         if {[equation5 $fit [expr {$pair_aspect * $low}] $low $units] < $equation5_mv} {
-            set length [solve_length $fit $equation5_mv $units $shortest $low 0]
-            return [list $units $min_width [snap $length]]
+            if {$low > $shortest} {
+                set length [solve_length $fit $equation5_mv $units $shortest $low 0]
+                return [list $units $min_width [snap $length]]
+            }
+            set width [solve_width $fit $equation5_mv $units $shortest $min_width [expr {$pair_aspect * $low}]]
+            return [list $units [snap $width] $shortest]
         }
         if {[equation5 $fit [expr {$pair_aspect * $high}] $high $units] <= $equation5_mv} {
             set length [snap [solve_length $fit $equation5_mv $units $low $high 1]]
@@ -113,6 +119,19 @@ proc thurl::sizer::pair_unit {fit equation5_mv} {
     }
     fail [format "a target of %.2f mV from equation 5 needs a pair larger than %s units a side of the largest unit in the fitted grid" \
         $equation5_mv [lindex $pair_units end]]
+}
+
+# Bisection on W at the shortest length, for a unit that is too small for the aspect there
+proc thurl::sizer::solve_width {fit equation5_mv units length low high} {
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[equation5 $fit $middle $length $units] > $equation5_mv} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {($low + $high) / 2.0}
 }
 
 # Bisection on L, which lowers sigma as it grows; the width is 0.42 um or follows the aspect
@@ -142,15 +161,15 @@ proc thurl::sizer::latch_variance {fit weights nmos_length} {
 }
 
 # The shortest latch nMOS of 0.42 um that keeps the latch devices within their share of the target.
-# It is never shorter than latch_min_length, because at slow and cold the latch nMOS and pMOS share
+# It is never shorter than nfet_min_length, because at slow and cold the latch nMOS and pMOS share
 # little more than their two thresholds of supply, and a short nfet has the higher threshold.
 proc thurl::sizer::latch_length {fit weights target_mv} {
     variable latch_share
-    variable latch_min_length
+    variable nfet_min_length
     variable grid
     set lengths [dict get $fit lengths]
     set limit [expr {$latch_share * $target_mv * $target_mv}]
-    for {set length [expr {max([lindex $lengths 0], $latch_min_length)}]} {$length <= [lindex $lengths end] + 1e-9} \
+    for {set length [expr {max([lindex $lengths 0], $nfet_min_length)}]} {$length <= [lindex $lengths end] + 1e-9} \
             {set length [snap [expr {$length + $grid}]]} {
         if {[latch_variance $fit $weights $length] <= $limit} {
             return $length
