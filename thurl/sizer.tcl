@@ -3,13 +3,13 @@ namespace eval thurl::sizer {
     variable min_width 0.42
     variable pair_units {2 4}          ;# a side, for the common-centroid layouts
     variable pair_aspect 2.8           ;# W/L of an input pair unit
-    variable tail_ratio 0.95           ;# tail W/L over the W/L of one side of the pair
     variable nfet_min_length 0.25      ;# pair and latch nMOS; the nfet threshold is highest at 0.15 um
     variable latch_share 0.10          ;# of the offset variance, for Mn3, Mn4, Mp1 and Mp2 together
     variable decks 5                   ;# nominal decks before a sizing that has not settled fails
 
     # The sizes at which latch_10mv met its delay, energy and output rows
     variable fixed {
+        Mtail {w 0.8 l 0.15 units 1}
         Mp1  {w 1.0  l 0.15 units 1}
         Mp2  {w 1.0  l 0.15 units 1}
         Mr1  {w 0.42 l 0.15 units 1}
@@ -181,17 +181,15 @@ proc thurl::sizer::latch_length {fit weights target_mv} {
 
 proc thurl::sizer::devices {pair nmos_length} {
     variable fixed
-    variable tail_ratio
     variable min_width
     lassign $pair units w l
-    set tail [snap [expr {max($min_width, $tail_ratio * $units * $w / $l * 0.15)}]]
     dict create \
-        Mtail [list w $tail l 0.15 units 1] \
+        Mtail [dict get $fixed Mtail] \
         Mn1 [list w $w l $l units $units] \
         Mn2 [list w $w l $l units $units] \
         Mn3 [list w $min_width l $nmos_length units 1] \
         Mn4 [list w $min_width l $nmos_length units 1] \
-        {*}$fixed
+        {*}[dict remove $fixed Mtail]
 }
 
 # PREDICTION (mV)
