@@ -10,7 +10,7 @@ VIEWS := $(foreach name,$(BLOCKS),$(name) $(BENCHES:%=tb_$(name)_%))
 export OMP_NUM_THREADS := 1
 
 .PHONY: all views svg test check signoff fit sizes prediction mc1000 fit-size-time update-sizes fixtures \
-	$(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) $(BLOCKS:%=svg-%) $(BLOCKS:%=mc1000-%) update-views regeneration clean
+	$(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) $(BLOCKS:%=svg-%) $(BLOCKS:%=mc1000-%) update-views regeneration crossings clean
 
 all: signoff
 
@@ -105,6 +105,10 @@ mc1000: $(BLOCKS:%=mc1000-%)
 $(BLOCKS:%=mc1000-%): mc1000-%: views-%
 	signoff sim signoff/$*.toml offset --samples 1000 --corner tt
 	$(THURL) collect $* 1000
+
+# CROSSINGS of every block's corners and wiring into doc/crossings.md, outside CI
+crossings: $(BLOCKS:%=views-%)
+	$(THURL) crossings $(BLOCKS)
 
 # TESTS
 check: $(BLOCKS:%=svg-%)

@@ -5,7 +5,7 @@ namespace eval thurl {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {circuit sizing fit sizer report schematic benches layout} {
+foreach part {circuit sizing fit sizer report schematic benches layout crossings} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -77,7 +77,7 @@ proc thurl::layout_command {name layout_directory gds_directory} {
 }
 
 proc thurl::main {arguments} {
-    set usage "usage: thurl fit ?DIR? | thurl size NAME ?DATA DIR? | thurl report ?FILE? | thurl proof | thurl collect NAME ?COUNT? | thurl schematic NAME ?DIR? | thurl layout NAME ?LAYOUT_DIR GDS_DIR?"
+    set usage "usage: thurl fit ?DIR? | thurl size NAME ?DATA DIR? | thurl report ?FILE? | thurl proof | thurl collect NAME ?COUNT? | thurl crossings ?--delay-only? NAME ... | thurl schematic NAME ?DIR? | thurl layout NAME ?LAYOUT_DIR GDS_DIR?"
     lassign $arguments command name
     switch -- $command {
         fit {
@@ -99,6 +99,13 @@ proc thurl::main {arguments} {
                 error $usage
             }
             thurl::report::proof_command $thurl::root
+            return
+        }
+        crossings {
+            if {[llength $arguments] < 2} {
+                error $usage
+            }
+            thurl::crossings::command $thurl::root [lrange $arguments 1 end]
             return
         }
     }

@@ -43,6 +43,7 @@ Thurl is a Tcl package with the front end `tclsh bin/thurl`. Each step reads the
 | `thurl layout NAME` | designs/NAME.tcl | build/layout/NAME and build/gds |
 | `thurl collect NAME ?COUNT?` | the runs of `signoff sim ... offset --samples COUNT`, designs/NAME.tcl | doc/mc1000/NAME.csv, with the command, the commit and the devices of designs/NAME.tcl |
 | `thurl report ?FILE?` | designs/*.tcl, data/mismatch.tcl, doc/mc1000, doc/fit_size_time.txt | the prediction table, doc/prediction.md by default |
+| `thurl crossings ?--delay-only? NAME ...` | signoff/crossings/NAME.toml and the runs of `signoff sim` on it | doc/crossings.md: tdec, band and tau of each block at every corner and crossing, and with the extracted wiring scaled at the slowest and fastest case, with the command and the commit |
 | `thurl proof` | data/mismatch.tcl, designs/*.tcl, build/signoff/*/report.json, doc/mc1000, signoff/pending | a line for each device type's fit and for each block with both errors, each with its verdict, and exit status 1 on any failure |
 
 The prediction table is built from committed files only, so CI rebuilds it into build/prediction.md before the sign-off runs, and each sign-off run holds it equal to doc/prediction.md. Its first line names the commit of each 1000-sample run and of the run time. The table must be written again with `tclsh bin/thurl report` and committed whenever one of its inputs changes (`make mc1000` does this itself).
@@ -57,6 +58,8 @@ The prediction table is built from committed files only, so CI rebuilds it into 
 `thurl proof` holds the fit in the same way. A device type whose fit in data/mismatch.tcl misses a grid point by more than 15% fails unless thurl:fit:TYPE is a row of signoff/pending, and one that misses no point fails while that row is listed.
 
 A row of signoff/pending is a line whose first word is its key, followed by a reason. Lines that begin with '#' and blank lines are not rows.
+
+A corner switches only the kit's R and C models, so the wiring capacitors of the extracted netlist keep their typical value at every corner. Each sign-off configuration therefore adds the corner slow_cold (ss, 1.6 V, -40 C) and the bench wiring, which runs `tclsh benches/wiring.tcl DECK SCALE SUFFIX ?OPTION=VALUE ...?`. The script writes a copy of the extracted netlist with every capacitor times SCALE, runs the block's delay deck on it with the corner's header, and prints each figure that the deck echoes with `_SUFFIX` appended (tdec_wiring, held by the row delay_wiring at ss and slow_cold). It adds each OPTION that the header lacks. It fails on a capacitor line that it cannot read, on a netlist with no capacitor, on a missing file, on an ngspice error and on a figure that is not printed. `make crossings` runs the delay and resolution benches through signoff/crossings/NAME.toml at the crossings beyond the signed-off corners, and with the wiring at 1.1 and 0.9 at the slowest and fastest case, and writes doc/crossings.md.
 
 doc/sizing.md describes the fit and the sizing rules. A target is two lines, for example `topology latch` and `sigma_mv 10`. The committed files in data/ and designs/*.tcl are written by `make update-sizes`, and the sign-off holds them equal to the ones CI writes into build/.
 
@@ -78,6 +81,7 @@ The drawing of each topology is a table in thurl/schematic.tcl: the row, slot, g
     make mc1000                  # 1000 offset samples of each extracted latch at tt into doc/mc1000 and doc/prediction.md, outside CI
     make fit-size-time           # time of the fit and both sizings into doc/fit_size_time.txt
     make regeneration            # regeneration time constant of latch_10mv at tt and ss, outside CI
+    make crossings               # delay and resolution benches at the crossings and wiring cases into doc/crossings.md, outside CI
     make svg                     # renderings of the committed schematics into doc/schematics
     make fixtures                # netlists of the committed latch_10mv views into tests/fixtures/netlists
 
