@@ -174,6 +174,16 @@ test crossings-table-1 {a case just past 2.5 ns is marked as a miss in its row a
     list [lindex $lines 4] [lindex $lines end-1]
 } -result {{| slow_cold | ss | 1.6 | -40 | high | 1.1 | 2.501 | -0.001 | miss | 250 | 40.0 |} {The slowest transistor case is slow_cold and the fastest is ff. The widest unresolved band is 250 uV, at slow_cold with the wiring at 1.1. tdec exceeds 2.5 ns at slow_cold with the wiring at 1.1.}}
 
+test crossings-same-1 {cases that differ only in res and cap with equal tdec are paired, and unequal ones are not} -body {
+    set rows [list \
+        {case ss process ss vdd 1.6 temp 100 rescap high scale 1 tdec 2.186} \
+        {case ff process ff vdd 1.95 temp -40 rescap low scale 1 tdec 1.304} \
+        {case ss_rc_low process ss vdd 1.6 temp 100 rescap low scale 1 tdec 2.186} \
+        {case ff_rc_high process ff vdd 1.95 temp -40 rescap high scale 1 tdec 1.305} \
+        {case ss process ss vdd 1.6 temp 100 rescap high scale 1.1 tdec 2.296}]
+    thurl::crossings::same_delay $rows
+} -result {{ss ss_rc_low}}
+
 # STUB RESOLUTION BENCH
 # The block's own delay deck and a stub of the resolution bench, through signoff sim at tt, ss and ff
 test crossings-stub-1 {the cases, the slowest and fastest, and the wiring rows of a stub configuration} -body {

@@ -423,6 +423,25 @@ proc thurl::crossings::block_rows {root block config delay_only} {
 }
 
 # DOCUMENT
+# Pairs of cases at typical wiring that differ only in res and cap and give the same tdec
+proc thurl::crossings::same_delay {rows} {
+    set pairs {}
+    set seen {}
+    foreach row $rows {
+        if {[dict get $row scale] != 1} {
+            continue
+        }
+        set key [list [dict get $row process] [dict get $row vdd] [dict get $row temp]]
+        foreach earlier [expr {[dict exists $seen $key] ? [dict get $seen $key] : {}}] {
+            if {[dict get $earlier rescap] ne [dict get $row rescap] && [dict get $earlier tdec] == [dict get $row tdec]} {
+                lappend pairs [list [dict get $earlier case] [dict get $row case]]
+            }
+        }
+        dict lappend seen $key $row
+    }
+    return $pairs
+}
+
 proc thurl::crossings::table {block result delay_only} {
     set limit [dict get $result limit]
     set lines [list "## $block" "" \
@@ -450,6 +469,11 @@ proc thurl::crossings::table {block result delay_only} {
         append summary [format " The widest unresolved band is %.4g uV, at %s with the wiring at %s." \
             [dict get $wide band_uv] [dict get $wide case] [dict get $wide scale]]
     }
+    foreach pair [same_delay [dict get $result rows]] {
+        lassign $pair first second
+        append summary " $second and $first give the same tdec, so the kit's R and C models reach no device\
+            that sets the delay."
+    }
     set misses {}
     foreach row [dict get $result rows] {
         if {[status [dict get $row tdec] $limit] eq "miss"} {
@@ -474,11 +498,12 @@ proc thurl::crossings::document {blocks results commit command delay_only} {
         "<!-- Written by thurl crossings (tclsh bin/thurl crossings, thurl/crossings.tcl) from `$command`\
         at commit $commit. -->" \
         "# Crossings" "" \
-        "The delay and resolution benches of each block are run on its extracted netlist at the crossings that the\
-        specification's ranges allow, beyond the signed-off corners tt, ss and ff. A case is a process corner of the\
-        transistors with a supply, a temperature and the kit's R and C models. The margin is the delay row's\
-        $limit ns minus tdec. The band is the input window that is still unresolved when CLK falls, and tau is the\
-        regeneration time constant that the resolution bench fits." "" \
+        "The delay and resolution benches of each block are run on its extracted netlist at every corner of its\
+        sign-off configuration and at the crossings that the specification's ranges allow, which\
+        signoff/crossings/NAME.toml adds. A case is a process corner of the transistors with a supply, a\
+        temperature and the kit's R and C models. The margin is the delay row's $limit ns minus tdec. The band\
+        is the input window that is still unresolved when CLK falls, and tau is the regeneration time constant,\
+        both from the resolution bench." "" \
         "A corner switches only the kit's R and C models, so the wiring capacitors of the extracted netlist stay at\
         their typical value at every signed-off corner. The wiring cases therefore scale every extracted capacitor by\
         [join $scales { and by }] at the slowest and at the fastest transistor case. In sign-off the row delay_wiring\
