@@ -172,7 +172,7 @@ test crossings-table-1 {a case just past 2.5 ns is marked as a miss in its row a
         {case ff process ff vdd 1.95 temp -40 rescap low scale 1 tdec 1.304 band_uv 0.2 tau_ps 20}]
     set lines [thurl::crossings::table latch_10mv [dict create rows $rows limit 2.5 slowest slow_cold fastest ff] 0]
     list [lindex $lines 4] [lindex $lines end-1]
-} -result {{| slow_cold | ss | 1.6 | -40 | high | 1.1 | 2.501 | -0.001 | miss | 250 | 40.0 |} {The slowest transistor case is slow_cold and the fastest is ff. The widest unresolved band is 250 uV, at slow_cold with the wiring at 1.1. tdec exceeds 2.5 ns at slow_cold with the wiring at 1.1.}}
+} -result {{| slow_cold | ss | 1.6 | -40 | high | 1.1 | 2.501 | -0.001 | miss | 250 | 40.0 |} {The slowest transistor case is slow_cold and the fastest is ff. The widest unresolved band is 250 uV, at slow_cold with the wiring at 1.1. The delay exceeds 2.5 ns at slow_cold with the wiring at 1.1.}}
 
 test crossings-same-1 {cases that differ only in res and cap with equal tdec are paired, and unequal ones are not} -body {
     set rows [list \

@@ -469,10 +469,12 @@ proc thurl::crossings::table {block result delay_only} {
         append summary [format " The widest unresolved band is %.4g uV, at %s with the wiring at %s." \
             [dict get $wide band_uv] [dict get $wide case] [dict get $wide scale]]
     }
-    foreach pair [same_delay [dict get $result rows]] {
-        lassign $pair first second
-        append summary " $second and $first give the same tdec, so the kit's R and C models reach no device\
-            that sets the delay."
+    set pairs [lmap pair [same_delay [dict get $result rows]] {format "%s and %s" [lindex $pair 1] [lindex $pair 0]}]
+    if {[llength $pairs] == 1} {
+        append summary " [lindex $pairs 0] give the same tdec, so the kit's R and C models reach no device that sets the delay."
+    } elseif {[llength $pairs]} {
+        append summary " [join [lrange $pairs 0 end-1] {, }], and [lindex $pairs end], give the same tdec, so the\
+            kit's R and C models reach no device that sets the delay."
     }
     set misses {}
     foreach row [dict get $result rows] {
@@ -481,9 +483,9 @@ proc thurl::crossings::table {block result delay_only} {
         }
     }
     if {[llength $misses]} {
-        append summary " tdec exceeds $limit ns at [join $misses {, }]."
+        append summary " The delay exceeds $limit ns at [join $misses {, }]."
     } else {
-        append summary " tdec is within $limit ns in every case."
+        append summary " The delay is within $limit ns in every case."
     }
     lappend lines "" $summary ""
 }
