@@ -164,20 +164,20 @@ lassign [bench::run energy_nominal [bench::deck latch_10mv_energy {}]] code outp
 set energy_values [bench::figures $output]
 set energy [dict get $energy_values e_decision]
 
-# The largest e_K and its input_K, picked here independently of the deck
+# The largest e_K, its input_K and K, picked here independently of the deck
 proc largest_energy {values} {
     set best {}
     dict for {name value} $values {
         if {[regexp {^e_(\d+)$} $name -> index] && ($best eq "" || $value > [lindex $best 0])} {
-            set best [list $value [dict get $values input_$index]]
+            set best [list $value [dict get $values input_$index] $index]
         }
     }
     return $best
 }
 
-test energy-1 {the energy a decision is printed as a positive figure} -body {
-    list $code [expr {$energy > 0}]
-} -result {0 1}
+test energy-1 {the energy a decision and the driver's own losses are printed as positive figures} -body {
+    list $code [expr {$energy > 0}] [expr {[dict get $energy_values e_driver] > 0}]
+} -result {0 1 1}
 
 test energy-worst-1 {e_decision is the largest energy of the ten inputs, and worst_input its input} -body {
     lassign [largest_energy $energy_values] largest input
@@ -185,14 +185,42 @@ test energy-worst-1 {e_decision is the largest energy of the ten inputs, and wor
         [expr {$energy == $largest}] [expr {[dict get $energy_values worst_input] == $input}]
 } -result {10 1 1}
 
-test energy-order-1 {the magnitudes in the opposite order give the same worst energy at the same input} -body {
+test energy-order-1 {the magnitudes in the opposite order give the same worst energy and e_driver at the same input} -body {
     lassign [bench::run energy_reversed [bench::deck latch_10mv_energy \
         [list $magnitudes "compose magnitudes values 0.1 0.3 1 3 10"]]] code output
     set reversed [bench::figures $output]
     list $code [expr {abs([dict get $reversed e_decision] - $energy) < 0.01}] \
         [expr {[dict get $reversed worst_input] == [dict get $energy_values worst_input]}] \
-        [expr {[dict get $reversed input_1] == [dict get $energy_values input_9]}]
-} -result {0 1 1 1}
+        [expr {[dict get $reversed input_1] == [dict get $energy_values input_9]}] \
+        [expr {abs([dict get $reversed e_driver] - [dict get $energy_values e_driver]) < 0.01}]
+} -result {0 1 1 1 1}
+
+# ACCOUNTING OF THE CLOCK
+# e_K is the VDD energy plus VDD times the charge into the CLK pin, so e_K - e_vdd_K is the clock term
+test energy-driver-1 {e_driver is the driver total at the worst input less the clock term there} -body {
+    set index [lindex [largest_energy $energy_values] 2]
+    set clock [expr {[dict get $energy_values e_$index] - [dict get $energy_values e_vdd_$index]}]
+    set expected [expr {[dict get $energy_values e_vdrv_$index] - $clock}]
+    list [expr {$clock > 0}] [expr {abs([dict get $energy_values e_driver] - $expected) < 0.01}]
+} -result {1 1}
+
+# The second run clocks the block from a controlled source that copies the driver output, which is left
+# open. Its driver total is the no-load draw. The hand sum counts the driver's extra draw with the latch,
+# which also holds the extra crowbar current of its second stage, so the clock term of the bench lies
+# about 10% under it and e_decision about 1.3% under the hand sum on latch_10mv at tt.
+test energy-hand-1 {e_decision matches E_VDD plus the driver total with the latch less the driver total with its output open, within 5%} -body {
+    lassign [bench::run energy_open [bench::deck latch_10mv_energy [bench::edits $cases/energy_open.edit]]] code output
+    set open [bench::figures $output]
+    set index [lindex [largest_energy $energy_values] 2]
+    set drawn [expr {[dict get $energy_values e_vdrv_$index] - [dict get $open e_vdrv_$index]}]
+    set hand [expr {[dict get $energy_values e_vdd_$index] + $drawn}]
+    set clock [expr {$energy - [dict get $energy_values e_vdd_$index]}]
+    puts [format "hand sum %.2f fJ (E_VDD %.2f fJ, driver %.2f fJ with the latch, %.2f fJ open), e_decision %.2f fJ, %+.1f%%; clock term %.2f fJ against %.2f fJ, %+.1f%%" \
+        $hand [dict get $energy_values e_vdd_$index] [dict get $energy_values e_vdrv_$index] \
+        [dict get $open e_vdrv_$index] $energy [expr {($energy - $hand) / $hand * 100}] \
+        $clock $drawn [expr {($clock - $drawn) / $drawn * 100}]]
+    list $code [expr {abs($energy - $hand) <= 0.05 * $hand}] [expr {abs($clock - $drawn) <= 0.15 * $drawn}]
+} -result {0 1 1}
 
 test energy-trip-1 {the trip point that the energy bench finds lies within one ramp step of the nominal vos} -body {
     set found [dict get $energy_values vtrip]
@@ -220,30 +248,50 @@ test energy-measure-fail-1 {a bisection measure past the end of the transient fa
 } -result {1 1 {}}
 
 # ngspice clips an integ window that ends after the data, and reads 0 for one that starts after it.
-test energy-measure-fail-2 {an energy window past the end of the transient fails the run before its input is printed} -body {
-    lassign [bench::run energy_window_late [bench::deck latch_10mv_energy [bench::edits $cases/energy_window_late.edit]]] code output
-    list $code [string match "*energy: the e_two window from 2.4E-08 to 4.5E-08 s is not inside the transient of input 1 so the run is void*" $output] \
-        [bench::printed $output {^(e_two|input_\d+|e_\d+|worst_input|e_decision)$}]
-} -result {1 1 {}}
-
-test energy-measure-fail-3 {an energy of a missing supply current fails the run before its input is printed} -body {
-    lassign [bench::run energy_power_missing [bench::deck latch_10mv_energy [bench::edits $cases/energy_power_missing.edit]]] code output
-    list $code [string match "*energy: e_two was not measured for input 1 so the run is void*" $output] \
-        [bench::printed $output {^(e_two|input_\d+|e_\d+|worst_input|e_decision)$}]
-} -result {1 1 {}}
+# The failed runs print vtrip and nothing of the inputs.
+set energy_printed {^(input_\d+|e_\w+|worst_input)$}
+foreach {name case what message} {
+    2 energy_window_late {an energy window past the end of the transient}
+        "the energy window from 2.4E-08 to 4.5E-08 s is not inside the transient of input 1"
+    3 energy_power_missing {an energy of a missing driver supply current}
+        "e_vdrv_two was not measured for input 1"
+    4 energy_supply_missing {an energy of a missing VDD supply current}
+        "e_vdd_two was not measured for input 1"
+    5 energy_rise_late {a rise window past the end of the transient}
+        "the rise window from 4E-08 to 4.55E-08 s is not inside the energy window and the transient of input 1"
+    6 energy_rise_early {a rise window that starts 10 ps before the energy window}
+        "the rise window from 2.399E-08 to 2.949E-08 s is not inside the energy window and the transient of input 1"
+    7 energy_pin_missing {a charge of a missing pin current, with a resistor in place of Vclk}
+        "q_rise was not measured from 2.4E-08 s for input 1"
+    8 energy_clock_start_missing {a CLK level read from a missing node at the start of a rise window}
+        "clock_start was not measured for input 1"
+    9 energy_clock_end_missing {a CLK level read from a missing node at the end of a rise window}
+        "clock_end was not measured for input 1"
+    10 energy_rise_high {a rise window that starts after CLK has risen}
+        "CLK is not settled low where the rise window of input 1 starts at 2.55E-08 s"
+    11 energy_rise_low {a rise window that ends after CLK has fallen}
+        "CLK is not settled high where the rise window of input 1 ends at 3.05E-08 s"
+} {
+    test energy-measure-fail-$name "$what fails the run before its input is printed" -body {
+        lassign [bench::run $case [bench::deck latch_10mv_energy [bench::edits $cases/$case.edit]]] code output
+        list $code [string match "*energy: $message so the run is void*" $output] [bench::printed $output $energy_printed]
+    } -result {1 1 {}}
+}
 
 test energy-tran-fail-1 {an energy transient that aborts, leaving the last bisection plot current, fails the run} -body {
     lassign [bench::run energy_abort [bench::deck latch_10mv_energy [bench::edits $cases/energy_abort.edit]]] code output
     list $code [string match "*energy: the transient of input 1 did not run to 44.5 ns so the run is void*" $output] \
-        [bench::printed $output {^(input_\d+|e_\d+|worst_input|e_decision)$}]
+        [bench::printed $output $energy_printed]
 } -result {1 1 {}}
 
-test energy-calibration-1 {100 fF on the clock driver output adds C VDD^2 = 324 fJ within 10%} -body {
-    lassign [bench::run energy_calibration [bench::deck latch_10mv_energy \
-        {{xdut CLK INP INN} {Ccal CLK 0 100f\nxdut CLK INP INN}}]] code output
+# Ccal sits on CLK, the pin side of Vclk, so its charge is read as charge into the pin
+test energy-calibration-1 {100 fF at the CLK pin adds C VDD^2 = 324 fJ within 10%} -body {
+    set deck [bench::deck latch_10mv_energy {{xdut CLK INP INN} {Ccal CLK 0 100f\nxdut CLK INP INN}}]
+    lassign [bench::run energy_calibration $deck] code output
     set added [expr {[bench::figure $output e_decision] - $energy}]
-    list $code [expr {abs($added - 324.0) <= 32.4}] $added
-} -match glob -result {0 1 *}
+    puts [format "100 fF at the CLK pin adds %.1f fJ" $added]
+    list $code [regexp -line {^Vclk CK2 CLK 0$} $deck] [expr {abs($added - 324.0) <= 32.4}] $added
+} -match glob -result {0 1 1 *}
 
 # BOTH OUTPUTS NEAR THE TRIP POINT
 # On the extracted netlist, at the trip point of a constant input and 5 uV either side

@@ -12,7 +12,8 @@ proc thurl::benches::source {name value plus {minus 0}} {
     list $name vsource.sym "name=$name value=\"[thurl::schematic::quote $value]\"" [list p $plus m $minus]
 }
 
-# Supplies, the clock source and its two-inverter driver on its own supply, output loads
+# Supplies, the clock source and its two-inverter driver on its own supply, output loads. Vclk reads the
+# current into the CLK pin, and i(Vclk) is positive for current from the driver into the pin.
 proc thurl::benches::common {} {
     list \
         [source Vdd {{vdd}} VDD] \
@@ -20,8 +21,9 @@ proc thurl::benches::common {} {
         [source Vck {pulse(0 {vdd} 5n 50p 50p 4.95n 10n)} CK0] \
         [fet MD1 nfet_01v8 0.42 CK1 CK0 0 0] \
         [fet MD2 pfet_01v8 0.84 CK1 CK0 VDRV VDRV] \
-        [fet MD3 nfet_01v8 0.42 CLK CK1 0 0] \
-        [fet MD4 pfet_01v8 0.84 CLK CK1 VDRV VDRV] \
+        [fet MD3 nfet_01v8 0.42 CK2 CK1 0 0] \
+        [fet MD4 pfet_01v8 0.84 CK2 CK1 VDRV VDRV] \
+        [source Vclk 0 CK2 CLK] \
         [list Cp capa.sym "name=Cp value=5f m=1" {p OUTP m 0}] \
         [list Cn capa.sym "name=Cn value=5f m=1" {p OUTN m 0}] \
         [source Vinn 0.9 INN]

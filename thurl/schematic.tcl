@@ -58,7 +58,7 @@ namespace eval thurl::schematic {
     # bench are skipped.
     variable bench_drawing {
         elements {
-            xdut   {0 0 0 {INP 60}}
+            xdut   {0 0 0 {INP 60 CLK 70}}
             Vdd    {200 -110 0}
             Vdrv   {-780 -110 1}
             Vck    {-780 50 1}
@@ -66,6 +66,7 @@ namespace eval thurl::schematic {
             MD2    {-580 -60 0}
             MD3    {-320 100 0}
             MD4    {-320 -60 0}
+            Vclk   {-200 170 0}
             Cp     {240 50 0}
             Cn     {200 150 0}
             Vinn   {40 270 0}
@@ -79,7 +80,8 @@ namespace eval thurl::schematic {
             VDRV   {trunks {{-140 * mid}}}
             CK0    {trunks {{20 * mid}}}
             CK1    {trunks {{20 * mid}}}
-            CLK    {trunks {{20 * mid}}}
+            CK2    {trunks {{0 * mid}}}
+            CLK    {trunks {{230 * mid}}}
             OUTP   {trunks {{20 * mid}}}
             OUTN   {trunks {{120 * mid}}}
             INN    {trunks {{240 * mid}}}

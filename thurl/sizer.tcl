@@ -307,7 +307,8 @@ proc thurl::sizer::fet_line {name type d g s b w l} {
         nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1"
 }
 
-# The benches' clock driver for one copy
+# The benches' clock driver for one copy. A copy has no series source at its CLK pin, so the driver's
+# output is the latch's CLK.
 proc thurl::sizer::driver {suffix} {
     set lines {}
     foreach element [thurl::benches::common] {
@@ -321,7 +322,11 @@ proc thurl::sizer::driver {suffix} {
         set nets {}
         foreach pin {D G S} {
             set net [dict get $connections $pin]
-            lappend nets [expr {$net in {CK1 CLK} ? "${net}_$suffix" : $net}]
+            switch -- $net {
+                CK1 {set net CK1_$suffix}
+                CK2 {set net CLK_$suffix}
+            }
+            lappend nets $net
         }
         lappend lines [fet_line ${name}_$suffix $type {*}$nets $body $w 0.15]
     }

@@ -40,6 +40,7 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
+C {vsource.sym} -200 170 0 0 {name=Vclk value="0"}
 C {capa.sym} 240 50 0 0 {name=Cp value=5f m=1}
 C {capa.sym} 200 150 0 0 {name=Cn value=5f m=1}
 C {vsource.sym} 40 270 0 0 {name=Vinn value="0.9"}
@@ -61,10 +62,14 @@ N -360 100 -360 20 {}
 N -340 -60 -360 -60 {}
 N -360 -60 -360 20 {}
 N -560 20 -360 20 {}
-N -80 20 -100 20 {}
-N -300 70 -300 20 {}
-N -300 -30 -300 20 {}
-N -300 20 -100 20 {}
+N -300 70 -300 0 {}
+N -300 -30 -300 0 {}
+N -200 140 -200 0 {}
+N -300 0 -200 0 {}
+N -80 20 -150 20 {}
+N -150 20 -150 230 {}
+N -200 200 -200 230 {}
+N -200 230 -150 230 {}
 N 80 20 100 20 {}
 N 100 20 240 20 {}
 N 80 60 100 60 {}
@@ -90,21 +95,22 @@ C {lab_wire.sym} 110 -140 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} -410 -140 0 0 {name=l2 sig_type=std_logic lab=VDRV}
 C {lab_wire.sym} -690 20 0 0 {name=l3 sig_type=std_logic lab=CK0}
 C {lab_wire.sym} -450 20 0 0 {name=l4 sig_type=std_logic lab=CK1}
-C {lab_wire.sym} -190 20 0 0 {name=l5 sig_type=std_logic lab=CLK}
-C {lab_wire.sym} 190 20 0 0 {name=l6 sig_type=std_logic lab=OUTP}
-C {lab_wire.sym} 170 120 0 0 {name=l7 sig_type=std_logic lab=OUTN}
-C {lab_wire.sym} -20 240 0 0 {name=l8 sig_type=std_logic lab=INN}
-C {lab_wire.sym} -210 280 0 0 {name=l9 sig_type=std_logic lab=INP}
-C {gnd.sym} 0 180 0 0 {name=l10 sig_type=std_logic lab=0}
-C {gnd.sym} 200 -60 0 0 {name=l11 sig_type=std_logic lab=0}
-C {gnd.sym} -780 -60 0 0 {name=l12 sig_type=std_logic lab=0}
-C {gnd.sym} -780 100 0 0 {name=l13 sig_type=std_logic lab=0}
-C {gnd.sym} -560 150 0 0 {name=l14 sig_type=std_logic lab=0}
-C {gnd.sym} -300 150 0 0 {name=l15 sig_type=std_logic lab=0}
-C {gnd.sym} 240 100 0 0 {name=l16 sig_type=std_logic lab=0}
-C {gnd.sym} 200 200 0 0 {name=l17 sig_type=std_logic lab=0}
-C {gnd.sym} 40 320 0 0 {name=l18 sig_type=std_logic lab=0}
-C {gnd.sym} -300 360 0 0 {name=l19 sig_type=std_logic lab=0}
+C {lab_wire.sym} -240 0 0 0 {name=l5 sig_type=std_logic lab=CK2}
+C {lab_wire.sym} -160 230 0 0 {name=l6 sig_type=std_logic lab=CLK}
+C {lab_wire.sym} 190 20 0 0 {name=l7 sig_type=std_logic lab=OUTP}
+C {lab_wire.sym} 170 120 0 0 {name=l8 sig_type=std_logic lab=OUTN}
+C {lab_wire.sym} -20 240 0 0 {name=l9 sig_type=std_logic lab=INN}
+C {lab_wire.sym} -210 280 0 0 {name=l10 sig_type=std_logic lab=INP}
+C {gnd.sym} 0 180 0 0 {name=l11 sig_type=std_logic lab=0}
+C {gnd.sym} 200 -60 0 0 {name=l12 sig_type=std_logic lab=0}
+C {gnd.sym} -780 -60 0 0 {name=l13 sig_type=std_logic lab=0}
+C {gnd.sym} -780 100 0 0 {name=l14 sig_type=std_logic lab=0}
+C {gnd.sym} -560 150 0 0 {name=l15 sig_type=std_logic lab=0}
+C {gnd.sym} -300 150 0 0 {name=l16 sig_type=std_logic lab=0}
+C {gnd.sym} 240 100 0 0 {name=l17 sig_type=std_logic lab=0}
+C {gnd.sym} 200 200 0 0 {name=l18 sig_type=std_logic lab=0}
+C {gnd.sym} 40 320 0 0 {name=l19 sig_type=std_logic lab=0}
+C {gnd.sym} -300 360 0 0 {name=l20 sig_type=std_logic lab=0}
 C {code_shown.sym} -940 460 0 0 {name=control only_toplevel=false value=".csparam supply = \{vdd\}
 .control
 * input magnitudes in mV, each applied above and below the trip point
@@ -126,8 +132,15 @@ let smallest = 1e9
 let largest = 0
 let inputs = vector(1)
 let energies = vector(1)
+let supplies = vector(1)
+let drivers = vector(1)
+let pins = vector(1)
+let e_vdd = 0
+let e_vdrv = 0
 let e_decision = 0
+let e_driver = 0
 let worst_input = 0
+let worst = 0
 
 * A failed meas leaves its vector as it was, so each is set to unmeasured just before and checked after.
 * A tran that aborts leaves the previous plot current, so the plot name is compared across it. An integ
@@ -136,9 +149,21 @@ let unmeasured = -1e30
 let reached = 0
 let decided_outp = 0
 let decided_outn = 0
-let e_two = 0
+let e_vdd_two = 0
+let e_vdrv_two = 0
+let q_rise = 0
+let q_two = 0
+let clock_start = 0
+let clock_end = 0
+let edge = 0
+let rise_start = 0
+let rise_end = 0
 let window_start = 24n
 let window_end = 44n
+let rise_first = 24n
+let rise_length = 5.5n
+let period = 10n
+let settled = 0.01*supply
 
 * INPUT LIST
 if count < 1
@@ -247,8 +272,14 @@ echo vtrip = $&vtrip
 
 * ENERGY AT EACH INPUT
 * The third and fourth decisions are integrated, from 4 ns into one reset phase to 4 ns into the reset
-* phase two cycles later.
+* phase two cycles later. The VDD source is counted whole, and of the clock driver only VDD times the
+* charge that enters the CLK pin while it rises, because the driver's own losses belong to the clock tree.
+* Each rise window runs from 1 ns before a rising edge to 0.5 ns before the falling edge, so that it also
+* holds the charge that the latch draws through the CLK pin while it decides.
 let energies = vector(count)*0
+let supplies = vector(count)*0
+let drivers = vector(count)*0
+let pins = vector(count)*0
 let k = 0
 while k < count
   let vin = trip + inputs[k]*1e-3
@@ -262,37 +293,94 @@ while k < count
     echo energy: the transient of input $&j did not run to 44.5 ns so the run is void
     quit 1
   end
-  let power = -(v(VDD)*i(Vdd) + v(VDRV)*i(Vdrv))
+  let supply_power = -v(VDD)*i(Vdd)
+  let driver_power = -v(VDRV)*i(Vdrv)
   if window_start >= window_end or window_end > reached
-    echo energy: the e_two window from $&window_start to $&window_end s is not inside the transient of input $&j so the run is void
+    echo energy: the energy window from $&window_start to $&window_end s is not inside the transient of input $&j so the run is void
     quit 1
   end
-  let e_two = unmeasured
-  meas tran e_two integ power from=$&window_start to=$&window_end
-  if e_two = unmeasured
-    echo energy: e_two was not measured for input $&j so the run is void
+  let e_vdd_two = unmeasured
+  meas tran e_vdd_two integ supply_power from=$&window_start to=$&window_end
+  if e_vdd_two = unmeasured
+    echo energy: e_vdd_two was not measured for input $&j so the run is void
     quit 1
   end
-  let energies[k] = e_two/2*1e15
+  let e_vdrv_two = unmeasured
+  meas tran e_vdrv_two integ driver_power from=$&window_start to=$&window_end
+  if e_vdrv_two = unmeasured
+    echo energy: e_vdrv_two was not measured for input $&j so the run is void
+    quit 1
+  end
+
+  * CHARGE INTO THE CLK PIN
+  let q_two = 0
+  let edge = 0
+  while edge < 2
+    let rise_start = rise_first + edge*period
+    let rise_end = rise_start + rise_length
+    if rise_start < window_start or rise_start >= rise_end or rise_end > window_end or rise_end > reached
+      echo energy: the rise window from $&rise_start to $&rise_end s is not inside the energy window and the transient of input $&j so the run is void
+      quit 1
+    end
+    let clock_start = unmeasured
+    meas tran clock_start find v(CLK) at=$&rise_start
+    if clock_start = unmeasured
+      echo energy: clock_start was not measured for input $&j so the run is void
+      quit 1
+    end
+    let clock_end = unmeasured
+    meas tran clock_end find v(CLK) at=$&rise_end
+    if clock_end = unmeasured
+      echo energy: clock_end was not measured for input $&j so the run is void
+      quit 1
+    end
+    if clock_start > settled
+      echo energy: CLK is not settled low where the rise window of input $&j starts at $&rise_start s so the run is void
+      quit 1
+    end
+    if clock_end < supply - settled
+      echo energy: CLK is not settled high where the rise window of input $&j ends at $&rise_end s so the run is void
+      quit 1
+    end
+    let q_rise = unmeasured
+    meas tran q_rise integ i(Vclk) from=$&rise_start to=$&rise_end
+    if q_rise = unmeasured
+      echo energy: q_rise was not measured from $&rise_start s for input $&j so the run is void
+      quit 1
+    end
+    let q_two = q_two + q_rise
+    let edge = edge + 1
+  end
+
+  let supplies[k] = e_vdd_two/2*1e15
+  let drivers[k] = e_vdrv_two/2*1e15
+  let pins[k] = supply*q_two/2*1e15
+  let energies[k] = supplies[k] + pins[k]
   let input = inputs[k]
   let energy = energies[k]
+  let e_vdd = supplies[k]
+  let e_vdrv = drivers[k]
   echo input_$&j = $&input
   echo e_$&j = $&energy
+  echo e_vdd_$&j = $&e_vdd
+  echo e_vdrv_$&j = $&e_vdrv
   let k = k + 1
 end
 
 * WORST INPUT
-let e_decision = energies[0]
-let worst_input = inputs[0]
+let worst = 0
 let k = 1
 while k < count
-  if energies[k] > e_decision
-    let e_decision = energies[k]
-    let worst_input = inputs[k]
+  if energies[k] > energies[worst]
+    let worst = k
   end
   let k = k + 1
 end
+let e_decision = energies[worst]
+let worst_input = inputs[worst]
+let e_driver = drivers[worst] - pins[worst]
 echo worst_input = $&worst_input
 echo e_decision = $&e_decision
+echo e_driver = $&e_driver
 .endc
 "}
