@@ -1,5 +1,5 @@
 BLOCKS := latch_10mv latch_30mv
-BENCHES := offset delay energy
+BENCHES := offset delay energy resolution
 NAME ?= latch_10mv
 
 THURL := tclsh bin/thurl
@@ -10,7 +10,7 @@ VIEWS := $(foreach name,$(BLOCKS),$(name) $(BENCHES:%=tb_$(name)_%))
 export OMP_NUM_THREADS := 1
 
 .PHONY: all views svg test check signoff fit sizes prediction mc1000 fit-size-time update-sizes fixtures \
-	$(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) $(BLOCKS:%=svg-%) $(BLOCKS:%=mc1000-%) update-views regeneration clean
+	$(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) $(BLOCKS:%=svg-%) $(BLOCKS:%=mc1000-%) update-views resolution clean
 
 all: signoff
 
@@ -114,8 +114,8 @@ test: check signoff prediction proof
 	@tclsh tests/summary.tcl
 
 # CHARACTERISATION, outside CI
-regeneration: views-latch_10mv
-	tclsh tests/regeneration.tcl tt ss
+resolution: $(BLOCKS:%=views-%)
+	tclsh tests/resolution.tcl tt ss ff slow_cold
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@ namespace eval bench {
         tt {tt 1.8 27}
         ss {ss 1.6 100}
         ff {ff 1.95 -40}
+        slow_cold {ss 1.6 -40}
     }
 }
 

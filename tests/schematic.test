@@ -9,7 +9,7 @@ source [file join $thurl::root tests drawing.tcl]
 
 set scratch [makeDirectory schematic]
 thurl::schematic_command latch_10mv $scratch
-set views {latch_10mv tb_latch_10mv_offset tb_latch_10mv_delay tb_latch_10mv_energy}
+set views {latch_10mv tb_latch_10mv_offset tb_latch_10mv_delay tb_latch_10mv_energy tb_latch_10mv_resolution}
 
 # Netlists NAME.sch of the folder into NAME.spice there; the block as a subcircuit
 proc write_netlist {directory name} {
@@ -88,7 +88,7 @@ test schematic-bench-1 {every bench has a title line, the block by name and its 
             [regexp {\.control.*\.endc} $text]]
     }
     set result
-} -result {{offset 1 1 1} {delay 1 1 1} {energy 1 1 1}}
+} -result {{offset 1 1 1} {delay 1 1 1} {energy 1 1 1} {resolution 1 1 1}}
 
 test schematic-bench-2 {the supplies take the corner's vdd} -body {
     set text [netlist tb_latch_10mv_energy]
@@ -128,7 +128,7 @@ test schematic-lists-1 {the control scripts of the benches pass, with their list
         close $channel
         list $kind [thurl::benches::check_lists $path $text]
     }
-} -result {{offset 2} {delay 0} {energy 1}}
+} -result {{offset 2} {delay 0} {energy 1} {resolution 1}}
 
 test schematic-lists-2 {a value with two decimal points fails} -body {
     list_outcome garbled_list
@@ -155,7 +155,7 @@ test schematic-drawn-1 {xschem's netlist of every drawn view matches the fixture
     lmap name $views {
         list $name [netlist::compare [fixture $name] [write_netlist $scratch $name]]
     }
-} -result {{latch_10mv {}} {tb_latch_10mv_offset {}} {tb_latch_10mv_delay {}} {tb_latch_10mv_energy {}}}
+} -result {{latch_10mv {}} {tb_latch_10mv_offset {}} {tb_latch_10mv_delay {}} {tb_latch_10mv_energy {}} {tb_latch_10mv_resolution {}}}
 
 test schematic-drawn-2 {a writer patched to give the output inverters each other's input fails the comparison} -setup {
     set copy [makeDirectory patched]
@@ -173,7 +173,7 @@ test schematic-drawn-3 {no text or symbol overlaps another, and no wire runs thr
         set dump [drawing::dump $scratch/$name.sch $scratch/xschemrc $scratch/$name.boxes]
         list $name [drawing::faults [drawing::read_dump $dump] [drawing::read_wires $scratch/$name.sch]]
     }
-} -result {{latch_10mv {}} {tb_latch_10mv_offset {}} {tb_latch_10mv_delay {}} {tb_latch_10mv_energy {}}}
+} -result {{latch_10mv {}} {tb_latch_10mv_offset {}} {tb_latch_10mv_delay {}} {tb_latch_10mv_energy {}} {tb_latch_10mv_resolution {}}}
 
 test schematic-drawn-4 {the block is drawn with wires and labels only at ports, trunk ends and gates} -body {
     set channel [open $scratch/latch_10mv.sch]

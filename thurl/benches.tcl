@@ -1,5 +1,5 @@
 namespace eval thurl::benches {
-    variable kinds {offset delay energy}
+    variable kinds {offset delay energy resolution}
 }
 
 proc thurl::benches::fet {name type w d g s b} {
@@ -42,6 +42,9 @@ proc thurl::benches::inputs {kind} {
         }
         energy {
             list [source Vinp 0.9 INP]
+        }
+        resolution {
+            list [source Vcoarse 0.9 INPC] [source Vfine 0 INP INPC]
         }
         default {
             error "unknown bench '$kind'"

@@ -71,6 +71,8 @@ namespace eval thurl::schematic {
             Vinn   {40 270 0}
             Vinp   {-300 310 1}
             Binp   {-300 310 1}
+            Vfine  {-300 310 1}
+            Vcoarse {-640 310 0}
             Vstart {-860 310 0}
             Vstep  {-640 310 0}
         }
@@ -86,6 +88,7 @@ namespace eval thurl::schematic {
             INP    {trunks {{280 * mid}}}
             RSTART {trunks {{260 * right}}}
             RSTEP  {trunks {{260 * right}}}
+            INPC   {trunks {{370 Vfine right} {260 Vcoarse right}}}
             0      {ground 1}
         }
         code {-940 460}
