@@ -10,8 +10,8 @@ set devices {
     Mn2   {w 0.98  l 0.35  units 2}
     Mn3   {w 0.42  l 0.28  units 1}
     Mn4   {w 0.42  l 0.28  units 1}
-    Mp1   {w 1     l 0.15  units 1}
-    Mp2   {w 1     l 0.15  units 1}
+    Mp1   {w 0.7   l 0.15  units 1}
+    Mp2   {w 0.7   l 0.15  units 1}
     Mr1   {w 0.42  l 0.15  units 1}
     Mr2   {w 0.42  l 0.15  units 1}
     Mr3   {w 0.42  l 0.15  units 1}
@@ -26,13 +26,13 @@ set devices {
 # Nominal schematic at tt with INP = INN = 0.9 V, when A first reaches VDD - |Vthp| after the clock edge.
 # The currents are the channel currents of both units of Mn1 and of Mn3.
 set operating_point {
-    vthp_v    0.608
-    time_ns   0.288
-    a_v       1.192
-    b_v       0.259
+    vthp_v    0.617
+    time_ns   0.279
+    a_v       1.183
+    b_v       0.258
     tail_v    0.055
-    i_mn1_ua  20.216
-    i_mn3_ua  12.388
+    i_mn1_ua  20.178
+    i_mn3_ua  11.754
 }
 
 # WEIGHTS
@@ -40,7 +40,7 @@ set operating_point {
 # read once the latch regenerates. A threshold rise of delta moves the offset by minus this.
 set weights {
     Mn3 -0.0785
-    Mp1 -0.0192
+    Mp1 -0.0148
 }
 
 # PREDICTION (mV)
@@ -50,7 +50,7 @@ set prediction {
     side_sigma_mv 6.647
     equation5_mv  9.400
     latch_nmos_mv 2.197
-    latch_pmos_mv 0.242
-    latch_share   0.100
-    total_mv      9.906
+    latch_pmos_mv 0.223
+    latch_share   0.099
+    total_mv      9.905
 }

@@ -7,11 +7,11 @@ namespace eval thurl::sizer {
     variable latch_share 0.10          ;# of the offset variance, for Mn3, Mn4, Mp1 and Mp2 together
     variable decks 5                   ;# nominal decks before a sizing that has not settled fails
 
-    # The sizes at which latch_10mv met its delay, energy and output rows
+    # The sizes at which both latches met their delay, energy and output rows at the crossings
     variable fixed {
         Mtail {w 0.8 l 0.15 units 1}
-        Mp1  {w 1.0  l 0.15 units 1}
-        Mp2  {w 1.0  l 0.15 units 1}
+        Mp1  {w 0.7  l 0.15 units 1}
+        Mp2  {w 0.7  l 0.15 units 1}
         Mr1  {w 0.42 l 0.15 units 1}
         Mr2  {w 0.42 l 0.15 units 1}
         Mr3  {w 0.42 l 0.15 units 1}
