@@ -12,16 +12,16 @@ C {opin.sym} 1160 80 0 0 {name=p_OUTN lab=OUTN}
 C {iopin.sym} -780 -380 0 1 {name=p_VDD lab=VDD}
 C {iopin.sym} -780 240 0 1 {name=p_VSS lab=VSS}
 C {sky130_fd_pr/pfet3_01v8.sym} -120 -300 0 1 {name=Mp1_1
-L=0.2
-W=0.42
+L=0.15
+W=0.7
 body=VDD
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 120 -300 0 0 {name=Mp2_1
-L=0.2
-W=0.42
+L=0.15
+W=0.7
 body=VDD
 nf=1
 mult=1
@@ -60,7 +60,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 780 -300 0 0 {name=Mop1_1
-L=0.4
+L=0.25
 W=0.42
 body=VDD
 nf=1
@@ -68,7 +68,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1000 0 0 0 {name=Mop2_1
-L=0.4
+L=0.25
 W=0.42
 body=VDD
 nf=1
@@ -77,14 +77,14 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -20 160 0 0 {name=Mtail_1
 L=0.15
-W=0.655
+W=0.8
 body=VSS
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -120 -160 0 1 {name=Mn3_1
-L=0.155
+L=0.25
 W=0.42
 body=VSS
 nf=1
@@ -92,7 +92,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 120 -160 0 0 {name=Mn4_1
-L=0.155
+L=0.25
 W=0.42
 body=VSS
 nf=1
@@ -116,32 +116,32 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -160 0 0 0 {name=Mn1_1
-L=0.275
-W=0.42
+L=0.25
+W=0.445
 body=VSS
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -380 0 0 0 {name=Mn1_2
-L=0.275
-W=0.42
+L=0.25
+W=0.445
 body=VSS
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 160 0 0 1 {name=Mn2_1
-L=0.275
-W=0.42
+L=0.25
+W=0.445
 body=VSS
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 380 0 0 1 {name=Mn2_2
-L=0.275
-W=0.42
+L=0.25
+W=0.445
 body=VSS
 nf=1
 mult=1

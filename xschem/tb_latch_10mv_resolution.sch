@@ -40,6 +40,7 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
+C {vsource.sym} -200 170 0 0 {name=Vclk value="0"}
 C {capa.sym} 240 50 0 0 {name=Cp value=5f m=1}
 C {capa.sym} 200 150 0 0 {name=Cn value=5f m=1}
 C {vsource.sym} 40 270 0 0 {name=Vinn value="0.9"}
@@ -62,10 +63,14 @@ N -360 100 -360 20 {}
 N -340 -60 -360 -60 {}
 N -360 -60 -360 20 {}
 N -560 20 -360 20 {}
-N -80 20 -100 20 {}
-N -300 70 -300 20 {}
-N -300 -30 -300 20 {}
-N -300 20 -100 20 {}
+N -300 70 -300 0 {}
+N -300 -30 -300 0 {}
+N -200 140 -200 0 {}
+N -300 0 -200 0 {}
+N -80 20 -150 20 {}
+N -150 20 -150 230 {}
+N -200 200 -200 230 {}
+N -200 230 -150 230 {}
 N 80 20 100 20 {}
 N 100 20 240 20 {}
 N 80 60 100 60 {}
@@ -95,23 +100,24 @@ C {lab_wire.sym} 110 -140 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} -410 -140 0 0 {name=l2 sig_type=std_logic lab=VDRV}
 C {lab_wire.sym} -690 20 0 0 {name=l3 sig_type=std_logic lab=CK0}
 C {lab_wire.sym} -450 20 0 0 {name=l4 sig_type=std_logic lab=CK1}
-C {lab_wire.sym} -190 20 0 0 {name=l5 sig_type=std_logic lab=CLK}
-C {lab_wire.sym} 190 20 0 0 {name=l6 sig_type=std_logic lab=OUTP}
-C {lab_wire.sym} 170 120 0 0 {name=l7 sig_type=std_logic lab=OUTN}
-C {lab_wire.sym} -20 240 0 0 {name=l8 sig_type=std_logic lab=INN}
-C {lab_wire.sym} -210 280 0 0 {name=l9 sig_type=std_logic lab=INP}
-C {lab_pin.sym} -260 370 0 1 {name=l10 sig_type=std_logic lab=INPC}
-C {lab_pin.sym} -600 260 0 1 {name=l11 sig_type=std_logic lab=INPC}
-C {gnd.sym} 0 180 0 0 {name=l12 sig_type=std_logic lab=0}
-C {gnd.sym} 200 -60 0 0 {name=l13 sig_type=std_logic lab=0}
-C {gnd.sym} -780 -60 0 0 {name=l14 sig_type=std_logic lab=0}
-C {gnd.sym} -780 100 0 0 {name=l15 sig_type=std_logic lab=0}
-C {gnd.sym} -560 150 0 0 {name=l16 sig_type=std_logic lab=0}
-C {gnd.sym} -300 150 0 0 {name=l17 sig_type=std_logic lab=0}
-C {gnd.sym} 240 100 0 0 {name=l18 sig_type=std_logic lab=0}
-C {gnd.sym} 200 200 0 0 {name=l19 sig_type=std_logic lab=0}
-C {gnd.sym} 40 320 0 0 {name=l20 sig_type=std_logic lab=0}
-C {gnd.sym} -640 360 0 0 {name=l21 sig_type=std_logic lab=0}
+C {lab_wire.sym} -240 0 0 0 {name=l5 sig_type=std_logic lab=CK2}
+C {lab_wire.sym} -160 230 0 0 {name=l6 sig_type=std_logic lab=CLK}
+C {lab_wire.sym} 190 20 0 0 {name=l7 sig_type=std_logic lab=OUTP}
+C {lab_wire.sym} 170 120 0 0 {name=l8 sig_type=std_logic lab=OUTN}
+C {lab_wire.sym} -20 240 0 0 {name=l9 sig_type=std_logic lab=INN}
+C {lab_wire.sym} -210 280 0 0 {name=l10 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -260 370 0 1 {name=l11 sig_type=std_logic lab=INPC}
+C {lab_pin.sym} -600 260 0 1 {name=l12 sig_type=std_logic lab=INPC}
+C {gnd.sym} 0 180 0 0 {name=l13 sig_type=std_logic lab=0}
+C {gnd.sym} 200 -60 0 0 {name=l14 sig_type=std_logic lab=0}
+C {gnd.sym} -780 -60 0 0 {name=l15 sig_type=std_logic lab=0}
+C {gnd.sym} -780 100 0 0 {name=l16 sig_type=std_logic lab=0}
+C {gnd.sym} -560 150 0 0 {name=l17 sig_type=std_logic lab=0}
+C {gnd.sym} -300 150 0 0 {name=l18 sig_type=std_logic lab=0}
+C {gnd.sym} 240 100 0 0 {name=l19 sig_type=std_logic lab=0}
+C {gnd.sym} 200 200 0 0 {name=l20 sig_type=std_logic lab=0}
+C {gnd.sym} 40 320 0 0 {name=l21 sig_type=std_logic lab=0}
+C {gnd.sym} -640 360 0 0 {name=l22 sig_type=std_logic lab=0}
 C {code_shown.sym} -940 460 0 0 {name=control only_toplevel=false value=".csparam supply = \{vdd\}
 .control
 * SETTINGS
