@@ -320,7 +320,7 @@ foreach corner {tt ss ff} {
 }
 
 test both-high-strong {an output pMOS of 0.84 x 0.15 um, which switches above the hover level, leaves both outputs high at ss} -body {
-    lassign [bench::run both_strong_stage [bench::deck latch_10mv_delay {{w=0.42 l=0.4} {w=0.84 l=0.15}} \
+    lassign [bench::run both_strong_stage [bench::deck latch_10mv_delay {{w=0.42 l=0.25} {w=0.84 l=0.15}} \
         $both_control ss $extracted]] code output
     set lower [bench::figure $output both_high]
     puts [format "latch_10mv with a 0.84 x 0.15 um output pMOS at ss: the lower output peaks at %.3f V" $lower]

@@ -54,11 +54,11 @@ test sizer-equation5-2 {four units a side halve the variance of two} -body {
 } -result 1.4142
 
 # UNITS
-test sizer-unit-1 {no target from 2.5 to 49.5 mV gives a unit under 0.42 um or off the 5 nm grid} -body {
+test sizer-unit-1 {no target from 2.0 to 31.5 mV gives a unit under 0.42 x 0.25 um or off the 5 nm grid} -body {
     set bad {}
-    for {set target 2.5} {$target <= 49.5} {set target [expr {$target + 0.5}]} {
+    for {set target 2.0} {$target <= 31.5} {set target [expr {$target + 0.5}]} {
         lassign [thurl::sizer::pair_unit $fit $target] units w l
-        if {$w < 0.42 || $l < 0.15 || $l > 1 || $w > 4 || $units < 2
+        if {$w < 0.42 || $l < 0.25 || $l > 1 || $w > 4 || $units < 2
                 || abs($w / 0.005 - round($w / 0.005)) > 1e-6 || abs($l / 0.005 - round($l / 0.005)) > 1e-6} {
             lappend bad "$target: $units $w $l"
         }
@@ -66,30 +66,31 @@ test sizer-unit-1 {no target from 2.5 to 49.5 mV gives a unit under 0.42 um or o
     return $bad
 } -result {}
 
-# The largest sigma the kit allows is two units of 0.42 x 0.15 um a side
-test sizer-unit-2 {a target 1% under the largest sigma is met by two 0.42 x 0.15 um units} -body {
-    set largest [thurl::sizer::equation5 $fit 0.42 0.15 2]
-    thurl::sizer::pair_unit $fit [expr {0.99 * $largest}]
-} -result {2 0.42 0.15}
+# The largest sigma the sizer allows is two units of 0.42 x 0.25 um a side (31.67 mV), the shortest nfet it
+# takes. A unit too small for the aspect at that length is made narrower, not shorter.
+test sizer-unit-2 {the largest sigma is met by two 0.42 x 0.25 um units, and 1% under it by a unit 5 nm wider} -body {
+    set largest [thurl::sizer::equation5 $fit 0.42 0.25 2]
+    list [thurl::sizer::pair_unit $fit $largest] [thurl::sizer::pair_unit $fit [expr {0.99 * $largest}]]
+} -result {{2 0.42 0.25} {2 0.425 0.25}}
 
 test sizer-unit-3 {a target 1% over the largest sigma fails: it would need a unit under 0.42 um} -body {
-    set largest [thurl::sizer::equation5 $fit 0.42 0.15 2]
+    set largest [thurl::sizer::equation5 $fit 0.42 0.25 2]
     outcome {thurl::sizer::pair_unit $fit [expr {1.01 * $largest}]}
 } -match glob -result "error: thurl size: a target of * mV from equation 5 needs a unit narrower than 0.42 um, which the kit does not allow"
 
-# The smallest sigma in the grid is four units of the largest unit that keeps the aspect, 1.4 x 1 um
+# The smallest sigma in the grid is four units of the largest unit that keeps the aspect, 2.8 x 1 um
 test sizer-unit-4 {a target 1% over the smallest sigma of the grid is met by four units} -body {
-    set smallest [thurl::sizer::equation5 $fit 1.4 1 4]
+    set smallest [thurl::sizer::equation5 $fit 2.8 1 4]
     lindex [thurl::sizer::pair_unit $fit [expr {1.01 * $smallest}]] 0
 } -result 4
 
 test sizer-unit-5 {a target 1% under the smallest sigma of the grid fails rather than extrapolating} -body {
-    set smallest [thurl::sizer::equation5 $fit 1.4 1 4]
+    set smallest [thurl::sizer::equation5 $fit 2.8 1 4]
     outcome {thurl::sizer::pair_unit $fit [expr {0.99 * $smallest}]}
 } -match glob -result "error: thurl size: a target of * mV from equation 5 needs a pair larger than 4 units a side*"
 
 test sizer-unit-6 {the least unit count is taken: two units just above the smallest two-unit sigma, four just below} -body {
-    set two [thurl::sizer::equation5 $fit 1.4 1 2]
+    set two [thurl::sizer::equation5 $fit 2.8 1 2]
     list [lindex [thurl::sizer::pair_unit $fit [expr {1.01 * $two}]] 0] \
         [lindex [thurl::sizer::pair_unit $fit [expr {0.99 * $two}]] 0]
 } -result {2 4}
@@ -107,6 +108,11 @@ test sizer-latch-1 {the latch nMOS is the shortest that keeps the latch within 1
         [expr {[thurl::sizer::latch_variance $fit $weights $shorter] > 10.0}]
 } -result {1 1}
 
+test sizer-latch-4 {a latch nMOS that meets its share at any length is 0.25 um long, not 0.15 um} -body {
+    list [thurl::sizer::latch_length $fit {Mn3 -0.09 Mp1 -0.01} 40.0] \
+        [expr {[thurl::sizer::latch_variance $fit {Mn3 -0.09 Mp1 -0.01} 0.15] <= 0.1 * 40.0 * 40.0}]
+} -result {0.25 1}
+
 test sizer-latch-2 {a larger weight asks for a longer latch nMOS, and the sign of a weight does not matter} -body {
     set small [thurl::sizer::latch_length $fit {Mn3 -0.09 Mp1 -0.01} 10.0]
     set large [thurl::sizer::latch_length $fit {Mn3 -0.18 Mp1 -0.01} 10.0]
@@ -123,16 +129,16 @@ test sizer-prediction-1 {the total is the root sum of squares of equation 5 and 
     set devices [thurl::sizer::devices {2 0.7 0.5} 0.3]
     set prediction [thurl::sizer::prediction $fit $devices {Mn3 -0.1 Mp1 -0.01}]
     set nmos [expr {0.1 * [thurl::fit::sigma $fit nfet_01v8 0.42 0.3]}]
-    set pmos [expr {0.01 * [thurl::fit::sigma $fit pfet_01v8 0.42 0.2]}]
+    set pmos [expr {0.01 * [thurl::fit::sigma $fit pfet_01v8 0.7 0.15]}]
     set total [expr {sqrt(9.530 ** 2 + 2 * $nmos ** 2 + 2 * $pmos ** 2)}]
     list [expr {abs([dict get $prediction total_mv] - $total) < 0.01}] \
         [expr {abs([dict get $prediction latch_nmos_mv] - $nmos) < 1e-9}]
 } -result {1 1}
 
-test sizer-devices-1 {the tail follows the pair's W/L and never drops under 0.42 um} -body {
-    list [dict get [thurl::sizer::devices {2 0.7 0.5} 0.3] Mtail w] \
-        [dict get [thurl::sizer::devices {2 0.42 1.0} 0.3] Mtail w]
-} -result {0.6 0.42}
+test sizer-devices-1 {the tail is 0.8 x 0.15 um whatever the pair} -body {
+    list [dict get [thurl::sizer::devices {2 0.7 0.5} 0.3] Mtail] \
+        [dict get [thurl::sizer::devices {4 2.8 1.0} 0.3] Mtail]
+} -result {{w 0.8 l 0.15 units 1} {w 0.8 l 0.15 units 1}}
 
 # NOMINAL DECK
 test sizer-nominal-1 {weights from a nominal run: a gate source that moves A as 0.0855 of the input weighs -0.0855} -body {

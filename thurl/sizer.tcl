@@ -91,9 +91,9 @@ proc thurl::sizer::pair_unit {fit equation5_mv} {
     variable pair_units
     variable pair_aspect
     variable min_width
+    variable nfet_min_length
     set widths [dict get $fit widths]
     set lengths [dict get $fit lengths]
-    variable nfet_min_length
     set shortest [expr {max([lindex $lengths 0], $nfet_min_length)}]
     set longest [lindex $lengths end]
     set low [expr {max($shortest, $min_width / $pair_aspect)}]

@@ -42,12 +42,16 @@ designs/NAME.targets gives the topology and the target sigma. Thurl sizes the la
 
 | device | rule |
 |---|---|
-| Mn1, Mn2 | two units a side, or four when two cannot reach the target inside the grid; each unit keeps W/L = 1.4, the aspect of the first latch_10mv, and a unit too small for that aspect at 0.42 um is made 0.42 um wide and shorter |
-| Mtail | W/L 1.43 times the W/L of one side of the pair, at least 0.42 um wide, L 0.15 um |
-| Mn3, Mn4 | 0.42 um wide, the shortest L that keeps the latch devices within 10% of the target's variance |
-| Mp1, Mp2, Mr1 to Mr4, output inverters | the sizes at which latch_10mv met its delay, energy and output rows |
+| Mn1, Mn2 | two units a side, or four when two cannot reach the target inside the grid; each unit keeps W/L = 2.8 and is at least 0.25 um long, and a unit too small for that aspect at 0.25 um is made narrower, down to 0.42 um |
+| Mtail | 0.8 x 0.15 um |
+| Mn3, Mn4 | 0.42 um wide, the shortest L of at least 0.25 um that keeps the latch devices within 10% of the target's variance |
+| Mp1, Mp2 | 0.7 x 0.15 um |
+| Mr1 to Mr4, Mon1, Mon2 | 0.42 x 0.15 um |
+| Mop1, Mop2 | 0.42 x 0.25 um |
 
-The aspect of the pair sets its current, so both sizings keep the operating point at which the tail, latch and reset devices were set for delay and energy, and only the area of the unit follows the target. The latch share of 10% leaves half of the 20% that the architecture plan allows (section Sizing the plain latch) for the error of the weights. Sizes are snapped to the 5 nm grid. A target that needs a unit narrower than 0.42 um, a pair larger than four units of the largest unit in the grid, or a latch nMOS longer than the grid, stops `thurl size` with an error that says which.
+The fixed sizes are those at which both latches meet their delay rows at slow and cold (ss, -40 C, 1.6 V) with their wiring 10% up, and latch_10mv its energy row at tt. There the supply is little more than the nfet and pfet thresholds together, so the latch hovers near its trip point with A and A' at about 0.7 V. The nfet threshold is highest at L = 0.15 um, so no nfet of the pair or latch is shorter than 0.25 um, and a wide, short latch pMOS has the lowest |Vth|. The output pMOS of 0.42 x 0.25 um keeps the inverter threshold below the hover level at every corner. The aspect of the pair sets its current, so both sizings share the operating point, and only the area of the unit follows the target. Each attempt and its figures are in the note of each block.
+
+The latch share of 10% leaves half of the 20% that the architecture plan allows (section Sizing the plain latch) for the error of the weights. Sizes are snapped to the 5 nm grid. A target that needs a unit narrower than 0.42 um, a pair larger than four units of the largest unit in the grid, or a latch nMOS longer than the grid, stops `thurl size` with an error that says which.
 
 ### Weights of the latch devices
 
@@ -61,29 +65,19 @@ Two tests hold this step to a second simulation. latch-weight-1 (tests/measure.t
 
 ## Sizings
 
-Written by `thurl size` with the fit of data/mismatch.tcl (commit af68f77):
+Written by `thurl size` with the fit of data/mismatch.tcl (commit 80b098f):
 
 | | latch_10mv | latch_30mv |
 |---|---|---|
 | target (mV) | 10 | 30 |
-| Mn1, Mn2 (um) | 2 x 0.7 x 0.5 a side | 2 x 0.42 x 0.275 a side |
-| Mtail (um) | 0.6 x 0.15 | 0.655 x 0.15 |
-| Mn3, Mn4 (um) | 0.42 x 0.305 | 0.42 x 0.155 |
-| weight of Mn3, Mp1 | -0.0858, -0.0102 | -0.1174, -0.0104 |
-| equation 5 alone (mV) | 9.530 | 28.541 |
-| each latch nMOS (mV) | 2.194 | 6.562 |
-| each latch pMOS (mV) | 0.184 | 0.186 |
-| share of the latch devices | 9.6% | 9.6% |
-| prediction (mV) | 10.026 | 30.013 |
+| Mn1, Mn2 (um) | 2 x 0.98 x 0.35 a side | 2 x 0.445 x 0.25 a side |
+| Mtail (um) | 0.8 x 0.15 | 0.8 x 0.15 |
+| Mn3, Mn4 (um) | 0.42 x 0.28 | 0.42 x 0.25 |
+| weight of Mn3, Mp1 | -0.0785, -0.0148 | -0.1052, -0.0317 |
+| equation 5 alone (mV) | 9.400 | 29.452 |
+| each latch nMOS (mV) | 2.197 | 3.332 |
+| each latch pMOS (mV) | 0.223 | 0.478 |
+| share of the latch devices | 9.9% | 2.5% |
+| prediction (mV) | 9.905 | 29.835 |
 
-In latch_30mv the pair is small, so Mn3 weighs more at the input, and its latch nMOS stay near the minimum length only because the target is wide. The unit of 0.42 x 0.275 um has a W/L of 1.53, above the aspect of 1.4, because a unit of that aspect at 0.42 um would be too precise. The pair of latch_30mv therefore has 3.05 squares a side against 2.80 for latch_10mv, and its tail is wider by the same ratio.
-
-## Prediction against Monte Carlo
-
-Against 1000 samples of each extracted layout at tt, the prediction lies 5.8% under the measured 10.64 mV of latch_10mv and 4.1% over the 28.84 mV of latch_30mv (doc/prediction.md, `make mc1000` at commit 6253503, whose sizes are those of this note). Both are inside the 30% of the proof and the 10% that we aim for. `make mc1000` took 843 s of wall time for both blocks on this machine's 8 cores, with other runs sharing them. `thurl proof` holds the prediction to these figures and to the 40 samples of each sign-off run in CI.
-
-The same 1000 seeds on the schematic of latch_10mv gave 10.06 mV, and the prediction lies 0.4% under it (`signoff sim signoff/latch_10mv.toml offset --samples 1000 --corner tt --schematic` at commit 764775c). The schematic and the extracted netlist take different draws for the same seed, so the two figures are independent, each with a 2.2% standard error. The layout therefore raises the sigma by about 6%, about twice the standard error of that difference. It was not traced to the devices that carry it.
-
-## Run time
-
-Limited to two cores (`taskset -c 0,1 make fit-size-time`), the fit and both sizings took 55.1 s of wall time and 86.0 s of CPU time at commit ab3a181 (doc/fit_size_time.txt).
+In latch_30mv the pair is small, so Mn3 weighs more at the input. Its latch nMOS are at the shortest length of 0.25 um, where the latch devices take only 2.5% of the variance, so the pair takes the rest, and its unit is 0.445 um wide at 0.25 um, narrower than the aspect, because a unit of that aspect would be too precise.
