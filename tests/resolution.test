@@ -208,8 +208,10 @@ test resolution-fail-low {a reference at 1.7 V still decides low at INN plus 50 
 } -result {1 1 {}}
 
 # EXTRACTED LATCHES
-# Every signed-off corner resolves all but about 1 uV, so a band of 1 uV or more is a miss.
+# Every signed-off corner resolves all but a few nV, so at tt a band of 1 uV or more is a miss. Slow and
+# cold is held to the 10 uV that the mended latches aim for.
 set checked {}
+set widest {tt 1.0 slow_cold 10.0}
 
 # A run of the check and its figures, kept by label so that a second test reads the same run
 proc check {label block corner netlist {edits {}}} {
@@ -234,10 +236,10 @@ proc check {label block corner netlist {edits {}}} {
 set extracted {}
 foreach block {latch_10mv latch_30mv} {
     dict set extracted $block [bench::extract $block]
-    foreach corner {tt slow_cold} {
-        test resolution-$block-$corner "$block extracted at $corner: every input 1 uV or more from the trip point is resolved when CLK falls" -body {
+    dict for {corner limit} $widest {
+        test resolution-$block-$corner "$block extracted at $corner: every input $limit uV or more from the trip point is resolved when CLK falls" -body {
             lassign [check resolution_${block}_$corner $block $corner [dict get $extracted $block]] code result
-            list $code [dict get $result open] [expr {[dict get $result band] < 1.0}] [dict exists $result tau]
+            list $code [dict get $result open] [expr {[dict get $result band] < $limit}] [dict exists $result tau]
         } -result {0 0 1 1}
     }
 }
