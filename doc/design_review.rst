@@ -116,8 +116,8 @@ latch_10mv was run as a new user would, with extra runs on its extracted netlist
    * - BR2
      - At ss, within about 25 uV of the trip point, A and A' hover near 0.72 V, below the switching point of the minimum output inverters, so OUTP and OUTN were both above VDD/2 at the read time and still 1.56 V and 1.09 V when CLK fell.
      - high
-     - The output pMOS is 0.42 x 0.4 um, which puts the inverter threshold below the hover level at every corner. The regeneration time constant (0.19 ns at tt, 0.31 ns at ss with the sizing of ``thurl size``) and the input window left unresolved when CLK falls are given in the README's port section.
-     - tests/measure.test: both-high-tt, both-high-ss and both-high-ff on the extracted netlist (trip point of a constant input and 5 uV either side), the same three for latch_30mv, and both-high-strong, in which an output pMOS of 0.84 x 0.15 um leaves both outputs at 1.52 V at ss. ``make regeneration`` and tests/regeneration.test.
+     - The output pMOS was made 0.42 x 0.4 um, and is 0.42 x 0.25 um since the latches were mended for slow and cold (Crossings below), which keeps the inverter threshold below the hover level at every corner. The regeneration time constant and the input band left unresolved when CLK falls at each corner are given in the README's port section.
+     - tests/measure.test: both-high-tt, both-high-ss, both-high-ff and both-high-slow_cold on the extracted netlist (trip point of a constant input and 5 uV either side), the same four for latch_30mv, and both-high-strong, in which an output pMOS of 1.26 x 0.15 um leaves the lower output at 1.03 V at ss. ``make resolution`` and tests/resolution.test.
    * - BR3
      - The delay deck started both sides at 0, so a side whose output never rose left tdec equal to the other side's delay (1.49 ns at ss on a mismatch sample in which OUTN never rose).
      - medium
@@ -161,8 +161,8 @@ Release 1 was tried on a clean clone of commit 135a878 as a new user would, with
    * - UR3
      - In the energy bench ``energies`` started at zero and the worst-input pick took the largest, so an input whose measure failed would have dropped out quietly, and the trip-point bisection compared two ``find`` results that might not exist. The both-high deck started ``worst`` at 0, so a failed measure printed ``both_high = 0``. The offset bench never checked that each transient ran, and a transient that aborts leaves the previous plot current, so the decisions of the last ramp would have been read again.
      - medium
-     - Every bench and test deck sets each measure to a marker value just before it and ends with an error when the marker is still there, compares the plot name across each transient and checks that the transient reached its stop time, and checks that an integration or peak window lies inside the data, because ngspice reads such a window as 0 or cuts it short without a failure. The regeneration bench still marks an input whose A and A' never part as unresolved.
-     - tests/measure.test: offset-tran-fail-1 and offset-tran-fail-2, delay-measure-fail-1 and delay-tran-fail-1, energy-measure-fail-1 to energy-measure-fail-3 and energy-tran-fail-1, both-high-measure-fail-1 and both-high-measure-fail-2, sense-measure-fail-1, reset-measure-fail-1, edits-1; tests/regeneration.test: regeneration-measure-fail-1 to regeneration-measure-fail-3 and regeneration-unresolved-1.
+     - Every bench and test deck sets each measure to a marker value just before it and ends with an error when the marker is still there, compares the plot name across each transient and checks that the transient reached its stop time, and checks that an integration or peak window lies inside the data, because ngspice reads such a window as 0 or cuts it short without a failure. The resolution check ends with an error when A and A' do not part by VDD/2 before CLK falls at a decision time.
+     - tests/measure.test: offset-tran-fail-1 and offset-tran-fail-2, delay-measure-fail-1 and delay-tran-fail-1, energy-measure-fail-1 to energy-measure-fail-11 and energy-tran-fail-1, both-high-measure-fail-1 and both-high-measure-fail-2, sense-measure-fail-1, reset-measure-fail-1, edits-1; tests/resolution.test: the resolution-fail cases. The regeneration bench and its tests were replaced by the resolution check (Crossings below).
    * - UR4
      - The fixtures in tests/fixtures/netlists carried the checkout's absolute path in their path comments. Several figures in the notes named no run that can be repeated, the latch_10mv note gave the specification as the source of the energy row's inputs, which our plan sets, and the README stated that the lower output stays under 0.05 V within 5 uV of the trip point although only the trip point and 5 uV either side had been run.
      - low
@@ -173,3 +173,43 @@ Release 1 was tried on a clean clone of commit 135a878 as a new user would, with
      - medium
      - Every block has its own schematic folder (build/xschem/NAME) and layout folder (build/layout/NAME).
      - ``make -j2 views-latch_10mv views-latch_30mv`` on a clean clone against the two run one after the other, with strmcmp on both GDS files (in the note of this change); tests/layout.test: layout-6 (two layouts drawn at once give the GDS of each drawn alone).
+
+Crossings
+---------
+
+Both latches were run at the crossings that the specification's ranges allow, on the extracted netlists of commit 135a878, with the header of each sign-off corner, the sign-off clock driver and loads. These are its cases. The figures after the fix are from the runs named in doc/crossings.md and in the note of each block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - XR1
+     - Slow and cold (ss, -40 C, 1.6 V), not the signed-off ss corner, was the slowest case, with 3% of delay margin on latch_10mv. With every extracted wiring capacitor 10% up, latch_10mv decided in 2.543 ns and latch_30mv in 2.505 ns, over the 2.5 ns row.
+     - high
+     - No nfet of the pair or latch is shorter than 0.25 um, where the nfet threshold is lower than at 0.15 um. The pair unit keeps W/L = 2.8, the tail is 0.8 x 0.15 um, the latch pMOS 0.7 x 0.15 um and the output pMOS 0.42 x 0.25 um. Slow and cold is a corner of both sign-off configurations. The attempts and their figures are in the note of each block.
+     - The delay row of ``signoff run`` at slow_cold; ``make crossings`` (doc/crossings.md).
+   * - XR2
+     - A corner's res and cap settings switch only the kit's R and C models. The extracted netlist holds plain wiring capacitors, so every signed-off corner left the wiring typical, and the wiring case was never run.
+     - high
+     - The bench wiring of each sign-off configuration writes a copy of the extracted netlist with every capacitor times 1.1 and runs the delay deck on it. The row delay_wiring holds its tdec_wiring within 2.5 ns at ss and slow_cold.
+     - The delay_wiring row of ``signoff run``; tests/wiring.test, with wiring-hand-1 (the bench against a hand-scaled netlist at ss, 1.51425 ns both).
+   * - XR3
+     - At slow and cold the latch hovered near its trip point with A and A' near 0.7 V, and the band of inputs still unresolved when CLK fell was about 0.5 mV wide on latch_10mv and 1.45 mV on latch_30mv, against under 1 uV at every signed-off corner.
+     - high
+     - The sizes of XR1 bring the band at slow and cold to 17.6 uV (latch_10mv) and 42.6 uV (latch_30mv). The aim of 10 uV was not reached, and both cases stay in signoff/pending with their best figures.
+     - tests/resolution.test: resolution-latch_10mv-slow_cold and resolution-latch_30mv-slow_cold (listed in tests/misses), resolution-wide-1 to resolution-wide-3 and resolution-pmos-off (bands made wide on purpose), resolution-wide-2 (a band against the hand value from tau); ``make resolution``.
+   * - XR4
+     - The energy row counted the whole draw of the private clock driver, whose first stage, internal node and crowbar current cost 12.5 fJ a cycle at the worst input of latch_10mv. Those losses belong to the bench's clock driver, not to the comparator.
+     - medium
+     - The energy row is the energy from VDD plus VDD times the charge into the CLK pin while it rises, read by a series source Vclk at the pin. The driver's own losses are printed as e_driver.
+     - tests/measure.test: energy-driver-1, energy-hand-1 (against E_VDD plus the driver's draw with the latch less its draw with its output open), energy-calibration-1 (100 fF at the pin adds 322.7 fJ against 324 fJ).
+   * - XR5
+     - ngspice prints ``$&`` values with six significant digits, so an input set by ``alter`` near 0.9 V moves on a 1 uV grid, too coarse for a band of a few uV.
+     - medium
+     - The resolution check sets INP from a coarse source on the 1 uV grid and a fine source in series with it, and bisects the trip point to 1 nV.
+     - tests/resolution.test: the resolution-settings cases.

@@ -306,24 +306,24 @@ proc lower_output {label block corner netlist} {
     list $code [expr {$lower < $vdd / 2}] $lower
 }
 
-foreach corner {tt ss ff} {
+foreach corner {tt ss ff slow_cold} {
     test both-high-$corner "OUTP and OUTN are never both above VDD/2 near the trip point at $corner" -body {
         lower_output both_$corner latch_10mv $corner $extracted
     } -match glob -result {0 1 *}
 }
 
 set extracted_30mv [bench::extract latch_30mv]
-foreach corner {tt ss ff} {
+foreach corner {tt ss ff slow_cold} {
     test both-high-latch_30mv-$corner "latch_30mv: OUTP and OUTN are never both above VDD/2 near the trip point at $corner" -body {
         lower_output both_latch_30mv_$corner latch_30mv $corner $extracted_30mv
     } -match glob -result {0 1 *}
 }
 
-test both-high-strong {an output pMOS of 0.84 x 0.15 um, which switches above the hover level, leaves both outputs high at ss} -body {
-    lassign [bench::run both_strong_stage [bench::deck latch_10mv_delay {{w=0.42 l=0.25} {w=0.84 l=0.15}} \
+test both-high-strong {an output pMOS of 1.26 x 0.15 um, which switches above the hover level, leaves both outputs high at ss} -body {
+    lassign [bench::run both_strong_stage [bench::deck latch_10mv_delay {{w=0.42 l=0.25} {w=1.26 l=0.15}} \
         $both_control ss $extracted]] code output
     set lower [bench::figure $output both_high]
-    puts [format "latch_10mv with a 0.84 x 0.15 um output pMOS at ss: the lower output peaks at %.3f V" $lower]
+    puts [format "latch_10mv with a 1.26 x 0.15 um output pMOS at ss: the lower output peaks at %.3f V" $lower]
     list $code [expr {$lower > 0.8}]
 } -result {0 1}
 

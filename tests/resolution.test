@@ -245,8 +245,8 @@ foreach block {latch_10mv latch_30mv} {
 }
 
 # HAND CASES
-# latch_10mv extracted at tt with its clock-high phase cut from 4.95 ns to 2.45 ns and to 1.45 ns
-test resolution-wide-1 {a clock-high phase of 2.45 ns leaves a band over 10 uV, found inside the search, with the time constant of tt} -body {
+# latch_10mv extracted at tt with its clock-high phase cut from 4.95 ns to 1.7, 1.45 and 1.15 ns
+test resolution-wide-1 {a clock-high phase of 1.7 ns leaves a band over 10 uV, found inside the search, with the time constant of tt} -body {
     lassign [check resolution_short_clock latch_10mv tt [dict get $extracted latch_10mv] \
         [bench::edits $cases/resolution_short_clock.edit]] code result
     lassign [check resolution_latch_10mv_tt latch_10mv tt [dict get $extracted latch_10mv]] - nominal
@@ -254,18 +254,32 @@ test resolution-wide-1 {a clock-high phase of 2.45 ns leaves a band over 10 uV, 
         [expr {abs([dict get $result tau] / [dict get $nominal tau] - 1) < 0.1}]
 } -result {0 0 1 1}
 
-test resolution-wide-2 {a clock-high phase of 1.45 ns leaves a band open past 2 mV, printed with no time constant} -body {
+# An input that is unresolved when CLK falls has A and A' apart by less than VDD/2 there, and they part as
+# exp(t / tau). A phase 0.25 ns longer therefore narrows the band by exp(0.25 ns / tau), about 10.5 times at
+# the 107 ps of tt (35 uV at 1.7 ns against 350 uV at 1.45 ns at commit 80b098f).
+test resolution-wide-2 {the band at a 1.45 ns clock-high phase is exp(0.25 ns / tau) times the band at 1.7 ns, within 10%} -body {
+    lassign [check resolution_short_clock latch_10mv tt [dict get $extracted latch_10mv] \
+        [bench::edits $cases/resolution_short_clock.edit]] - short
+    lassign [check resolution_mid_clock latch_10mv tt [dict get $extracted latch_10mv] \
+        [bench::edits $cases/resolution_mid_clock.edit]] code middle
+    set hand [expr {[dict get $short band] * exp(250.0 / [dict get $short tau])}]
+    puts [format "band %.1f uV at 1.45 ns against %.1f uV by hand from %.2f uV at 1.7 ns" \
+        [dict get $middle band] $hand [dict get $short band]]
+    list $code [dict get $middle open] [expr {abs([dict get $middle band] / $hand - 1) < 0.1}]
+} -result {0 0 1}
+
+test resolution-wide-3 {a clock-high phase of 1.15 ns leaves a band open past 2 mV, printed with no time constant} -body {
     lassign [check resolution_cut_clock latch_10mv tt [dict get $extracted latch_10mv] \
         [bench::edits $cases/resolution_cut_clock.edit]] code result
     list $code [dict get $result open] [expr {[dict get $result band] >= 2000}] [dict exists $result tau]
 } -result {0 1 1 0}
 
-# With its latch pMOS off, the latch resolves OUTP and OUTN but never parts A and Ap by VDD/2
-test resolution-pmos-off {a latch whose pMOS cannot turn on fails the run at its first decision time with no figure} -body {
-    lassign [bench::run resolution_pmos_off [bench::deck latch_10mv_resolution \
-        [bench::edits $cases/resolution_pmos_off.edit] {} tt [dict get $extracted latch_10mv]]] code output
-    list $code [string match "*resolution: A and Ap did not part by VDD/2 before CLK fell for decision time 1*" $output] \
-        [bench::printed $output .]
-} -result {1 1 {}}
+# With its latch pMOS off, OUTP and OUTN of no input within the 2 mV of the search are VDD/2 apart when
+# CLK falls
+test resolution-pmos-off {a latch whose pMOS cannot turn on is reported with a band open past 2 mV either side and no time constant} -body {
+    lassign [check resolution_pmos_off latch_10mv tt [dict get $extracted latch_10mv] \
+        [bench::edits $cases/resolution_pmos_off.edit]] code result
+    list $code [dict get $result open] [dict get $result below] [dict get $result above] [dict exists $result tau]
+} -result {0 1 2000 2000 0}
 
 cleanupTests

@@ -27,7 +27,16 @@ OUTP and OUTN are complements only while CLK is high and the decision has been m
 
 The delay row holds for a load of 5 fF on each output, which is one input of a sky130_fd_sc_hd capture latch or gate (1.8 to 2.3 fF) and its wire. OUTP and OUTN do not rise together while the latch nodes hover near the trip point, because the output inverters switch below the hover level. tests/measure.test runs each latch's extracted netlist at its trip point, found by bisection to 1 uV, and 5 uV either side, at tt, ss and ff. There the lower of the two outputs peaked at 0.041 V (latch_10mv at ss, commit 0b2003f). Inputs between those three points were not run, and the output of an input closer to the trip point can hover higher.
 
-Near the trip point latch_10mv regenerates with a time constant of 0.19 ns at tt and 0.31 ns at ss (`make regeneration` on the extracted layout at commit 2991c93). By that time constant an input 0.24 uV from the trip point at ss, and far less at tt, is still unresolved when CLK falls, and both outputs are then low. The simulation places the trip point itself only to about 0.5 uV, so this window is an estimate from the fit and was not run as an input.
+Near the trip point the latch regenerates with the time constant tau below. The band is the window of inputs around the trip point whose OUTP and OUTN are still less than VDD/2 apart when CLK falls. An input in the band gives no valid decision in that cycle. The figures are from `make resolution` on the extracted layouts at commit @RESOLUTION@. The check places the trip point to 0.75 nV and starts each band edge 1 nV from it, so a band of 0.002 uV was resolved at that first step on both sides.
+
+| corner | latch_10mv tau (ps) | latch_10mv band (uV) | latch_30mv tau (ps) | latch_30mv band (uV) |
+|---|---|---|---|---|
+| tt (1.8 V, 27 C) | @T10TT@ | 0.002 | @T30TT@ | 0.002 |
+| ss (1.6 V, 100 C) | @T10SS@ | 0.002 | @T30SS@ | 0.002 |
+| ff (1.95 V, -40 C) | @T10FF@ | 0.002 | @T30FF@ | 0.002 |
+| slow_cold (ss, 1.6 V, -40 C) | @T10SC@ | @B10SC@ | @T30SC@ | @B30SC@ |
+
+At slow and cold the supply is little more than the two thresholds of the latch, so A and A' hover near 0.7 V for longer and regenerate about five times more slowly than at tt. The band there is over the 10 uV that the mended latches aim for, and both cases are listed in signoff/pending.
 
 The offset is Vos = V(INP) at the trip point minus V(INN).
 
@@ -80,7 +89,7 @@ The drawing of each topology is a table in thurl/schematic.tcl: the row, slot, g
     make update-sizes            # fit and sizing into data/ and designs/
     make mc1000                  # 1000 offset samples of each extracted latch at tt into doc/mc1000 and doc/prediction.md, outside CI
     make fit-size-time           # time of the fit and both sizings into doc/fit_size_time.txt
-    make regeneration            # regeneration time constant of latch_10mv at tt and ss, outside CI
+    make resolution              # trip point, unresolved band and regeneration time constant of both extracted latches at tt, ss, ff and slow_cold, outside CI
     make crossings               # delay and resolution benches at the crossings and wiring cases into doc/crossings.md, outside CI
     make svg                     # renderings of the committed schematics into doc/schematics
     make fixtures                # netlists of the committed latch_10mv views into tests/fixtures/netlists
