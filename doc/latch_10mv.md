@@ -8,71 +8,88 @@ latch_10mv is the plain StrongARM latch of the reference paper (Section II, Fig.
 
 | device | W x L (um) | units | role |
 |---|---|---|---|
-| Mn1, Mn2 | 0.7 x 0.5 | 2 a side | input pair, common centroid with dummies |
-| Mtail | 0.6 x 0.15 | 1 | clocked tail |
-| Mn3, Mn4 | 0.42 x 0.305 | 1 | latch nMOS |
-| Mp1, Mp2 | 0.42 x 0.2 | 1 | latch pMOS |
+| Mn1, Mn2 | 0.98 x 0.35 | 2 a side | input pair, common centroid with dummies |
+| Mtail | 0.8 x 0.15 | 1 | clocked tail |
+| Mn3, Mn4 | 0.42 x 0.28 | 1 | latch nMOS |
+| Mp1, Mp2 | 0.7 x 0.15 | 1 | latch pMOS |
 | Mr1 to Mr4 | 0.42 x 0.15 | 1 | reset of A, A', B, B' |
 | Mon1, Mon2 | 0.42 x 0.15 | 1 | output inverter nMOS |
-| Mop1, Mop2 | 0.42 x 0.4 | 1 | output inverter pMOS |
+| Mop1, Mop2 | 0.42 x 0.25 | 1 | output inverter pMOS |
 
-The fit gives 9.53 mV of threshold sigma for one 0.7 x 0.5 um unit, so equation 5 predicts 9.53 mV of offset sigma for two units a side. Each latch nMOS has 25.6 mV of threshold sigma and a weight of -0.0858 at the input, and adds 2.19 mV. Each latch pMOS adds 0.18 mV. The prediction is 10.03 mV, of which the latch devices carry 9.6%. The 1000-sample sigma of the extracted layout is in doc/prediction.md.
+The fit gives 9.40 mV of threshold sigma for one 0.98 x 0.35 um unit, so equation 5 predicts 9.40 mV of offset sigma for two units a side. Each latch nMOS has 28.0 mV of threshold sigma and a weight of -0.0785 at the input, and adds 2.20 mV. Each latch pMOS adds 0.22 mV. The prediction is 9.91 mV, of which the latch devices carry 9.9%. The 1000-sample sigma of the extracted layout is in doc/prediction.md.
 
-The first sizing of this block was made by hand from the same equation and the card's own formula, with a pair of 0.7 x 0.5 um units and latch nMOS of 0.42 x 0.3 um. The first fit, whose form had no area term, moved the pair to 0.715 x 0.51 um and the latch nMOS to 0.29 um. The fit of the card's own form gives back the hand-sized pair, and latch nMOS of 0.305 um.
+The first sizing of this block was made by hand from the same equation and the card's own formula, with a pair of 0.7 x 0.5 um units and latch nMOS of 0.42 x 0.3 um. The fit of the card's own form kept that pair, with latch nMOS of 0.305 um. The pair moved to 0.98 x 0.35 um when the latch was mended for slow and cold (below).
+
+## Slow and cold
+
+At ss, -40 C and 1.6 V the supply is little more than the nfet and pfet thresholds together. Near its trip point the latch then hovers with A and A' at about 0.7 V and B and the tail near 0 V, and regenerates slowly. On the sizes of commit ea0199a this was the slowest case of all, 2.446 ns against 2.186 ns at the signed-off ss corner, and with its wiring 10% up it missed the 2.5 ns row. The band of inputs still unresolved when CLK fell was 693 uV wide there.
+
+Two facts of the kit set the levers. The nfet threshold is highest at L = 0.15 um, so a longer pair and latch nMOS see more overdrive. A wide, short pfet has the lowest |Vth|, so a wider latch pMOS at 0.15 um turns on earlier in the hover. Every attempt below keeps the offset target, since `thurl size` sizes the pair and the latch nMOS for it in each case. Each was run on commit d111002, with the sizer's fixed sizes changed as stated, `thurl size` for both latches, `signoff sim signoff/latch_10mv.toml delay wiring --corner tt,ss,ff,slow_cold`, `signoff sim signoff/latch_10mv.toml energy --corner tt` and `make resolution` limited to slow_cold (`tclsh tests/resolution.tcl slow_cold`). Attempt 2 is the sizing of commit 80b098f.
+
+| attempt | sizes | tdec at slow_cold (ns) | with wiring x 1.1 (ns) | energy at tt (fJ) | band at slow_cold (uV) | tau at slow_cold (ps) |
+|---|---|---|---|---|---|---|
+| 0 | commit ea0199a: pair 0.7 x 0.5 um, tail 0.6 x 0.15 um, latch nMOS 0.42 x 0.305 um, latch pMOS 0.42 x 0.2 um, output pMOS 0.42 x 0.4 um | 2.446 | 2.571 | 136.1 | 693 | 735 |
+| 1 | pair aspect 2.8 with no nfet under 0.25 um (pair 0.98 x 0.35 um, latch nMOS 0.42 x 0.28 um), tail 0.8 x 0.15 um, latch pMOS 1.0 x 0.15 um, output pMOS 0.42 x 0.25 um | 1.695 | 1.781 | 148.6 | 11.2 | 479 |
+| 2 | as 1, latch pMOS 0.7 x 0.15 um | 1.647 | 1.732 | 144.8 | 17.6 | 536 |
+| 3 | as 1, tail 1.0 x 0.15 um | 1.637 | 1.720 | 150.8 | 12.4 | 496 |
+| 4 | as 2, tail 1.0 x 0.15 um | 1.593 | 1.675 | 147.1 | 19.8 | 552 |
+| 5 | as 1, latch pMOS 1.3 x 0.15 um | 1.748 | 1.834 | 151.9 | 14.1 | 495 |
+
+The energy column counts the comparator's own energy (Energy at the trip point, below), which is 12.5 fJ under the old accounting for each attempt. Attempt 2 is the sizing that was kept. It meets the 2.5 ns row at every crossing with its wiring at 1.1, with 1.732 ns at the slowest, and the energy row with 144.8 fJ.
+
+We aimed for 20% of delay margin at every crossing (2.0 ns), 10% of energy margin at tt (135 fJ) and a band under 10 uV at slow and cold. The delay aim is met with 31% of margin at the slowest crossing. The energy margin is 3.5%, short of the aim. The band is 17.6 uV, short of the aim, and stays in signoff/pending as band_slow_cold with the best figure of the attempts. The band follows the time constant at slow and cold, 479 to 552 ps in every attempt, and each sizing that narrows it draws more energy. Attempt 1 gives the narrowest band, 11.2 uV, at 148.6 fJ, 0.9% under the energy row, which leaves nothing for the spread comparator's M5 to M8 on A and A'. A larger tail speeds the decision but widens the band, and a latch pMOS of 1.3 um is slower than one of 1.0 um, so neither carries the band under 10 uV within the energy row. doc/crossings.md gives every crossing of the kept sizing.
 
 ## Output stage
 
-Near the trip point A and A' fall together and hover for a nanosecond or more before they split. A minimum inverter switches above the hover level, so it drives both outputs high while the latch hovers and draws crowbar current the whole time. The first layout had minimum inverters. At ss, 25 uV from the trip point, OUTP and OUTN were both above VDD/2 at the read time, and still at 1.56 V and 1.09 V when CLK fell.
+Near the trip point A and A' fall together and hover before they split. A minimum inverter switches above the hover level, so it drives both outputs high while the latch hovers and draws crowbar current the whole time. The first layout had minimum inverters. At ss, 25 uV from the trip point, OUTP and OUTN were both above VDD/2 at the read time, and still at 1.56 V and 1.09 V when CLK fell.
 
-The output pMOS is 0.42 x 0.4 um (commit 3f748bf). Its inverter switches well below the hover level, so an output rises only once its latch node has fallen most of the way to VSS, and the pMOS limits the crowbar current while the node hovers. The load that the delay row assumes is 5 fF on each output, about one sky130_fd_sc_hd input (1.8 fF for a capture latch, 2.3 fF for a gate) and its wire.
+The output pMOS was made 0.42 x 0.4 um (commit 3f748bf), and is 0.42 x 0.25 um since the latch was mended for slow and cold. Its inverter switches below the hover level, so an output rises only once its latch node has fallen most of the way to VSS, and the pMOS limits the crowbar current while the node hovers. The load that the delay row assumes is 5 fF on each output, about one sky130_fd_sc_hd input (1.8 fF for a capture latch, 2.3 fF for a gate) and its wire.
 
-tests/measure.test (both-high-tt, both-high-ss and both-high-ff) finds the trip point of a constant input by bisection to 1 uV on the extracted netlist at tt, ss and ff. It then runs the trip point and 5 uV either side for four cycles and fails if the lower of the two outputs ever exceeds VDD/2. Only those three inputs are run at each corner. The lower output peaks at 0.028 V at tt, 0.041 V at ss and 0.023 V at ff (tests/measure.test at commit 0b2003f). With the output pMOS replaced by 0.84 x 0.15 um in the same netlist, the lower output reaches 1.52 V at ss and the check fails, as it should (both-high-strong).
+tests/measure.test (both-high-tt, both-high-ss, both-high-ff and both-high-slow_cold) finds the trip point of a constant input by bisection to 1 uV on the extracted netlist at each corner. It then runs the trip point and 5 uV either side for four cycles and fails if the lower of the two outputs ever exceeds VDD/2. Only those three inputs are run at each corner. The lower output peaks at 0.013 V at tt, 0.024 V at ss, 0.008 V at ff and 0.012 V at slow_cold (tests/measure.test at commit 180de24). With the output pMOS replaced by 1.26 x 0.15 um in the same netlist, the lower output reaches 1.03 V at ss and the check fails, as it should (both-high-strong).
 
-## Regeneration
+## Resolution
 
-`make regeneration` measures the regeneration time constant on the extracted layout. It finds the trip point of a constant input by bisection to 12 nV. For inputs 1 mV, 300, 100, 30 and 10 uV below that trip point, it takes the time from the third rising clock edge until A and A' are VDD/2 apart, and fits that time against the logarithm of the input. Inputs below the trip point are used because all of their decisions are low. Above it, the first decision starts from the operating point and can trip a few tenths of a millivolt away, so the third decision follows a different history. Inputs closer than 10 uV are left out, because the trip point moves by about 0.5 uV with the time step.
+`make resolution` runs the resolution check on the extracted layout. It finds the trip point of a constant input by bisection on the third decision, to 0.75 nV, with INP set by a source on the 1 uV grid and a fine source in series with it. Each edge of the band is then searched from 1 nV to 2 mV from the trip point, by bisection on the logarithm of the distance, where an input is unresolved when OUTP and OUTN are less than VDD/2 apart as CLK falls. The time constant is fitted to the time from the third rising clock edge until A and A' are VDD/2 apart, for inputs 1.5, 3, 6, 12 and 24 times the lower band edge (or 1 uV, when the edge is closer) below the trip point. The search of each edge ends after 12 steps, so an edge is known to about 0.4% of its distance.
 
-| corner | trip point (mV) | time constant (ps) | fit rms (ps) | input unresolved when CLK falls |
-|---|---|---|---|---|
-| tt | 0.2215 | 187 | 0.5 | far below 0.5 uV |
-| ss | 0.5655 | 310 | 6.4 | 0.24 uV by the fit |
+| corner | trip point (mV) | band below (uV) | band above (uV) | band (uV) | tau (ps) | fit rms (ps) |
+|---|---|---|---|---|---|---|
+| tt | 0.290 | 0.001 | 0.001 | 0.002 | 108.7 | 0.005 |
+| ss | 0.577 | 0.001 | 0.001 | 0.002 | 177.0 | 0.006 |
+| ff | 0.121 | 0.001 | 0.001 | 0.002 | 74.7 | 0.014 |
+| slow_cold | 0.374 | 7.38 | 10.23 | 17.61 | 535.7 | 11.9 |
 
-These figures are from `make regeneration` at commit 2991c93. The unresolved input is extrapolated from the fit to the instant at which CLK falls. The simulation cannot place the trip point more finely than about 0.5 uV, so that window is an estimate and was not run as an input. The README's port section gives these figures.
+These figures are from `make resolution` at commit @RES@. An edge of 0.001 uV was resolved at the first step of its search. The band_slow_cold row of the sign-off run measures 17.26 uV with the sign-off's own header. The README's port section gives these figures. tests/resolution.test holds the band at tt under 1 uV and at slow_cold under 10 uV (listed in tests/misses), and checks the band of a clock-high phase cut to 1.45 ns against the band at 1.7 ns scaled by exp(0.25 ns / tau), 350.3 uV against 351.9 uV.
 
 ## Energy at the trip point
 
 A comparator of a stochastic flash ADC sees inputs near its own trip point all the time, so the energy bench measures there. It finds the trip point of a constant input by bisection on the third decision. It then holds each of ten inputs (10, 3, 1, 0.3 and 0.1 mV above and below the trip point) for four cycles and integrates the third and fourth decisions. Every energy is printed as its own figure, and e_decision is the largest. The first decision starts from the operating point and is not used, because it can trip a few tenths of a millivolt away from the later ones.
 
-The first energy bench alternated INP between INN + 10 mV and INN - 10 mV and gave 144.7 fJ on the layout and sizing of commit a747fb7. This bench gives 179.5 fJ on the same layout and sizing, 0.1 mV below the trip point. The row was then mended in recorded steps, each measured with `signoff sim signoff/latch_10mv.toml energy --corner tt` on the extracted netlist.
+The energy of a decision is the energy drawn from VDD plus VDD times the charge that enters the CLK pin while CLK rises. A source of 0 V in series with the pin (Vclk) reads that charge. The bench's clock driver is two inverters of kit transistors on their own supply, and its own losses (its first stage, its internal node and the crowbar current of both stages) are printed beside the row as e_driver. Before commit 04b8edb the row counted the driver's whole draw instead. On the layout and sizing of commit ea0199a that gave 148.6 fJ, and the comparator's own energy is 136.1 fJ, with e_driver at 12.5 fJ (attempt 0 above). On the kept sizing the row gives 144.8 fJ and e_driver 12.5 fJ.
 
-| step | change | worst energy (fJ) | ss delay (ns) |
-|---|---|---|---|
-| start | layout and sizing of commit a747fb7 | 179.5 | 1.71 |
-| 1 | output pMOS 0.42 x 0.4 um (commit 3f748bf) | 159.8 | 2.19 |
-| 2 | layout: verticals kept apart, B reset next to its vertical, latch pMOS drains turned outward, latch nodes on the track nearest the pMOS row, crossing pairs alternating from channel to channel; tail 0.6 um instead of 1.0 um; latch pMOS 0.42 x 0.2 um instead of 0.42 x 0.3 um (commit 1a35bae) | 148.5 | 2.18 |
+Three tests in tests/measure.test hold the accounting, on the schematic netlist at tt (commit 180de24). energy-calibration-1 puts 100 fF on the CLK pin, which adds 322.7 fJ against C VDD^2 = 324 fJ. energy-hand-1 runs the bench a second time with the block clocked by a source that copies the driver output, which is left open, so that the driver draws its no-load energy (12.26 fJ). The hand sum of the energy from VDD (65.26 fJ) and the driver's draw with the latch less its no-load draw (21.79 - 12.26 fJ) is 74.78 fJ, against 74.66 fJ for the bench. energy-driver-1 holds e_driver to the driver's total less the clock term at the worst input.
 
-The three changes of step 2 were made and measured one after another but committed together, so only their sum can be repeated. The other layouts and sizes tried on the way were not kept.
+While A and A' hover, the latch pMOS conduct from VDD through the latch nMOS, the input pair and the tail, and the output pMOS conduct into the output nMOS. Closer to the trip point the latch hovers longer, and the energy keeps rising. energy-close-1 (tests/measure.test) runs the energy bench on the extracted netlist with inputs of 10 uV either side of the trip point and gives 152.9 fJ (+10 uV) and 153.1 fJ (-10 uV) at commit 180de24. The row's inputs stop at 0.1 mV, as the architecture plan sets them (section Benches), so the row is met. The 10 uV case stays listed in tests/misses. In a flash converter an input lands within 10 uV of a given comparator's trip point only in a small fraction of decisions, so this raises the peak energy but hardly the mean.
 
-While A and A' hover, the latch pMOS conduct from VDD through the latch nMOS, the input pair and the tail, and the output pMOS conduct into the output nMOS. Closer to the trip point the latch hovers longer, and the energy keeps rising. energy-close-1 (tests/measure.test) runs the energy bench on the extracted netlist with inputs of 10 uV either side of the trip point and gives 155.3 fJ (+10 uV) and 155.5 fJ (-10 uV) at commit 0b2003f. The row's inputs stop at 0.1 mV, as the architecture plan sets them (section Benches), so the row is met. The 10 uV case stays listed in tests/misses. In a flash converter an input lands within 10 uV of a given comparator's trip point only in a small fraction of decisions, so this raises the peak energy but hardly the mean.
+The earlier steps that brought the row from 179.5 fJ to 148.5 fJ under the old accounting (output pMOS of 0.4 um, a layout with less coupling on A, A' and CLK, a smaller tail and latch pMOS) are recorded in the design review, case BR1.
 
 ## Measured figures
 
-The extracted figures come from `signoff run signoff/latch_10mv.toml` at commit af68f77, on the layout's netlist from Magic (coupling capacitance, no wire resistance, 34.7 fF of wiring in all).
+The extracted figures come from `signoff run signoff/latch_10mv.toml` at commit @SO@, on the layout's netlist from Magic (coupling capacitance, no wire resistance, @WIRE@ fF of wiring in all).
 
 | row | limit | extracted | where |
 |---|---|---|---|
-| offset sigma | 7.69 to 14.29 mV | 10.83 mV | tt, 40 samples |
-| delay | at most 2.5 ns | 1.65 / 2.19 / 1.30 ns | tt / ss / ff |
-| energy | at most 150 fJ | 148.6 fJ, 0.1 mV above the trip point | tt |
-| area | at most 250 um2 | 170.5 um2 | bounding box |
+| offset sigma | 7.69 to 14.29 mV | @SIGMA@ mV | tt, 40 samples |
+| delay | at most 2.5 ns | @DELAYS@ ns | tt / ss / ff / slow_cold |
+| delay_wiring | at most 2.5 ns | @DW@ ns | ss / slow_cold, wiring x 1.1 |
+| energy | at most 150 fJ | @ENERGY@ | tt |
+| area | at most 250 um2 | @AREA@ um2 | bounding box |
+| band_slow_cold (our own) | at most 10 uV | @BAND@ uV | slow_cold |
 
-The sign-off run ended in SIGNOFF PASS, with DRC and LVS clean. The energy at each input of the bench was:
+The sign-off run ended in SIGNOFF OPEN, with DRC and LVS clean and band_slow_cold the only item that failed, which is pending. The energy at each input of the bench was:
 
-| input from the trip point (mV) | +10 | -10 | +3 | -3 | +1 | -1 | +0.3 | -0.3 | +0.1 | -0.1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| energy (fJ) | 135.2 | 134.9 | 138.6 | 138.4 | 141.7 | 141.6 | 145.2 | 145.2 | 148.6 | 148.6 |
+@ETABLE@
 
-Thurl predicts 10.03 mV. The 40-sample sigma of 10.83 mV carries an 11% standard error, and doc/prediction.md sets the prediction against 1000 samples. `thurl proof` holds the prediction to both figures in CI.
+Thurl predicts 9.91 mV. The 40-sample sigma carries an 11% standard error, and doc/prediction.md sets the prediction against 1000 samples. `thurl proof` holds the prediction to both figures in CI.
 
 ## Mismatch draws
 
@@ -80,7 +97,7 @@ An earlier note compared an extracted sigma with a schematic sigma on the same 4
 
 ## Layout
 
-The layout is mirror-symmetric about the axis of the input pair, because the extracted offset is very sensitive to the clock's coupling to A and A'. Crossing mirror pairs take turns at the lower track from channel to channel, and a later ordering step must keep those turns. The nominal extracted layout trips at 0 mV on the offset bench's 1 mV ramp (`signoff sim signoff/latch_10mv.toml offset --samples 0 --corner tt` at commit 2991c93). The energy bench places it at +0.22 mV for a constant input (the sign-off run above).
+The layout is mirror-symmetric about the axis of the input pair, because the extracted offset is very sensitive to the clock's coupling to A and A'. Crossing mirror pairs take turns at the lower track from channel to channel, and a later ordering step must keep those turns. The nominal extracted layout trips at 0 mV on the offset bench's 1 mV ramp (`signoff sim signoff/latch_10mv.toml offset --samples 0 --corner tt` at commit 2991c93). The energy bench places it at +0.29 mV for a constant input (the sign-off run above).
 
 Every block draws into its own folders, build/xschem/latch_10mv and build/layout/latch_10mv, so `make -j` can build both latches at once.
 

@@ -8,41 +8,67 @@ latch_30mv is the plain StrongARM latch of latch_10mv, with the same topology, o
 
 | device | W x L (um) | units | role |
 |---|---|---|---|
-| Mn1, Mn2 | 0.42 x 0.275 | 2 a side | input pair, common centroid with dummies |
-| Mtail | 0.655 x 0.15 | 1 | clocked tail |
-| Mn3, Mn4 | 0.42 x 0.155 | 1 | latch nMOS |
-| Mp1, Mp2 | 0.42 x 0.2 | 1 | latch pMOS |
+| Mn1, Mn2 | 0.445 x 0.25 | 2 a side | input pair, common centroid with dummies |
+| Mtail | 0.8 x 0.15 | 1 | clocked tail |
+| Mn3, Mn4 | 0.42 x 0.25 | 1 | latch nMOS |
+| Mp1, Mp2 | 0.7 x 0.15 | 1 | latch pMOS |
 | Mr1 to Mr4 | 0.42 x 0.15 | 1 | reset of A, A', B, B' |
 | Mon1, Mon2 | 0.42 x 0.15 | 1 | output inverter nMOS |
-| Mop1, Mop2 | 0.42 x 0.4 | 1 | output inverter pMOS |
+| Mop1, Mop2 | 0.42 x 0.25 | 1 | output inverter pMOS |
 
-A 30 mV target needs a small pair. A unit of the pair's usual aspect, W/L = 1.4, would be too precise even at 0.42 um, so the unit is 0.42 um wide and 0.275 um long. The fit gives it 28.54 mV of threshold sigma, and equation 5 predicts 28.54 mV of offset sigma for two units a side. The small pair makes the latch nMOS weigh more at the input (-0.117 against -0.086 in latch_10mv). The fit of the card's own form gives the latch nMOS 55.9 mV of threshold sigma at 0.42 x 0.155 um, close to the 57.7 mV measured at the 0.42 x 0.15 um grid point, so each adds 6.56 mV. The prediction is 30.01 mV, of which the latch devices carry 9.6%.
+A 30 mV target needs a small pair. No nfet of the pair is shorter than 0.25 um, and a unit of the pair's aspect, W/L = 2.8, would be too precise at that length, so the unit is 0.445 um wide and 0.25 um long. The fit gives it 29.45 mV of threshold sigma, and equation 5 predicts 29.45 mV of offset sigma for two units a side. The small pair makes the latch nMOS weigh more at the input (-0.105 against -0.079 in latch_10mv). At 0.42 x 0.25 um, the shortest length the sizer takes, each latch nMOS has 31.7 mV of threshold sigma and adds 3.33 mV, and each latch pMOS adds 0.48 mV. The prediction is 29.84 mV, of which the latch devices carry 2.5%.
 
-The first fit, whose form had no area term, gave the 0.42 x 0.15 um latch nMOS 49.6 mV, 14% less than measured, and the sizer then took the minimum length with a pair of 0.42 x 0.26 um.
+The unit width of 0.445 um is an odd multiple of 5 nm. The kit's device generator centres the gate, and Magic rounds both of its edges outward, so a gate of an odd multiple came out 5 nm too large, and LVS failed on the 0.275 um unit length of an earlier sizing. The layout generator draws such a gate one step smaller and stretches it by one step across its middle. tests/layout.test (layout-5) draws an odd length and an odd width and measures both gates.
 
-The unit of 0.275 um and the tail of 0.655 um are odd multiples of 5 nm, and so is the latch nMOS length of 0.155 um. The kit's device generator centres the gate, and Magic rounds both of its edges outward, so such a unit came out 5 nm too long and LVS failed. The layout generator draws it one step smaller and stretches it by one step across the middle of the gate. tests/layout.test (layout-5) draws an odd length and an odd width and measures both gates.
+## Slow and cold
+
+latch_30mv takes the same fixed sizes as latch_10mv, and the note of latch_10mv gives the hover at slow and cold and the levers. Each attempt below was run as there, on commit d111002 with `signoff sim signoff/latch_30mv.toml delay wiring --corner tt,ss,ff,slow_cold`, `signoff sim signoff/latch_30mv.toml energy --corner tt` and `tclsh tests/resolution.tcl slow_cold`. The sizes of each attempt are listed in the note of latch_10mv, and `thurl size` fits the pair and the latch nMOS of this block to its 30 mV target in each.
+
+| attempt | change | tdec at slow_cold (ns) | with wiring x 1.1 (ns) | energy at tt (fJ) | band at slow_cold (uV) | tau at slow_cold (ps) |
+|---|---|---|---|---|---|---|
+| 0 | sizes of commit ea0199a | 2.417 | 2.551 | 126.6 | 1633 | 700 |
+| 1 | nfet at least 0.25 um long, pair aspect 2.8, tail 0.8 um, latch pMOS 1.0 um, output pMOS 0.42 x 0.25 um | 2.064 | 2.172 | 138.4 | 30.4 | 506 |
+| 2 | as 1, latch pMOS 0.7 um (kept) | 1.989 | 2.096 | 134.8 | 42.6 | 554 |
+| 3 | as 1, tail 1.0 um | 1.994 | 2.099 | 140.2 | 28.2 | 509 |
+| 4 | as 2, tail 1.0 um | 1.923 | 2.027 | 136.5 | 40.5 | 559 |
+| 5 | as 1, latch pMOS 1.3 um | 2.142 | 2.253 | 141.6 | 40.2 | 485 |
+
+The kept sizing meets the 2.5 ns row at every crossing with its wiring at 1.1, with 2.096 ns at the slowest, and the energy row with 134.8 fJ. Against our aims, the energy margin at tt is 10.2%, which meets the aim of 10%. The delay margin at the slowest crossing is 16%, short of the aim of 20% (2.0 ns). No attempt reached 2.0 ns with the wiring at 1.1, because the small pair carries less current at slow and cold than the pair of latch_10mv. The band at slow and cold is 42.6 uV, short of the 10 uV aim, and stays in signoff/pending as band_slow_cold with the best figure of the attempts, 28.2 uV (attempt 3). doc/crossings.md gives every crossing of the kept sizing.
+
+## Resolution
+
+`make resolution` at commit @RES@, on the extracted layout (the method is in the note of latch_10mv):
+
+| corner | trip point (mV) | band below (uV) | band above (uV) | band (uV) | tau (ps) | fit rms (ps) |
+|---|---|---|---|---|---|---|
+| tt | 0.321 | 0.001 | 0.001 | 0.002 | 114.0 | 0.002 |
+| ss | 0.598 | 0.001 | 0.001 | 0.002 | 183.5 | 0.007 |
+| ff | 0.157 | 0.001 | 0.001 | 0.002 | 78.3 | 0.013 |
+| slow_cold | 0.362 | 19.62 | 23.01 | 42.63 | 554.0 | 6.8 |
+
+The band_slow_cold row of the sign-off run measures 51.0 uV with the sign-off's own header, whose simulator options differ from those of the test deck. A band of a few tens of uV at slow and cold moves by that much with the options, while the band at the signed-off corners stays at the 2 nV floor of the search.
 
 ## Measured figures
 
-The extracted figures come from `signoff run signoff/latch_30mv.toml` at commit af68f77, on the layout's netlist from Magic (34.0 fF of wiring in all).
+The extracted figures come from `signoff run signoff/latch_30mv.toml` at commit @SO@, on the layout's netlist from Magic (@WIRE@ fF of wiring in all).
 
 | row | limit | extracted | where |
 |---|---|---|---|
-| offset sigma | 23.08 to 42.86 mV | 30.59 mV | tt, 40 samples |
-| delay | at most 2.5 ns | 1.39 / 2.01 / 1.02 ns | tt / ss / ff |
-| energy | at most 150 fJ | 139.1 fJ, 0.1 mV below the trip point | tt |
-| area | at most 250 um2 | 165.1 um2 | bounding box |
+| offset sigma | 23.08 to 42.86 mV | @SIGMA@ mV | tt, 40 samples |
+| delay | at most 2.5 ns | @DELAYS@ ns | tt / ss / ff / slow_cold |
+| delay_wiring | at most 2.5 ns | @DW@ ns | ss / slow_cold, wiring x 1.1 |
+| energy | at most 150 fJ | @ENERGY@ | tt |
+| area | at most 250 um2 | @AREA@ um2 | bounding box |
+| band_slow_cold (our own) | at most 10 uV | @BAND@ uV | slow_cold |
 
-The sign-off run ended in SIGNOFF PASS, with DRC and LVS clean. The energy at each input of the bench was:
+The sign-off run ended in SIGNOFF OPEN, with DRC and LVS clean and band_slow_cold the only item that failed, which is pending. The energy at each input of the bench was:
 
-| input from the trip point (mV) | +10 | -10 | +3 | -3 | +1 | -1 | +0.3 | -0.3 | +0.1 | -0.1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| energy (fJ) | 126.8 | 126.8 | 129.9 | 130.0 | 132.7 | 132.8 | 135.9 | 136.0 | 138.8 | 139.1 |
+@ETABLE@
 
-The smaller pair puts less capacitance on B and B', so latch_30mv draws about 9 fJ less than latch_10mv at every input and decides faster at every corner.
+The smaller pair puts less capacitance on B and B', so latch_30mv draws about 10 fJ less than latch_10mv at every input. Its smaller pair current makes it slower than latch_10mv at ss and slow_cold.
 
-The 40-sample sigma of 30.59 mV lies 2% above the prediction. It carries an 11% standard error, and doc/prediction.md sets the prediction against 1000 samples. `thurl proof` holds the prediction to both figures in CI.
+The 40-sample sigma carries an 11% standard error, and doc/prediction.md sets the prediction against 1000 samples. `thurl proof` holds the prediction to both figures in CI.
 
 ## Output stage
 
-tests/measure.test runs the check of latch_10mv on this block too (both-high-latch_30mv-tt, -ss and -ff). It finds the trip point of a constant input on the extracted netlist at each corner, runs the trip point and 5 uV either side for four cycles, and fails if the lower of the two outputs ever exceeds VDD/2. The lower output peaks at 0.019 V at tt, 0.021 V at ss and 0.021 V at ff (tests/measure.test at commit 0b2003f).
+tests/measure.test runs the check of latch_10mv on this block too (both-high-latch_30mv-tt, -ss, -ff and -slow_cold). It finds the trip point of a constant input on the extracted netlist at each corner, runs the trip point and 5 uV either side for four cycles, and fails if the lower of the two outputs ever exceeds VDD/2. The lower output peaks at 0.012 V at tt, 0.023 V at ss, 0.007 V at ff and 0.016 V at slow_cold (tests/measure.test at commit 180de24).
