@@ -18,6 +18,8 @@ namespace eval thurl::layout {
     variable contact_size 0.17
     variable well_margin 0.18
     variable track_gap 0.14         ;# met2 spacing
+    variable metal1_gap 0.14        ;# met1 spacing
+    variable jog_overlap 0.17       ;# jog column into its pad, so the neck clears the met1 width
 
     variable mirror {A Ap Ap A B Bp Bp B OUTP OUTN OUTN OUTP INP INN INN INP}
     variable unit_keys {name device index type w l d g s b group}
@@ -252,13 +254,47 @@ proc thurl::layout::probe {type w l side} {
 
     set dx [expr {-$cx}]
     set dy [expr {-$cy}]
+    set gate_pad [shift $gate_pad $dx $dy]
+    set left_pad [shift $left_pad $dx $dy]
+    set right_pad [shift $right_pad $dx $dy]
     set result [dict create cell $cell origin [list $cx $cy] \
-        gate_pad [shift $gate_pad $dx $dy] \
-        left_pad [shift $left_pad $dx $dy] \
-        right_pad [shift $right_pad $dx $dy] \
+        gate_pad $gate_pad left_pad $left_pad right_pad $right_pad \
+        left_jog [jog $gate_pad $left_pad $side -1] \
+        right_jog [jog $gate_pad $right_pad $side 1] \
         extent [shift $extent $dx $dy]]
     dict set probes $key $result
     return $result
+}
+
+# A source or drain turned to the gate side leaves its pad by a metal 1 column beside the gate
+# pad, far enough out that the stubs of gate and column can take any two tracks.
+proc thurl::layout::jog {gate_pad pad side sign} {
+    variable stub_width
+    variable metal1_gap
+    variable conflict_gap
+    variable jog_overlap
+    lassign $gate_pad gx1 gy1 gx2 gy2
+    lassign $pad px1 py1 px2 py2
+    set gate_x [expr {($gx1 + $gx2) / 2.0}]
+    if {$sign < 0} {
+        set inner [expr {min($gx1 - $metal1_gap, $px2)}]
+        set centre [expr {min($inner - $stub_width / 2.0, $gate_x - $conflict_gap)}]
+        set overlap [expr {$centre + $stub_width / 2.0 - $px1}]
+    } else {
+        set inner [expr {max($gx2 + $metal1_gap, $px1)}]
+        set centre [expr {max($inner + $stub_width / 2.0, $gate_x + $conflict_gap)}]
+        set overlap [expr {$px2 - ($centre - $stub_width / 2.0)}]
+    }
+    if {$overlap < 0.049} {
+        return {}
+    }
+    set centre [on_grid $centre]
+    set x1 [expr {$centre - $stub_width / 2.0}]
+    set x2 [expr {$centre + $stub_width / 2.0}]
+    if {$side eq "up"} {
+        return [list $x1 [expr {$py2 - $jog_overlap}] $x2 $gy2]
+    }
+    return [list $x1 $gy1 $x2 [expr {$py1 + $jog_overlap}]]
 }
 
 # FLOORPLAN
@@ -317,13 +353,50 @@ proc thurl::layout::core_rank {unit cross_nets ports} {
     return 1
 }
 
+# Supply-sourced nMOS turn their sources to the pair ring, and clocked pMOS turn their gates
+# down to meet the tail clock just across the well ring.
+proc thurl::layout::core_side {row unit} {
+    if {$row eq "nmos"} {
+        return [expr {[dict get $unit s] eq "VSS" ? "up" : "down"}]
+    }
+    return [expr {[dict get $unit g] eq "CLK" ? "down" : "up"}]
+}
+
+# Nets that the units of a core row put on one side of it
+proc thurl::layout::side_nets {row units side} {
+    set nets {}
+    foreach unit $units {
+        if {[core_side $row $unit] eq $side} {
+            lappend nets [dict get $unit g]
+        } else {
+            lappend nets [dict get $unit d] [dict get $unit s]
+        }
+    }
+    return $nets
+}
+
 proc thurl::layout::device_item {unit side} {
     set type [dict get $unit type]
     set w [dict get $unit w]
     set l [dict get $unit l]
     return [dict create kind device name [dict get $unit name] device [dict get $unit device] \
         type $type w $w l $l side $side shape [probe $type $w $l $side] \
-        gate_net [dict get $unit g] drain [dict get $unit d] source [dict get $unit s]]
+        gate_net [dict get $unit g] drain [dict get $unit d] source [dict get $unit s] turned {}]
+}
+
+# Turns the drain of an item to its gate side. Which side the drain takes is known only once the
+# row is placed, so the extent grows by both columns.
+proc thurl::layout::turn_drain {item} {
+    set shape [dict get $item shape]
+    foreach jog {left_jog right_jog} {
+        if {[dict get $shape $jog] eq ""} {
+            error "the drain of [dict get $item name] cannot be turned to its gate"
+        }
+        dict set shape extent [union [dict get $shape extent] [dict get $shape $jog]]
+    }
+    dict set item shape $shape
+    dict set item turned [list [dict get $item drain]]
+    return $item
 }
 
 proc thurl::layout::dummy_item {unit side} {
@@ -402,10 +475,15 @@ proc thurl::layout::row_stubs {row facing} {
             continue
         }
         set x [dict get $item x]
+        set pads {}
         if {[dict get $item side] eq $facing} {
-            set pads {gate_pad gate_net}
-        } else {
-            set pads {left_pad left_net right_pad right_net}
+            lappend pads gate_pad gate_net
+        }
+        foreach side {left right} {
+            set turned [expr {[dict get $item ${side}_net] in [dict get $item turned]}]
+            if {$turned == ([dict get $item side] eq $facing)} {
+                lappend pads [expr {$turned ? "${side}_jog" : "${side}_pad"}] ${side}_net
+            }
         }
         foreach {pad net} $pads {
             lassign [shift [dict get $item shape $pad] $x 0] x1 y1 x2 y2
@@ -1061,10 +1139,12 @@ proc thurl::layout::build {design} {
         }
     }
     set core {}
-    foreach {name group} [list nmos $nmos pmos $pmos] {
+    foreach {name group other} [list nmos $nmos $pmos pmos $pmos $nmos] {
         if {[llength $group] == 0} {
             error "group $name is empty"
         }
+        set other_nets [concat {*}[lmap unit $other {lmap key {d g s} {dict get $unit $key}}]]
+        set facing [expr {$name eq "nmos" ? "up" : "down"}]
         lassign [symmetric_order $group] left centre right
         set ranks [lmap unit $left {core_rank $unit $cross_nets $ports}]
         set order [lsort -integer -indices $ranks]
@@ -1072,19 +1152,23 @@ proc thurl::layout::build {design} {
         set right [lmap i $order {lindex $right $i}]
         set items {}
         foreach unit [concat [lreverse $left] $centre $right] {
-            # Supply-sourced nMOS turn their sources to the pair ring, and clocked pMOS turn their
-            # gates down to meet the tail clock just across the well ring.
-            if {$name eq "nmos"} {
-                set side [expr {[dict get $unit s] eq "VSS" ? "up" : "down"}]
-            } else {
-                set side [expr {[dict get $unit g] eq "CLK" ? "down" : "up"}]
-            }
+            set side [core_side $name $unit]
             set item [device_item $unit $side]
 
+            # A drain that faces away from the other core row, alone with its net on that side of
+            # the row, is turned to its gate, so that its net leaves the far channel.
+            set drain [dict get $unit d]
+            set away [expr {$side eq "up" ? "down" : "up"}]
+            set others [lsearch -all -inline -not -exact $group $unit]
+            if {$side eq $facing && $drain in $other_nets && $drain ni [side_nets $name $others $away]} {
+                set item [turn_drain $item]
+            }
+
             # Latch pMOS turn their drains outward, so that A and Ap do not face each other across
-            # the axis, and output nMOS turn theirs towards the output verticals.
+            # the axis, and output nMOS turn theirs towards the output verticals. The reset pMOS of
+            # A and Ap turn theirs towards the gates of the output pMOS on the same net.
             set rank [core_rank $unit $cross_nets $ports]
-            if {($name eq "pmos" && $rank == 0) || ($name eq "nmos" && $rank == 3)} {
+            if {($name eq "pmos" && $rank in {0 2}) || ($name eq "nmos" && $rank == 3)} {
                 dict set item drains outer
             }
             lappend items $item
@@ -1178,7 +1262,10 @@ proc thurl::layout::build {design} {
             continue
         }
         foreach item [dict get $element items] {
-            foreach {pad key} {gate_pad gate_net left_pad left_net right_pad right_net} {
+            foreach {pad key} {gate_pad gate_net left_pad left_net right_pad right_net left_jog left_net right_jog right_net} {
+                if {[string match *_jog $pad] && [dict get $item $key] ni [dict get $item turned]} {
+                    continue
+                }
                 lassign [shift [dict get $item shape $pad] [dict get $item x] 0] x1 y1 x2 y2
                 lappend pads [list $k [dict get $item $key] $x1 $x2 [expr {$y2 - $y1}]]
             }
@@ -1286,6 +1373,11 @@ proc thurl::layout::build {design} {
             getcell [dict get $item shape cell] child 0 0
             if {[dict get $item kind] eq "device"} {
                 identify [dict get $item name]
+                foreach side {left right} {
+                    if {[dict get $item ${side}_net] in [dict get $item turned]} {
+                        paint_rect m1 {*}[shift [dict get $item shape ${side}_jog] $x $y]
+                    }
+                }
             } else {
                 draw_dummy_strap $item $x $y [dict get $rings pair]
             }
