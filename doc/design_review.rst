@@ -117,7 +117,7 @@ latch_10mv was run as a new user would, with extra runs on its extracted netlist
      - At ss, within about 25 uV of the trip point, A and A' hover near 0.72 V, below the switching point of the minimum output inverters, so OUTP and OUTN were both above VDD/2 at the read time and still 1.56 V and 1.09 V when CLK fell.
      - high
      - The output pMOS was made 0.42 x 0.4 um, and is 0.42 x 0.25 um since the latches were mended for slow and cold (Crossings below), which keeps the inverter threshold below the hover level at every corner. The regeneration time constant and the input band left unresolved when CLK falls at each corner are given in the README's port section.
-     - tests/measure.test: both-high-tt, both-high-ss, both-high-ff and both-high-slow_cold on the extracted netlist (trip point of a constant input and 5 uV either side), the same four for latch_30mv, and both-high-strong, in which an output pMOS of 1.26 x 0.15 um leaves the lower output at 1.03 V at ss. ``make resolution`` and tests/resolution.test.
+     - tests/measure.test: both-high-tt, both-high-ss, both-high-ff and both-high-slow_cold on the extracted netlist (trip point of a constant input and 5 uV either side), the same four for latch_30mv, and both-high-strong, in which an output pMOS of 1.26 x 0.15 um leaves the lower output at 0.95 V at ss. ``make resolution`` and tests/resolution.test.
    * - BR3
      - The delay deck started both sides at 0, so a side whose output never rose left tdec equal to the other side's delay (1.49 ns at ss on a mismatch sample in which OUTN never rose).
      - medium
@@ -191,7 +191,7 @@ Both latches were run at the crossings that the specification's ranges allow, on
    * - XR1
      - Slow and cold (ss, -40 C, 1.6 V), not the signed-off ss corner, was the slowest case, with 3% of delay margin on latch_10mv. With every extracted wiring capacitor 10% up, latch_10mv decided in 2.543 ns and latch_30mv in 2.505 ns, over the 2.5 ns row.
      - high
-     - No nfet of the pair or latch is shorter than 0.25 um, where the nfet threshold is lower than at 0.15 um. The pair unit keeps W/L = 2.8, the tail is 0.8 x 0.15 um, the latch pMOS 0.7 x 0.15 um and the output pMOS 0.42 x 0.25 um. Slow and cold is a corner of both sign-off configurations. The attempts and their figures are in the note of each block.
+     - No nfet of the pair or latch is shorter than 0.25 um, where the nfet threshold is lower than at 0.15 um. The pair unit keeps W/L = 2.8, the tail is 0.8 x 0.15 um, the latch pMOS 0.7 x 0.15 um and the output pMOS 0.42 x 0.25 um, and the layout turns the drains of the B reset pMOS and the output nMOS to their gates. latch_10mv decides in 1.699 ns and latch_30mv in 2.077 ns at slow and cold with the wiring at 1.1. Slow and cold is a corner of both sign-off configurations. The attempts and their figures are in the note of each block.
      - The delay row of ``signoff run`` at slow_cold; ``make crossings`` (doc/crossings.md).
    * - XR2
      - A corner's res and cap settings switch only the kit's R and C models. The extracted netlist holds plain wiring capacitors, so every signed-off corner left the wiring typical, and the wiring case was never run.
@@ -201,7 +201,7 @@ Both latches were run at the crossings that the specification's ranges allow, on
    * - XR3
      - At slow and cold the latch hovered near its trip point with A and A' near 0.7 V, and the band of inputs still unresolved when CLK fell was about 0.5 mV wide on latch_10mv and 1.45 mV on latch_30mv, against under 1 uV at every signed-off corner.
      - high
-     - The sizes of XR1 bring the band at slow and cold to 17.6 uV (latch_10mv) and 42.6 uV (latch_30mv). The aim of 10 uV was not reached, and both cases stay in signoff/pending with their best figures.
+     - The sizes and layout of XR1 bring the band at slow and cold to 13.7 uV (latch_10mv) and 35.4 uV (latch_30mv) by ``make resolution``. The aim of 10 uV was not reached, and both cases stay in signoff/pending with their best figures.
      - tests/resolution.test: resolution-latch_10mv-slow_cold and resolution-latch_30mv-slow_cold (listed in tests/misses), resolution-wide-1 to resolution-wide-3 and resolution-pmos-off (bands made wide on purpose), resolution-wide-2 (a band against the hand value from tau); ``make resolution``.
    * - XR4
      - The energy row counted the whole draw of the private clock driver, whose first stage, internal node and crowbar current cost 12.5 fJ a cycle at the worst input of latch_10mv. Those losses belong to the bench's clock driver, not to the comparator.

@@ -25,7 +25,7 @@ The measured figures of each latch and the run that made them are in doc/latch_1
 
 OUTP and OUTN are complements only while CLK is high and the decision has been made. A decision can be captured from the clock edge plus the delay (tdec) until CLK falls. While CLK is low the latch nodes are precharged and both outputs are low, so a register that samples OUTP at the next rising edge of CLK reads 0. The decision must be captured on the falling edge of CLK or by a latch that is transparent while CLK is high.
 
-The delay row holds for a load of 5 fF on each output, which is one input of a sky130_fd_sc_hd capture latch or gate (1.8 to 2.3 fF) and its wire. OUTP and OUTN do not rise together while the latch nodes hover near the trip point, because the output inverters switch below the hover level. tests/measure.test runs each latch's extracted netlist at its trip point, found by bisection to 1 uV, and 5 uV either side, at tt, ss, ff and slow_cold. There the lower of the two outputs peaked at 0.024 V (latch_10mv at ss, commit 180de24). Inputs between those three points were not run, and the output of an input closer to the trip point can hover higher.
+The delay row holds for a load of 5 fF on each output, which is one input of a sky130_fd_sc_hd capture latch or gate (1.8 to 2.3 fF) and its wire. OUTP and OUTN do not rise together while the latch nodes hover near the trip point, because the output inverters switch below the hover level. tests/measure.test runs each latch's extracted netlist at its trip point, found by bisection to 1 uV, and 5 uV either side, at tt, ss, ff and slow_cold. There the lower of the two outputs peaked at 0.024 V (latch_10mv at ss, commit fc72ee0). Inputs between those three points were not run, and the output of an input closer to the trip point can hover higher.
 
 Near the trip point the latch regenerates with the time constant tau below. The band is the window of inputs around the trip point whose OUTP and OUTN are still less than VDD/2 apart when CLK falls. An input in the band gives no valid decision in that cycle. The figures are from `make resolution` on the extracted layouts at commit @RESOLUTION@. The check places the trip point to 0.75 nV and starts each band edge 1 nV from it, so a band of 0.002 uV was resolved at that first step on both sides.
 

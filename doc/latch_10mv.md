@@ -34,10 +34,13 @@ Two facts of the kit set the levers. The nfet threshold is highest at L = 0.15 u
 | 3 | as 1, tail 1.0 x 0.15 um | 1.637 | 1.720 | 150.8 | 12.4 | 496 |
 | 4 | as 2, tail 1.0 x 0.15 um | 1.593 | 1.675 | 147.1 | 19.8 | 552 |
 | 5 | as 1, latch pMOS 1.3 x 0.15 um | 1.748 | 1.834 | 151.9 | 14.1 | 495 |
+| 6 | as 2, with the layout of commit 315813d (drains of the B reset pMOS and the output nMOS turned to their gates, drains of the A reset pMOS turned outward) | 1.618 | 1.699 | 142.8 | 13.7 | 480 |
 
-The energy column counts the comparator's own energy (Energy at the trip point, below), which is 12.5 fJ under the old accounting for each attempt. Attempt 2 is the sizing that was kept. It meets the 2.5 ns row at every crossing with its wiring at 1.1, with 1.732 ns at the slowest, and the energy row with 144.8 fJ.
+The energy column counts the comparator's own energy (Energy at the trip point, below), which is 12.5 fJ under the old accounting for each attempt. Attempts 0 to 5 use the layout generator of commit d111002, and attempt 6 was run in the same way with the generator of commit 315813d.
 
-We aimed for 20% of delay margin at every crossing (2.0 ns), 10% of energy margin at tt (135 fJ) and a band under 10 uV at slow and cold. The delay aim is met with 31% of margin at the slowest crossing. The energy margin is 3.5%, short of the aim. The band is 17.6 uV, short of the aim, and stays in signoff/pending as band_slow_cold with the best figure of the attempts. The band follows the time constant at slow and cold, 479 to 552 ps in every attempt, and each sizing that narrows it draws more energy. Attempt 1 gives the narrowest band, 11.2 uV, at 148.6 fJ, 0.9% under the energy row, which leaves nothing for the spread comparator's M5 to M8 on A and A'. A larger tail speeds the decision but widens the band, and a latch pMOS of 1.3 um is slower than one of 1.0 um, so neither carries the band under 10 uV within the energy row. doc/crossings.md gives every crossing of the kept sizing.
+Attempt 6 is the design that was kept. It meets the 2.5 ns row at every crossing with its wiring at 1.1, with 1.699 ns at the slowest, and the energy row with 142.8 fJ.
+
+We aimed for 20% of delay margin at every crossing (2.0 ns), 10% of energy margin at tt (135 fJ) and a band under 10 uV at slow and cold. The delay aim is met with 32% of margin at the slowest crossing. The energy margin is 4.8%, short of the aim. The band is 13.7 uV, short of the aim, and stays in signoff/pending as band_slow_cold with the best figure of the attempts. The band follows the time constant at slow and cold, 479 to 552 ps in every attempt, and each sizing that narrows it draws more energy. The layout of attempt 6 takes 0.9 fF off B and B' and 0.3 fF off A and A', which narrows the band and saves 2 fJ, and the wiring cases of doc/crossings.md show how strongly the band follows the capacitance on the latch nodes. Attempt 1 gives the narrowest band, 11.2 uV, at 148.6 fJ, 0.9% under the energy row, which leaves nothing for the spread comparator's M5 to M8 on A and A'. A larger tail speeds the decision but widens the band, and a latch pMOS of 1.3 um is slower than one of 1.0 um, so neither carries the band under 10 uV within the energy row. doc/crossings.md gives every crossing of the kept design.
 
 ## Output stage
 
@@ -45,7 +48,7 @@ Near the trip point A and A' fall together and hover before they split. A minimu
 
 The output pMOS was made 0.42 x 0.4 um (commit 3f748bf), and is 0.42 x 0.25 um since the latch was mended for slow and cold. Its inverter switches below the hover level, so an output rises only once its latch node has fallen most of the way to VSS, and the pMOS limits the crowbar current while the node hovers. The load that the delay row assumes is 5 fF on each output, about one sky130_fd_sc_hd input (1.8 fF for a capture latch, 2.3 fF for a gate) and its wire.
 
-tests/measure.test (both-high-tt, both-high-ss, both-high-ff and both-high-slow_cold) finds the trip point of a constant input by bisection to 1 uV on the extracted netlist at each corner. It then runs the trip point and 5 uV either side for four cycles and fails if the lower of the two outputs ever exceeds VDD/2. Only those three inputs are run at each corner. The lower output peaks at 0.013 V at tt, 0.024 V at ss, 0.008 V at ff and 0.012 V at slow_cold (tests/measure.test at commit 180de24). With the output pMOS replaced by 1.26 x 0.15 um in the same netlist, the lower output reaches 1.03 V at ss and the check fails, as it should (both-high-strong).
+tests/measure.test (both-high-tt, both-high-ss, both-high-ff and both-high-slow_cold) finds the trip point of a constant input by bisection to 1 uV on the extracted netlist at each corner. It then runs the trip point and 5 uV either side for four cycles and fails if the lower of the two outputs ever exceeds VDD/2. Only those three inputs are run at each corner. The lower output peaks at 0.013 V at tt, 0.024 V at ss, 0.008 V at ff and 0.012 V at slow_cold (tests/measure.test at commit fc72ee0). With the output pMOS replaced by 1.26 x 0.15 um in the same netlist, the lower output reaches 0.95 V at ss and the check fails, as it should (both-high-strong).
 
 ## Resolution
 
@@ -66,9 +69,9 @@ A comparator of a stochastic flash ADC sees inputs near its own trip point all t
 
 The energy of a decision is the energy drawn from VDD plus VDD times the charge that enters the CLK pin while CLK rises. A source of 0 V in series with the pin (Vclk) reads that charge. The bench's clock driver is two inverters of kit transistors on their own supply, and its own losses (its first stage, its internal node and the crowbar current of both stages) are printed beside the row as e_driver. Before commit 04b8edb the row counted the driver's whole draw instead. On the layout and sizing of commit ea0199a that gave 148.6 fJ, and the comparator's own energy is 136.1 fJ, with e_driver at 12.5 fJ (attempt 0 above). On the kept sizing the row gives 144.8 fJ and e_driver 12.5 fJ.
 
-Three tests in tests/measure.test hold the accounting, on the schematic netlist at tt (commit 180de24). energy-calibration-1 puts 100 fF on the CLK pin, which adds 322.7 fJ against C VDD^2 = 324 fJ. energy-hand-1 runs the bench a second time with the block clocked by a source that copies the driver output, which is left open, so that the driver draws its no-load energy (12.26 fJ). The hand sum of the energy from VDD (65.26 fJ) and the driver's draw with the latch less its no-load draw (21.79 - 12.26 fJ) is 74.78 fJ, against 74.66 fJ for the bench. energy-driver-1 holds e_driver to the driver's total less the clock term at the worst input.
+Three tests in tests/measure.test hold the accounting, on the schematic netlist at tt (commit fc72ee0). energy-calibration-1 puts 100 fF on the CLK pin, which adds 322.7 fJ against C VDD^2 = 324 fJ. energy-hand-1 runs the bench a second time with the block clocked by a source that copies the driver output, which is left open, so that the driver draws its no-load energy (12.26 fJ). The hand sum of the energy from VDD (65.26 fJ) and the driver's draw with the latch less its no-load draw (21.79 - 12.26 fJ) is 74.78 fJ, against 74.66 fJ for the bench. energy-driver-1 holds e_driver to the driver's total less the clock term at the worst input.
 
-While A and A' hover, the latch pMOS conduct from VDD through the latch nMOS, the input pair and the tail, and the output pMOS conduct into the output nMOS. Closer to the trip point the latch hovers longer, and the energy keeps rising. energy-close-1 (tests/measure.test) runs the energy bench on the extracted netlist with inputs of 10 uV either side of the trip point and gives 152.9 fJ (+10 uV) and 153.1 fJ (-10 uV) at commit 180de24. The row's inputs stop at 0.1 mV, as the architecture plan sets them (section Benches), so the row is met. The 10 uV case stays listed in tests/misses. In a flash converter an input lands within 10 uV of a given comparator's trip point only in a small fraction of decisions, so this raises the peak energy but hardly the mean.
+While A and A' hover, the latch pMOS conduct from VDD through the latch nMOS, the input pair and the tail, and the output pMOS conduct into the output nMOS. Closer to the trip point the latch hovers longer, and the energy keeps rising. energy-close-1 (tests/measure.test) runs the energy bench on the extracted netlist with inputs of 10 uV either side of the trip point and gives 149.7 fJ (+10 uV) and 152.0 fJ (-10 uV) at commit fc72ee0. The row's inputs stop at 0.1 mV, as the architecture plan sets them (section Benches), so the row is met. The 10 uV case stays listed in tests/misses. In a flash converter an input lands within 10 uV of a given comparator's trip point only in a small fraction of decisions, so this raises the peak energy but hardly the mean.
 
 The earlier steps that brought the row from 179.5 fJ to 148.5 fJ under the old accounting (output pMOS of 0.4 um, a layout with less coupling on A, A' and CLK, a smaller tail and latch pMOS) are recorded in the design review, case BR1.
 
@@ -97,7 +100,9 @@ An earlier note compared an extracted sigma with a schematic sigma on the same 4
 
 ## Layout
 
-The layout is mirror-symmetric about the axis of the input pair, because the extracted offset is very sensitive to the clock's coupling to A and A'. Crossing mirror pairs take turns at the lower track from channel to channel, and a later ordering step must keep those turns. The nominal extracted layout trips at 0 mV on the offset bench's 1 mV ramp (`signoff sim signoff/latch_10mv.toml offset --samples 0 --corner tt` at commit 2991c93). The energy bench places it at +0.29 mV for a constant input (the sign-off run above).
+The layout is mirror-symmetric about the axis of the input pair, because the extracted offset is very sensitive to the clock's coupling to A and A'. Crossing mirror pairs take turns at the lower track from channel to channel, and a later ordering step must keep those turns. A drain that faces away from the other core row, and is alone with its net on that side of its row, is turned to its gate side by a metal 1 column beside the gate pad, so that its net leaves the far channel. In these latches that turns the drains of the B reset pMOS (Mr3, Mr4) and of the output nMOS. The drains of the A reset pMOS face outward, next to the gates of the output pMOS on the same nets.
+
+That layout (attempt 6 above) moved the trip point of the nominal extracted latch from +0.29 mV to -0.68 mV on the energy bench at tt. Layouts with each turn alone, which were not kept, placed the move on the turned drains of the B reset pMOS. It is a systematic offset common to every comparator of a bank, 7% of the target sigma, and no row bounds it.
 
 Every block draws into its own folders, build/xschem/latch_10mv and build/layout/latch_10mv, so `make -j` can build both latches at once.
 

@@ -22,18 +22,19 @@ The unit width of 0.445 um is an odd multiple of 5 nm. The kit's device generato
 
 ## Slow and cold
 
-latch_30mv takes the same fixed sizes as latch_10mv, and the note of latch_10mv gives the hover at slow and cold and the levers. Each attempt below was run as there, on commit d111002 with `signoff sim signoff/latch_30mv.toml delay wiring --corner tt,ss,ff,slow_cold`, `signoff sim signoff/latch_30mv.toml energy --corner tt` and `tclsh tests/resolution.tcl slow_cold`. The sizes of each attempt are listed in the note of latch_10mv, and `thurl size` fits the pair and the latch nMOS of this block to its 30 mV target in each.
+latch_30mv takes the same fixed sizes as latch_10mv, and the note of latch_10mv gives the hover at slow and cold and the levers. Each attempt below was run as there, on commit d111002 with `signoff sim signoff/latch_30mv.toml delay wiring --corner tt,ss,ff,slow_cold`, `signoff sim signoff/latch_30mv.toml energy --corner tt` and `tclsh tests/resolution.tcl slow_cold`. The sizes and layout of each attempt are listed in the note of latch_10mv, and `thurl size` fits the pair and the latch nMOS of this block to its 30 mV target in each.
 
 | attempt | change | tdec at slow_cold (ns) | with wiring x 1.1 (ns) | energy at tt (fJ) | band at slow_cold (uV) | tau at slow_cold (ps) |
 |---|---|---|---|---|---|---|
 | 0 | sizes of commit ea0199a | 2.417 | 2.551 | 126.6 | 1633 | 700 |
 | 1 | nfet at least 0.25 um long, pair aspect 2.8, tail 0.8 um, latch pMOS 1.0 um, output pMOS 0.42 x 0.25 um | 2.064 | 2.172 | 138.4 | 30.4 | 506 |
-| 2 | as 1, latch pMOS 0.7 um (kept) | 1.989 | 2.096 | 134.8 | 42.6 | 554 |
+| 2 | as 1, latch pMOS 0.7 um | 1.989 | 2.096 | 134.8 | 42.6 | 554 |
 | 3 | as 1, tail 1.0 um | 1.994 | 2.099 | 140.2 | 28.2 | 509 |
 | 4 | as 2, tail 1.0 um | 1.923 | 2.027 | 136.5 | 40.5 | 559 |
 | 5 | as 1, latch pMOS 1.3 um | 2.142 | 2.253 | 141.6 | 40.2 | 485 |
+| 6 | as 2, with the layout of commit 315813d (kept) | 1.972 | 2.077 | 132.7 | 35.4 | 510 |
 
-The kept sizing meets the 2.5 ns row at every crossing with its wiring at 1.1, with 2.096 ns at the slowest, and the energy row with 134.8 fJ. Against our aims, the energy margin at tt is 10.2%, which meets the aim of 10%. The delay margin at the slowest crossing is 16%, short of the aim of 20% (2.0 ns). No attempt reached 2.0 ns with the wiring at 1.1, because the small pair carries less current at slow and cold than the pair of latch_10mv. The band at slow and cold is 42.6 uV, short of the 10 uV aim, and stays in signoff/pending as band_slow_cold with the best figure of the attempts, 28.2 uV (attempt 3). doc/crossings.md gives every crossing of the kept sizing.
+The kept design, attempt 6, meets the 2.5 ns row at every crossing with its wiring at 1.1, with 2.077 ns at the slowest, and the energy row with 132.7 fJ. Against our aims, the energy margin at tt is 11.5%, which meets the aim of 10%. The delay margin at the slowest crossing is 17%, short of the aim of 20% (2.0 ns). No attempt reached 2.0 ns with the wiring at 1.1, because the small pair carries less current at slow and cold than the pair of latch_10mv. The band at slow and cold is 35.4 uV, short of the 10 uV aim, and stays in signoff/pending as band_slow_cold with the best figure of the attempts, 28.2 uV (attempt 3). doc/crossings.md gives every crossing of the kept design. The layout of attempt 6 moved the trip point of the nominal extracted latch from +0.33 mV to -0.98 mV on the energy bench at tt, for the reason given in the note of latch_10mv (section Layout).
 
 ## Resolution
 
@@ -71,4 +72,4 @@ The 40-sample sigma carries an 11% standard error, and doc/prediction.md sets th
 
 ## Output stage
 
-tests/measure.test runs the check of latch_10mv on this block too (both-high-latch_30mv-tt, -ss, -ff and -slow_cold). It finds the trip point of a constant input on the extracted netlist at each corner, runs the trip point and 5 uV either side for four cycles, and fails if the lower of the two outputs ever exceeds VDD/2. The lower output peaks at 0.012 V at tt, 0.023 V at ss, 0.007 V at ff and 0.016 V at slow_cold (tests/measure.test at commit 180de24).
+tests/measure.test runs the check of latch_10mv on this block too (both-high-latch_30mv-tt, -ss, -ff and -slow_cold). It finds the trip point of a constant input on the extracted netlist at each corner, runs the trip point and 5 uV either side for four cycles, and fails if the lower of the two outputs ever exceeds VDD/2. The lower output peaks at 0.012 V at tt, 0.022 V at ss, 0.007 V at ff and 0.014 V at slow_cold (tests/measure.test at commit fc72ee0).

@@ -1,4 +1,4 @@
-<!-- Written by thurl report (tclsh bin/thurl report) from designs/*.tcl, data/mismatch.tcl, doc/mc1000/*.csv and doc/fit_size_time.txt. 1000-sample runs: latch_10mv at commit 62535032b93e, latch_30mv at commit 62535032b93e. Run time at commit ab3a181c728b. -->
+<!-- Written by thurl report (tclsh bin/thurl report) from designs/*.tcl, data/mismatch.tcl, doc/mc1000/*.csv and doc/fit_size_time.txt. 1000-sample runs: latch_10mv at commit fc72ee0e75e6, latch_30mv at commit fc72ee0e75e6. Run time at commit ab3a181c728b. -->
 # Offset prediction against Monte Carlo
 
 Thurl predicts the offset sigma of each latch from its mismatch fit and equation 5 of the reference paper, and refers the latch devices to the input by the weights that its nominal deck gives. The 1000 samples of make mc1000 carry a 2.2% standard error and are the proof of record. An error is the prediction minus the measured sigma, over the measured sigma.
@@ -19,11 +19,11 @@ sigma = A_VT (1 + kL/L)(1 + kW/W)(1 + kA/(W L)) / sqrt(W L) for nfet_01v8, whose
 | sigma | value (mV) | samples | error of Thurl's prediction |
 |---|---|---|---|
 | target | 10.00 | | |
-| equation 5 alone | 9.53 | | |
-| Thurl: equation 5 and the latch devices | 10.03 | | |
-| make mc1000, extracted layout at tt | 10.64 | 1000 | -5.8% |
+| equation 5 alone | 9.40 | | |
+| Thurl: equation 5 and the latch devices | 9.90 | | |
+| make mc1000, extracted layout at tt | 9.81 | 1000 | +1.0% |
 
-Each latch nMOS adds 2.19 mV and each latch pMOS 0.18 mV, so the latch devices carry 9.6% of the predicted variance. The mean offset of the 1000 samples is +0.41 mV.
+Each latch nMOS adds 2.20 mV and each latch pMOS 0.22 mV, so the latch devices carry 9.9% of the predicted variance. The mean offset of the 1000 samples is -0.58 mV.
 
 The prediction is within 30% of the 1000-sample sigma.
 
@@ -32,11 +32,11 @@ The prediction is within 30% of the 1000-sample sigma.
 | sigma | value (mV) | samples | error of Thurl's prediction |
 |---|---|---|---|
 | target | 30.00 | | |
-| equation 5 alone | 28.54 | | |
-| Thurl: equation 5 and the latch devices | 30.01 | | |
-| make mc1000, extracted layout at tt | 28.84 | 1000 | +4.1% |
+| equation 5 alone | 29.45 | | |
+| Thurl: equation 5 and the latch devices | 29.84 | | |
+| make mc1000, extracted layout at tt | 29.97 | 1000 | -0.5% |
 
-Each latch nMOS adds 6.56 mV and each latch pMOS 0.19 mV, so the latch devices carry 9.6% of the predicted variance. The mean offset of the 1000 samples is +2.07 mV.
+Each latch nMOS adds 3.33 mV and each latch pMOS 0.48 mV, so the latch devices carry 2.5% of the predicted variance. The mean offset of the 1000 samples is -0.68 mV.
 
 The prediction is within 30% of the 1000-sample sigma.
 
