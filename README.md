@@ -27,14 +27,14 @@ OUTP and OUTN are complements only while CLK is high and the decision has been m
 
 The delay row holds for a load of 5 fF on each output, which is one input of a sky130_fd_sc_hd capture latch or gate (1.8 to 2.3 fF) and its wire. OUTP and OUTN do not rise together while the latch nodes hover near the trip point, because the output inverters switch below the hover level. tests/measure.test runs each latch's extracted netlist at its trip point, found by bisection to 1 uV, and 5 uV either side, at tt, ss, ff and slow_cold. There the lower of the two outputs peaked at 0.024 V (latch_10mv at ss, commit fc72ee0). Inputs between those three points were not run, and the output of an input closer to the trip point can hover higher.
 
-Near the trip point the latch regenerates with the time constant tau below. The band is the window of inputs around the trip point whose OUTP and OUTN are still less than VDD/2 apart when CLK falls. An input in the band gives no valid decision in that cycle. The figures are from `make resolution` on the extracted layouts at commit @RESOLUTION@. The check places the trip point to 0.75 nV and starts each band edge 1 nV from it, so a band of 0.002 uV was resolved at that first step on both sides.
+Near the trip point the latch regenerates with the time constant tau below. The band is the window of inputs around the trip point whose OUTP and OUTN are still less than VDD/2 apart when CLK falls. An input in the band gives no valid decision in that cycle. The figures are from `make resolution` on the extracted layouts at commit e13838c. The check places the trip point to 0.75 nV and starts each band edge 1 nV from it, so a band of 0.002 uV was resolved at that first step on both sides.
 
 | corner | latch_10mv tau (ps) | latch_10mv band (uV) | latch_30mv tau (ps) | latch_30mv band (uV) |
 |---|---|---|---|---|
-| tt (1.8 V, 27 C) | @T10TT@ | 0.002 | @T30TT@ | 0.002 |
-| ss (1.6 V, 100 C) | @T10SS@ | 0.002 | @T30SS@ | 0.002 |
-| ff (1.95 V, -40 C) | @T10FF@ | 0.002 | @T30FF@ | 0.002 |
-| slow_cold (ss, 1.6 V, -40 C) | @T10SC@ | @B10SC@ | @T30SC@ | @B30SC@ |
+| tt (1.8 V, 27 C) | 106.6 | 0.002 | 112.3 | 0.002 |
+| ss (1.6 V, 100 C) | 173.5 | 0.002 | 180.5 | 0.002 |
+| ff (1.95 V, -40 C) | 73.3 | 0.002 | 77.2 | 0.002 |
+| slow_cold (ss, 1.6 V, -40 C) | 480.1 | 13.70 | 510.1 | 35.38 |
 
 At slow and cold the supply is little more than the two thresholds of the latch, so A and A' hover near 0.7 V for longer and regenerate about five times more slowly than at tt. The band there is over the 10 uV that the mended latches aim for, and both cases are listed in signoff/pending.
 

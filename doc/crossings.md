@@ -1,4 +1,4 @@
-<!-- Written by thurl crossings (tclsh bin/thurl crossings, thurl/crossings.tcl) from `thurl crossings latch_10mv latch_30mv` at commit 2db78608349b. -->
+<!-- Written by thurl crossings (tclsh bin/thurl crossings, thurl/crossings.tcl) from `thurl crossings latch_10mv latch_30mv` at commit e13838cb82d3. -->
 # Crossings
 
 The delay and resolution benches of each block are run on its extracted netlist at every corner of its sign-off configuration and at the crossings that the specification's ranges allow, which signoff/crossings/NAME.toml adds. A case is a process corner of the transistors with a supply, a temperature and the kit's R and C models. The margin is the delay row's 2.5 ns minus tdec. The band is the input window that is still unresolved when CLK falls, and tau is the regeneration time constant, both from the resolution bench.
@@ -9,37 +9,37 @@ A corner switches only the kit's R and C models, so the wiring capacitors of the
 
 | case | process | vdd (V) | temp (C) | res/cap | wiring | tdec (ns) | margin (ns) | status | band (uV) | tau (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.8 | 27 | typical | 1 | 1.093 | +1.407 | met | 0.002 | 108.7 |
-| ss | ss | 1.6 | 100 | high | 1 | 1.442 | +1.058 | met | 0.002 | 176.9 |
-| ff | ff | 1.95 | -40 | low | 1 | 0.902 | +1.598 | met | 0.002 | 74.7 |
-| slow_cold | ss | 1.6 | -40 | high | 1 | 1.647 | +0.853 | met | 17.26 | 533.1 |
-| fast_hot | ff | 1.6 | 100 | low | 1 | 0.953 | +1.547 | met | 0.002 | 107.8 |
-| slow_hot_high | ss | 1.95 | 100 | high | 1 | 1.251 | +1.249 | met | 0.002 | 114.4 |
-| ss_rc_low | ss | 1.6 | 100 | low | 1 | 1.442 | +1.058 | met | 0.002 | 176.9 |
-| ff_rc_high | ff | 1.95 | -40 | high | 1 | 0.902 | +1.598 | met | 0.002 | 74.7 |
-| slow_cold | ss | 1.6 | -40 | high | 1.1 | 1.732 | +0.768 | met | 29.39 | 577.0 |
-| slow_cold | ss | 1.6 | -40 | high | 0.9 | 1.562 | +0.938 | met | 9.397 | 483.4 |
-| ff | ff | 1.95 | -40 | low | 1.1 | 0.948 | +1.552 | met | 0.002 | 79.2 |
-| ff | ff | 1.95 | -40 | low | 0.9 | 0.856 | +1.644 | met | 0.002 | 70.1 |
+| tt | tt | 1.8 | 27 | typical | 1 | 1.076 | +1.424 | met | 0.002 | 106.6 |
+| ss | ss | 1.6 | 100 | high | 1 | 1.418 | +1.082 | met | 0.002 | 173.5 |
+| ff | ff | 1.95 | -40 | low | 1 | 0.886 | +1.614 | met | 0.002 | 73.3 |
+| slow_cold | ss | 1.6 | -40 | high | 1 | 1.617 | +0.883 | met | 13.42 | 484.6 |
+| fast_hot | ff | 1.6 | 100 | low | 1 | 0.940 | +1.560 | met | 0.002 | 105.7 |
+| slow_hot_high | ss | 1.95 | 100 | high | 1 | 1.230 | +1.270 | met | 0.002 | 112.5 |
+| ss_rc_low | ss | 1.6 | 100 | low | 1 | 1.418 | +1.082 | met | 0.002 | 173.5 |
+| ff_rc_high | ff | 1.95 | -40 | high | 1 | 0.886 | +1.614 | met | 0.002 | 73.3 |
+| slow_cold | ss | 1.6 | -40 | high | 1.1 | 1.699 | +0.801 | met | 23 | 581.2 |
+| slow_cold | ss | 1.6 | -40 | high | 0.9 | 1.536 | +0.964 | met | 7.269 | 445.6 |
+| ff | ff | 1.95 | -40 | low | 1.1 | 0.931 | +1.569 | met | 0.002 | 77.8 |
+| ff | ff | 1.95 | -40 | low | 0.9 | 0.842 | +1.658 | met | 0.002 | 68.9 |
 
-The slowest transistor case is slow_cold and the fastest is ff. The widest unresolved band is 29.39 uV, at slow_cold with the wiring at 1.1. ss_rc_low and ss, and ff_rc_high and ff, give the same tdec, so the kit's R and C models reach no device that sets the delay. The delay is within 2.5 ns in every case.
+The slowest transistor case is slow_cold and the fastest is ff. The widest unresolved band is 23 uV, at slow_cold with the wiring at 1.1. ss_rc_low and ss, and ff_rc_high and ff, give the same tdec, so the kit's R and C models reach no device that sets the delay. The delay is within 2.5 ns in every case.
 
 ## latch_30mv
 
 | case | process | vdd (V) | temp (C) | res/cap | wiring | tdec (ns) | margin (ns) | status | band (uV) | tau (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.8 | 27 | typical | 1 | 1.150 | +1.350 | met | 0.002 | 114.0 |
-| ss | ss | 1.6 | 100 | high | 1 | 1.579 | +0.921 | met | 0.002 | 186.3 |
-| ff | ff | 1.95 | -40 | low | 1 | 0.877 | +1.623 | met | 0.002 | 77.8 |
-| slow_cold | ss | 1.6 | -40 | high | 1 | 1.989 | +0.511 | met | 50.99 | 567.6 |
-| fast_hot | ff | 1.6 | 100 | low | 1 | 0.942 | +1.558 | met | 0.002 | 109.8 |
-| slow_hot_high | ss | 1.95 | 100 | high | 1 | 1.407 | +1.093 | met | 0.002 | 126.7 |
-| ss_rc_low | ss | 1.6 | 100 | low | 1 | 1.579 | +0.921 | met | 0.002 | 186.3 |
-| ff_rc_high | ff | 1.95 | -40 | high | 1 | 0.877 | +1.623 | met | 0.002 | 77.8 |
-| slow_cold | ss | 1.6 | -40 | high | 1.1 | 2.096 | +0.404 | met | 84.09 | 604.2 |
-| slow_cold | ss | 1.6 | -40 | high | 0.9 | 1.881 | +0.619 | met | 28 | 522.1 |
-| ff | ff | 1.95 | -40 | low | 1.1 | 0.923 | +1.577 | met | 0.002 | 82.6 |
-| ff | ff | 1.95 | -40 | low | 0.9 | 0.831 | +1.669 | met | 0.002 | 73.1 |
+| tt | tt | 1.8 | 27 | typical | 1 | 1.138 | +1.362 | met | 0.002 | 112.3 |
+| ss | ss | 1.6 | 100 | high | 1 | 1.562 | +0.938 | met | 0.002 | 183.2 |
+| ff | ff | 1.95 | -40 | low | 1 | 0.866 | +1.634 | met | 0.002 | 76.7 |
+| slow_cold | ss | 1.6 | -40 | high | 1 | 1.972 | +0.528 | met | 42.44 | 528.6 |
+| fast_hot | ff | 1.6 | 100 | low | 1 | 0.937 | +1.563 | met | 0.002 | 108.0 |
+| slow_hot_high | ss | 1.95 | 100 | high | 1 | 1.389 | +1.111 | met | 0.002 | 125.4 |
+| ss_rc_low | ss | 1.6 | 100 | low | 1 | 1.562 | +0.938 | met | 0.002 | 183.2 |
+| ff_rc_high | ff | 1.95 | -40 | high | 1 | 0.866 | +1.634 | met | 0.002 | 76.7 |
+| slow_cold | ss | 1.6 | -40 | high | 1.1 | 2.077 | +0.423 | met | 70.74 | 607.7 |
+| slow_cold | ss | 1.6 | -40 | high | 0.9 | 1.867 | +0.633 | met | 23.21 | 521.1 |
+| ff | ff | 1.95 | -40 | low | 1.1 | 0.911 | +1.589 | met | 0.002 | 81.4 |
+| ff | ff | 1.95 | -40 | low | 0.9 | 0.821 | +1.679 | met | 0.002 | 72.1 |
 
-The slowest transistor case is slow_cold and the fastest is ff. The widest unresolved band is 84.09 uV, at slow_cold with the wiring at 1.1. ss_rc_low and ss, and ff_rc_high and ff, give the same tdec, so the kit's R and C models reach no device that sets the delay. The delay is within 2.5 ns in every case.
+The slowest transistor case is slow_cold and the fastest is ff. The widest unresolved band is 70.74 uV, at slow_cold with the wiring at 1.1. ss_rc_low and ss, and ff_rc_high and ff, give the same tdec, so the kit's R and C models reach no device that sets the delay. The delay is within 2.5 ns in every case.
 

@@ -56,12 +56,12 @@ tests/measure.test (both-high-tt, both-high-ss, both-high-ff and both-high-slow_
 
 | corner | trip point (mV) | band below (uV) | band above (uV) | band (uV) | tau (ps) | fit rms (ps) |
 |---|---|---|---|---|---|---|
-| tt | 0.290 | 0.001 | 0.001 | 0.002 | 108.7 | 0.005 |
-| ss | 0.577 | 0.001 | 0.001 | 0.002 | 177.0 | 0.006 |
-| ff | 0.121 | 0.001 | 0.001 | 0.002 | 74.7 | 0.014 |
-| slow_cold | 0.374 | 7.38 | 10.23 | 17.61 | 535.7 | 11.9 |
+| tt | -0.686 | 0.001 | 0.001 | 0.002 | 106.6 | 0.006 |
+| ss | -0.512 | 0.001 | 0.001 | 0.002 | 173.5 | 0.010 |
+| ff | -0.741 | 0.001 | 0.001 | 0.002 | 73.3 | 0.007 |
+| slow_cold | -0.352 | 4.28 | 9.43 | 13.70 | 480.1 | 24.8 |
 
-These figures are from `make resolution` at commit @RES@. An edge of 0.001 uV was resolved at the first step of its search. The band_slow_cold row of the sign-off run measures 17.26 uV with the sign-off's own header. The README's port section gives these figures. tests/resolution.test holds the band at tt under 1 uV and at slow_cold under 10 uV (listed in tests/misses), and checks the band of a clock-high phase cut to 1.45 ns against the band at 1.7 ns scaled by exp(0.25 ns / tau), 350.3 uV against 351.9 uV.
+These figures are from `make resolution` at commit e13838c. An edge of 0.001 uV was resolved at the first step of its search. The band_slow_cold row of the sign-off run measures 13.42 uV with the sign-off's own header. The README's port section gives these figures. tests/resolution.test holds the band at tt under 1 uV and at slow_cold under 10 uV (listed in tests/misses), and checks the band of a clock-high phase cut to 1.45 ns against the band at 1.7 ns scaled by exp(0.25 ns / tau), 350.3 uV against 351.9 uV.
 
 ## Energy at the trip point
 

@@ -38,16 +38,16 @@ The kept design, attempt 6, meets the 2.5 ns row at every crossing with its wiri
 
 ## Resolution
 
-`make resolution` at commit @RES@, on the extracted layout (the method is in the note of latch_10mv):
+`make resolution` at commit e13838c, on the extracted layout (the method is in the note of latch_10mv):
 
 | corner | trip point (mV) | band below (uV) | band above (uV) | band (uV) | tau (ps) | fit rms (ps) |
 |---|---|---|---|---|---|---|
-| tt | 0.321 | 0.001 | 0.001 | 0.002 | 114.0 | 0.002 |
-| ss | 0.598 | 0.001 | 0.001 | 0.002 | 183.5 | 0.007 |
-| ff | 0.157 | 0.001 | 0.001 | 0.002 | 78.3 | 0.013 |
-| slow_cold | 0.362 | 19.62 | 23.01 | 42.63 | 554.0 | 6.8 |
+| tt | -0.980 | 0.001 | 0.001 | 0.002 | 112.3 | 0.009 |
+| ss | -0.734 | 0.001 | 0.001 | 0.002 | 180.5 | 0.005 |
+| ff | -1.085 | 0.001 | 0.001 | 0.002 | 77.2 | 0.015 |
+| slow_cold | -0.551 | 13.01 | 22.37 | 35.38 | 510.1 | 18.0 |
 
-The band_slow_cold row of the sign-off run measures 51.0 uV with the sign-off's own header, whose simulator options differ from those of the test deck. A band of a few tens of uV at slow and cold moves by that much with the options, while the band at the signed-off corners stays at the 2 nV floor of the search.
+The band_slow_cold row of the sign-off run measures 42.44 uV with the sign-off's own header, whose simulator options differ from those of the test deck. A band of a few tens of uV at slow and cold moves by that much with the options, while the band at the signed-off corners stays at the 2 nV floor of the search.
 
 ## Measured figures
 
