@@ -201,8 +201,8 @@ Both latches were run at the crossings that the specification's ranges allow, on
    * - XR3
      - At slow and cold the latch hovered near its trip point with A and A' near 0.7 V, and the band of inputs still unresolved when CLK fell was about 0.5 mV wide on latch_10mv and 1.45 mV on latch_30mv, against under 1 uV at every signed-off corner.
      - high
-     - The sizes and layout of XR1 bring the band at slow and cold to 13.7 uV (latch_10mv) and 35.4 uV (latch_30mv) by ``make resolution``. The aim of 10 uV was not reached, and both cases stay in signoff/pending with their best figures.
-     - tests/resolution.test: resolution-latch_10mv-slow_cold and resolution-latch_30mv-slow_cold (listed in tests/misses), resolution-wide-1 to resolution-wide-3 and resolution-pmos-off (bands made wide on purpose), resolution-wide-2 (a band against the hand value from tau); ``make resolution``.
+     - The sizes and layout of XR1 bring the band at slow and cold to 13.7 uV (latch_10mv) and 35.4 uV (latch_30mv) by ``make resolution``. The aim of 10 uV was not reached in seven recorded attempts, and both cases stay in signoff/pending with their best figures.
+     - The band_slow_cold row of ``signoff run`` (pending); tests/resolution.test: resolution-latch_10mv-slow_cold and resolution-latch_30mv-slow_cold (listed in tests/misses), resolution-wide-1 to resolution-wide-3 and resolution-pmos-off (bands made wide on purpose), resolution-wide-2 (a band against the hand value from tau); ``make resolution``.
    * - XR4
      - The energy row counted the whole draw of the private clock driver, whose first stage, internal node and crowbar current cost 12.5 fJ a cycle at the worst input of latch_10mv. Those losses belong to the bench's clock driver, not to the comparator.
      - medium

@@ -67,7 +67,7 @@ These figures are from `make resolution` at commit e13838c. An edge of 0.001 uV 
 
 A comparator of a stochastic flash ADC sees inputs near its own trip point all the time, so the energy bench measures there. It finds the trip point of a constant input by bisection on the third decision. It then holds each of ten inputs (10, 3, 1, 0.3 and 0.1 mV above and below the trip point) for four cycles and integrates the third and fourth decisions. Every energy is printed as its own figure, and e_decision is the largest. The first decision starts from the operating point and is not used, because it can trip a few tenths of a millivolt away from the later ones.
 
-The energy of a decision is the energy drawn from VDD plus VDD times the charge that enters the CLK pin while CLK rises. A source of 0 V in series with the pin (Vclk) reads that charge. The bench's clock driver is two inverters of kit transistors on their own supply, and its own losses (its first stage, its internal node and the crowbar current of both stages) are printed beside the row as e_driver. Before commit 04b8edb the row counted the driver's whole draw instead. On the layout and sizing of commit ea0199a that gave 148.6 fJ, and the comparator's own energy is 136.1 fJ, with e_driver at 12.5 fJ (attempt 0 above). On the kept sizing the row gives 144.8 fJ and e_driver 12.5 fJ.
+The energy of a decision is the energy drawn from VDD plus VDD times the charge that enters the CLK pin while CLK rises. A source of 0 V in series with the pin (Vclk) reads that charge. The bench's clock driver is two inverters of kit transistors on their own supply, and its own losses (its first stage, its internal node and the crowbar current of both stages) are printed beside the row as e_driver. Before commit 04b8edb the row counted the driver's whole draw instead. On the layout and sizing of commit ea0199a that gave 148.6 fJ, and the comparator's own energy is 136.1 fJ, with e_driver at 12.5 fJ (attempt 0 above). On the kept design the row gives 142.8 fJ and e_driver 12.5 fJ.
 
 Three tests in tests/measure.test hold the accounting, on the schematic netlist at tt (commit fc72ee0). energy-calibration-1 puts 100 fF on the CLK pin, which adds 322.7 fJ against C VDD^2 = 324 fJ. energy-hand-1 runs the bench a second time with the block clocked by a source that copies the driver output, which is left open, so that the driver draws its no-load energy (12.26 fJ). The hand sum of the energy from VDD (65.26 fJ) and the driver's draw with the latch less its no-load draw (21.79 - 12.26 fJ) is 74.78 fJ, against 74.66 fJ for the bench. energy-driver-1 holds e_driver to the driver's total less the clock term at the worst input.
 
@@ -77,20 +77,22 @@ The earlier steps that brought the row from 179.5 fJ to 148.5 fJ under the old a
 
 ## Measured figures
 
-The extracted figures come from `signoff run signoff/latch_10mv.toml` at commit @SO@, on the layout's netlist from Magic (coupling capacitance, no wire resistance, @WIRE@ fF of wiring in all).
+The extracted figures come from `signoff run signoff/latch_10mv.toml` at commit c82a938, on the layout's netlist from Magic (coupling capacitance, no wire resistance, 33.1 fF of wiring in all).
 
 | row | limit | extracted | where |
 |---|---|---|---|
-| offset sigma | 7.69 to 14.29 mV | @SIGMA@ mV | tt, 40 samples |
-| delay | at most 2.5 ns | @DELAYS@ ns | tt / ss / ff / slow_cold |
-| delay_wiring | at most 2.5 ns | @DW@ ns | ss / slow_cold, wiring x 1.1 |
-| energy | at most 150 fJ | @ENERGY@ | tt |
-| area | at most 250 um2 | @AREA@ um2 | bounding box |
-| band_slow_cold (our own) | at most 10 uV | @BAND@ uV | slow_cold |
+| offset sigma | 7.69 to 14.29 mV | 9.61 mV | tt, 40 samples |
+| delay | at most 2.5 ns | 1.076 / 1.418 / 0.886 / 1.617 ns | tt / ss / ff / slow_cold |
+| delay_wiring | at most 2.5 ns | 1.488 / 1.699 ns | ss / slow_cold, wiring x 1.1 |
+| energy | at most 150 fJ | 142.8 fJ, 0.1 mV below the trip point, with e_driver 12.5 fJ | tt |
+| area | at most 250 um2 | 179.4 um2 | bounding box |
+| band_slow_cold (our own) | at most 10 uV | 13.42 uV | slow_cold |
 
 The sign-off run ended in SIGNOFF OPEN, with DRC and LVS clean and band_slow_cold the only item that failed, which is pending. The energy at each input of the bench was:
 
-@ETABLE@
+| input from the trip point (mV) | +10 | -10 | +3 | -3 | +1 | -1 | +0.3 | -0.3 | +0.1 | -0.1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| energy (fJ) | 126.4 | 126.3 | 130.4 | 130.6 | 134.2 | 134.4 | 138.5 | 138.8 | 142.4 | 142.8 |
 
 Thurl predicts 9.91 mV. The 40-sample sigma carries an 11% standard error, and doc/prediction.md sets the prediction against 1000 samples. `thurl proof` holds the prediction to both figures in CI.
 

@@ -51,20 +51,22 @@ The band_slow_cold row of the sign-off run measures 42.44 uV with the sign-off's
 
 ## Measured figures
 
-The extracted figures come from `signoff run signoff/latch_30mv.toml` at commit @SO@, on the layout's netlist from Magic (@WIRE@ fF of wiring in all).
+The extracted figures come from `signoff run signoff/latch_30mv.toml` at commit c82a938, on the layout's netlist from Magic (31.9 fF of wiring in all).
 
 | row | limit | extracted | where |
 |---|---|---|---|
-| offset sigma | 23.08 to 42.86 mV | @SIGMA@ mV | tt, 40 samples |
-| delay | at most 2.5 ns | @DELAYS@ ns | tt / ss / ff / slow_cold |
-| delay_wiring | at most 2.5 ns | @DW@ ns | ss / slow_cold, wiring x 1.1 |
-| energy | at most 150 fJ | @ENERGY@ | tt |
-| area | at most 250 um2 | @AREA@ um2 | bounding box |
-| band_slow_cold (our own) | at most 10 uV | @BAND@ uV | slow_cold |
+| offset sigma | 23.08 to 42.86 mV | 32.43 mV | tt, 40 samples |
+| delay | at most 2.5 ns | 1.138 / 1.562 / 0.866 / 1.972 ns | tt / ss / ff / slow_cold |
+| delay_wiring | at most 2.5 ns | 1.643 / 2.077 ns | ss / slow_cold, wiring x 1.1 |
+| energy | at most 150 fJ | 132.7 fJ, 0.1 mV below the trip point, with e_driver 12.5 fJ | tt |
+| area | at most 250 um2 | 168.1 um2 | bounding box |
+| band_slow_cold (our own) | at most 10 uV | 42.44 uV | slow_cold |
 
 The sign-off run ended in SIGNOFF OPEN, with DRC and LVS clean and band_slow_cold the only item that failed, which is pending. The energy at each input of the bench was:
 
-@ETABLE@
+| input from the trip point (mV) | +10 | -10 | +3 | -3 | +1 | -1 | +0.3 | -0.3 | +0.1 | -0.1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| energy (fJ) | 116.0 | 116.1 | 120.1 | 120.3 | 124.0 | 124.2 | 128.3 | 128.6 | 132.2 | 132.7 |
 
 The smaller pair puts less capacitance on B and B', so latch_30mv draws about 10 fJ less than latch_10mv at every input. Its smaller pair current makes it slower than latch_10mv at ss and slow_cold.
 
