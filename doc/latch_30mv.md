@@ -68,7 +68,7 @@ The sign-off run ended in SIGNOFF OPEN, with DRC and LVS clean and band_slow_col
 |---|---|---|---|---|---|---|---|---|---|---|
 | energy (fJ) | 116.0 | 116.1 | 120.1 | 120.3 | 124.0 | 124.2 | 128.3 | 128.6 | 132.2 | 132.7 |
 
-The smaller pair puts less capacitance on B and B', so latch_30mv draws about 10 fJ less than latch_10mv at every input. Its smaller pair current makes it slower than latch_10mv at ss and slow_cold.
+The energy row counts the comparator's own energy, as in latch_10mv (note of latch_10mv, section Energy at the trip point). On the layout and sizing of commit ea0199a the old accounting, with the driver's whole draw, gave 139.1 fJ, and the comparator's own energy is 126.6 fJ (attempt 0 above). The smaller pair puts less capacitance on B and B', so latch_30mv draws about 10 fJ less than latch_10mv at every input. Its smaller pair current makes it slower than latch_10mv at ss and slow_cold.
 
 The 40-sample sigma carries an 11% standard error, and doc/prediction.md sets the prediction against 1000 samples. `thurl proof` holds the prediction to both figures in CI.
 

@@ -1,4 +1,4 @@
-<!-- Written by thurl report (tclsh bin/thurl report) from designs/*.tcl, data/mismatch.tcl, doc/mc1000/*.csv and doc/fit_size_time.txt. 1000-sample runs: latch_10mv at commit fc72ee0e75e6, latch_30mv at commit fc72ee0e75e6. Run time at commit ab3a181c728b. -->
+<!-- Written by thurl report (tclsh bin/thurl report) from designs/*.tcl, data/mismatch.tcl, doc/mc1000/*.csv and doc/fit_size_time.txt. 1000-sample runs: latch_10mv at commit fc72ee0e75e6, latch_30mv at commit fc72ee0e75e6. Run time at commit f7dd2d67a710. -->
 # Offset prediction against Monte Carlo
 
 Thurl predicts the offset sigma of each latch from its mismatch fit and equation 5 of the reference paper, and refers the latch devices to the input by the weights that its nominal deck gives. The 1000 samples of make mc1000 carry a 2.2% standard error and are the proof of record. An error is the prediction minus the measured sigma, over the measured sigma.
@@ -42,4 +42,4 @@ The prediction is within 30% of the 1000-sample sigma.
 
 ## Run time
 
-The fit and the sizing of both latches took 55.1 s of wall time and 86.0 s of CPU time on 2 cores (make fit-size-time at commit ab3a181c728b).
+The fit and the sizing of both latches took 43.8 s of wall time and 68.4 s of CPU time on 2 cores (make fit-size-time at commit f7dd2d67a710).
