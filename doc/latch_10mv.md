@@ -110,4 +110,4 @@ Every block draws into its own folders, build/xschem/latch_10mv and build/layout
 
 ## Run time
 
-At commit 3aef557 one offset sample on the extracted netlist took 4.6 s of CPU time, against the plan's budget of 7 s for a latch sample. It was measured with `/usr/bin/time signoff sim signoff/latch_10mv.toml offset --samples N --corner tt` for N = 2 and N = 6, and taken as the difference over four samples. `.ci/run` on a clean clone, limited to 2 cores with `taskset`, took 8 min 14 s at commit 0b2003f, with both latches, the fit and both sizings.
+At commit 3aef557 one offset sample on the extracted netlist took 4.6 s of CPU time, against the plan's budget of 7 s for a latch sample. It was measured with `/usr/bin/time signoff sim signoff/latch_10mv.toml offset --samples N --corner tt` for N = 2 and N = 6, and taken as the difference over four samples. `.ci/run` on a clean clone with an empty HOME, limited to 2 cores with `taskset`, took 13 min 15 s at commit f7dd2d6, with both latches at four corners, the fit, both sizings and the resolution check. It took 8 min 14 s at commit 0b2003f, before slow and cold, the wiring bench and the resolution check were added.
