@@ -545,4 +545,55 @@ test report-time-3 {a record without the system time fails} -body {
     outcome {thurl::report::timing_section [timing_root cut "# make fit-size-time\nwall 52.3 s, user 60.1 s on 2 cores"]}
 } -result "error: thurl report: doc/fit_size_time.txt gives no wall, user and system time and no core count"
 
+# COMMIT OF A RUN
+# A scratch checkout with one committed design file
+proc commit_root {name} {
+    set root [makeDirectory $name]
+    file mkdir $root/designs $root/doc
+    foreach path {designs/block.tcl doc/note.md} {
+        set channel [open $root/$path w]
+        puts $channel "set block block"
+        close $channel
+    }
+    set git [list git -C $root -c user.name=thurl -c user.email=thurl@localhost]
+    exec {*}$git init -q
+    exec {*}$git add designs doc
+    exec {*}$git commit -q -m first
+    return $root
+}
+
+proc touch_file {path} {
+    set channel [open $path a]
+    puts $channel "# changed"
+    close $channel
+}
+
+test report-commit-1 {a clean checkout gives its commit, and a change outside the design does not stop it} -body {
+    set root [commit_root clean_checkout]
+    set first [thurl::design_commit $root "thurl report" samples]
+    touch_file $root/doc/note.md
+    list [expr {$first eq [exec git -C $root rev-parse --short=12 HEAD]}] \
+        [expr {[thurl::design_commit $root "thurl report" samples] eq $first}]
+} -result {1 1}
+
+test report-commit-2 {an uncommitted change to a design fails} -body {
+    set root [commit_root changed_design]
+    touch_file $root/designs/block.tcl
+    outcome {thurl::design_commit $root "thurl crossings" results}
+} -result "error: thurl crossings: the design has changes that are not committed, so the results could name no commit"
+
+# The scratch folder lies inside the project's own checkout, so git is kept from looking above it
+test report-commit-3 {a folder that is not a checkout fails} -setup {
+    set root [makeDirectory no_checkout]
+    set env(GIT_CEILING_DIRECTORIES) [file dirname $root]
+} -body {
+    outcome {thurl::design_commit $root "thurl report" samples}
+} -cleanup {
+    unset env(GIT_CEILING_DIRECTORIES)
+} -match glob -result "error: thurl report: no commit to name: *"
+
+test report-read-1 {a folder in place of a file is missing} -body {
+    outcome {thurl::report::read_text [makeDirectory not_a_file]}
+} -match glob -result "error: thurl report: */not_a_file is missing"
+
 cleanupTests

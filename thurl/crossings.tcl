@@ -9,13 +9,7 @@ proc thurl::crossings::fail {message} {
 }
 
 proc thurl::crossings::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    thurl::read_text $path "thurl crossings"
 }
 
 # TOML
@@ -530,15 +524,7 @@ proc thurl::crossings::command {root arguments} {
     if {![llength $arguments]} {
         fail "usage: thurl crossings ?--delay-only? NAME ..."
     }
-    if {[catch {exec git -C $root rev-parse --short=12 HEAD} commit]} {
-        fail "no commit to name: $commit"
-    }
-    if {[catch {exec git -C $root status --porcelain -- designs layout thurl benches signoff Makefile} changes]} {
-        fail "git status failed: $changes"
-    }
-    if {$changes ne ""} {
-        fail "the design has changes that are not committed, so the results could name no commit"
-    }
+    set commit [thurl::design_commit $root "thurl crossings" results]
     set results {}
     foreach block $arguments {
         dict set results $block [block_rows $root $block signoff/crossings/$block.toml $delay_only]

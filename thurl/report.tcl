@@ -11,13 +11,7 @@ proc thurl::report::fail {message} {
 }
 
 proc thurl::report::read_text {path} {
-    if {![file readable $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    thurl::read_text $path "thurl report"
 }
 
 # SIGN-OFF SIGMA
@@ -378,15 +372,7 @@ proc thurl::report::command {root path} {
 # The samples of a signoff sim run, named by the commit that made them
 proc thurl::report::collect_command {block directory count} {
     set root $thurl::root
-    if {[catch {exec git -C $root rev-parse --short=12 HEAD} commit]} {
-        fail "no commit to name: $commit"
-    }
-    if {[catch {exec git -C $root status --porcelain -- designs layout thurl benches signoff Makefile} changes]} {
-        fail "git status failed: $changes"
-    }
-    if {$changes ne ""} {
-        fail "the design has changes that are not committed, so the samples could name no commit"
-    }
+    set commit [thurl::design_commit $root "thurl report" samples]
     set devices [dict get [thurl::sizing::read [file join $root designs $block.tcl]] devices]
     set header "Written by thurl collect from signoff sim signoff/$block.toml offset --samples $count --corner tt"
     append header " on the extracted netlist at commit $commit"

@@ -43,6 +43,33 @@ proc thurl::read_settings {path kind required optional code} {
     return $result
 }
 
+# The text of a file, or an error that names the command which asked for it
+proc thurl::read_text {path command} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$command: $path is missing" {} [list THURL MISSING]
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# The commit of the checkout at root, which a run may name only while every file of the design is
+# committed. What names the run's results in the error.
+proc thurl::design_commit {root command what} {
+    if {[catch {exec git -C $root rev-parse --short=12 HEAD} commit]} {
+        error "$command: no commit to name: $commit" {} [list THURL COMMIT]
+    }
+    if {[catch {exec git -C $root status --porcelain -- designs layout thurl benches signoff Makefile} changes]} {
+        error "$command: git status failed: $changes" {} [list THURL COMMIT]
+    }
+    if {$changes ne ""} {
+        error "$command: the design has changes that are not committed, so the $what could name no commit" \
+            {} [list THURL COMMIT]
+    }
+    return $commit
+}
+
 proc thurl::design {name} {
     variable root
     thurl::sizing::read [file join $root designs $name.tcl]
