@@ -162,6 +162,15 @@ test crossings-widest-2 {the widest band of the same two cases in the other orde
     dict get [thurl::crossings::widest {{case slow_cold band_uv 250} {case ss band_uv 0.3}}] case
 } -result slow_cold
 
+test crossings-widest-3 {of two equal bands the first is taken, in both orders} -body {
+    list [dict get [thurl::crossings::widest {{case ss band_uv 250} {case slow_cold band_uv 250}}] case] \
+        [dict get [thurl::crossings::widest {{case slow_cold band_uv 250} {case ss band_uv 250}}] case]
+} -result {ss slow_cold}
+
+test crossings-widest-4 {no case fails} -body {
+    thurl::crossings::widest {}
+} -returnCodes error -result {thurl crossings: no case gives a band}
+
 test crossings-status-1 {a case just past the limit is a miss, one at the limit is met} -body {
     list [thurl::crossings::status 2.501 2.5] [thurl::crossings::status 2.5 2.5] [thurl::crossings::status 2.499 2.5]
 } -result {miss met met}

@@ -338,18 +338,17 @@ proc thurl::crossings::extremes {pairs} {
     list $slowest $fastest
 }
 
-# The row of the widest band_uv
+# The row of the widest band_uv, the first of equal bands. Every band here was found inside its search,
+# because a run whose band is open prints no tau_ps and fails.
 proc thurl::crossings::widest {rows} {
     if {![llength $rows]} {
         fail "no case gives a band"
     }
-    set best [lindex $rows 0]
-    foreach row [lrange $rows 1 end] {
-        if {[dict get $row band_uv] > [dict get $best band_uv]} {
-            set best $row
-        }
+    set pairs {}
+    foreach row $rows {
+        lappend pairs [expr {[llength $pairs] / 2}] [dict create band [dict get $row band_uv] open 0]
     }
-    return $best
+    lindex $rows [thurl::resolution::widest $pairs]
 }
 
 proc thurl::crossings::status {tdec limit} {
