@@ -21,6 +21,19 @@ namespace eval thurl::circuit {
         Mop2  pfet_01v8 OUTN Ap   VDD  VDD pmos
     }
     variable latch_ports {CLK INP INN OUTP OUTN VDD VSS}
+
+    # SPREAD COMPARATOR
+    # The latch with the cross-coupled triode pair M5/M6, the series pair M7/M8 and the switches set by S.
+    # The branches return to the tail, so that they draw no current while CLK is low.
+    variable spread_devices [concat $latch_devices {
+        M5    nfet_01v8 B    Ap   C    VSS branch
+        M6    nfet_01v8 Bp   A    Cp   VSS branch
+        M7    nfet_01v8 C    Ap   tail VSS branch
+        M8    nfet_01v8 Cp   A    tail VSS branch
+        Msw1  nfet_01v8 C    S    tail VSS branch
+        Msw2  nfet_01v8 Cp   S    tail VSS branch
+    }]
+    variable spread_ports {CLK INP INN S OUTP OUTN VDD VSS}
 }
 
 proc thurl::circuit::ports {topology} {
