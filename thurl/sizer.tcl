@@ -58,22 +58,29 @@ proc thurl::sizer::targets {path} {
     if {[catch {dict size $lines}]} {
         fail "$path: garbled, it must hold key and value pairs"
     }
+    if {![dict exists $lines topology]} {
+        fail "$path: no topology"
+    }
+    switch -- [dict get $lines topology] {
+        latch {set keys {sigma_mv}}
+        spread {set keys {narrow_mv wide_mv fourfold_mv}}
+        default {
+            fail "$path: the sizer knows the latch and spread topologies, not '[dict get $lines topology]'"
+        }
+    }
     foreach key [dict keys $lines] {
-        if {$key ni {topology sigma_mv}} {
+        if {$key ni [concat topology $keys]} {
             fail "$path: unknown key '$key'"
         }
     }
-    foreach key {topology sigma_mv} {
+    foreach key $keys {
         if {![dict exists $lines $key]} {
             fail "$path: no $key"
         }
-    }
-    set sigma [dict get $lines sigma_mv]
-    if {![string is double -strict $sigma] || $sigma <= 0} {
-        fail "$path: the target sigma '$sigma' is not a positive number of mV"
-    }
-    if {[dict get $lines topology] ne "latch"} {
-        fail "$path: the sizer knows the plain latch only, not '[dict get $lines topology]'"
+        set sigma [dict get $lines $key]
+        if {![string is double -strict $sigma] || $sigma <= 0} {
+            fail "$path: the target $key '$sigma' is not a positive number of mV"
+        }
     }
     return $lines
 }
@@ -239,6 +246,11 @@ proc thurl::sizer::command {name data directory} {
     set work [file join $root build size $name]
     file delete -force $work
     file mkdir $work $directory
+    if {[dict get $targets topology] eq "spread"} {
+        set sizing [thurl::spread::size $fit $targets $work]
+        thurl::spread::write [file join $directory $name.tcl] $name $targets $sizing $data
+        return
+    }
     set target [dict get $targets sigma_mv]
     lassign [size_latch $fit $target $work] devices weights point
     write [file join $directory $name.tcl] $name $target $devices $weights $point \

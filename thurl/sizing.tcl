@@ -20,7 +20,7 @@ proc thurl::sizing::read {path} {
     variable min_length
     variable min_pair_units
 
-    set optional {target_mv operating_point weights prediction}
+    set optional {target_mv targets operating_point weights prediction terms margins search}
     set settings [thurl::read_settings $path sizing {block topology devices} $optional {THURL SIZING}]
     foreach key {block topology devices} {
         set $key [dict get $settings $key]

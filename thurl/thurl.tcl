@@ -5,7 +5,7 @@ namespace eval thurl {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {circuit sizing fit sizer report schematic benches resolution layout crossings} {
+foreach part {circuit sizing fit sizer spread report schematic benches resolution layout crossings} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

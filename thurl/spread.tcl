@@ -1,0 +1,631 @@
+namespace eval thurl::spread {
+    # Devices whose threshold moves the offset, each with the latch side it discharges
+    variable terms {
+        Mn1 A Mn2 Ap M5 A M6 Ap M7 A M8 Ap Msw1 A Msw2 Ap Mn3 A Mn4 Ap Mp1 A Mp2 Ap
+    }
+    variable modes {narrow 0 wide 1}
+
+    # The core that the M5 to M8 branch is sized against. A weak latch nMOS lowers B at the decision
+    # instant, which puts the pair deeper in triode and raises the current it can give up before a
+    # sample sticks; the latch devices are made large because they weigh 1.5 to 3 at the input in
+    # wide mode.
+    variable fixed {
+        Mtail {w 2    l 0.15 units 1}
+        Mn1   {w 1    l 1    units 2}
+        Mn2   {w 1    l 1    units 2}
+        Mn3   {w 1.68 l 0.5  units 1}
+        Mn4   {w 1.68 l 0.5  units 1}
+        Mp1   {w 2.8  l 0.15 units 1}
+        Mp2   {w 2.8  l 0.15 units 1}
+        Msw1  {w 1    l 0.15 units 1}
+        Msw2  {w 1    l 0.15 units 1}
+    }
+    variable branch_width 0.42          ;# M5 to M8 units
+    variable m7_lengths {0.5 0.75 1}    ;# tried in order for the narrow target
+
+    # Margins that the search holds beside the targets
+    variable switch_share 0.10          ;# of the wide variance, both switches together
+    variable stuck_sigmas 4             ;# V_lim over the sigma of the M5, M6 and latch terms, wide mode
+    variable range_mv 700               ;# mean plus four sigma, wide mode
+    variable agreement 0.15             ;# equation 14 against the simulated weights, a mode's sigma
+    variable decks 8                    ;# wide decks of the M5 search before it fails
+
+    # Perturbations of the nominal deck (V), the warm-up input below INN, and the level of the input
+    # step's A' - A at which every copy is read
+    variable input_step 1e-5
+    variable gate_step 1e-4
+    variable warm_up 0.02
+    variable read_level 0.03
+}
+
+proc thurl::spread::fail {message} {
+    error "thurl size: $message" {} [list THURL SIZE]
+}
+
+# NOMINAL DECK
+# One copy of the comparator with its nets renamed. A copy that names a device takes a source in series
+# with every gate of that device, V(gate) = V(driving net) + gate_step.
+proc thurl::spread::copy {devices suffix input {gate {}}} {
+    variable gate_step
+    set lines [thurl::sizer::driver $suffix]
+    set local {CLK A Ap B Bp C Cp tail OUTP OUTN}
+    foreach unit [thurl::circuit::units spread $devices] {
+        set nets {}
+        foreach pin {d g s b} {
+            set net [dict get $unit $pin]
+            if {$net eq "INP"} {
+                set net $input
+            } elseif {$net eq "VSS"} {
+                set net 0
+            } elseif {$net in $local} {
+                set net ${net}_$suffix
+            }
+            lappend nets $net
+        }
+        if {[dict get $unit device] eq $gate} {
+            lset nets 1 G_$suffix
+        }
+        lappend lines [thurl::sizer::fet_line [dict get $unit name]_$suffix [dict get $unit type] {*}$nets \
+            [dict get $unit w] [dict get $unit l]]
+    }
+    if {$gate ne ""} {
+        set driving [dict get [thurl::circuit::devices spread] $gate g]
+        if {$driving eq "INP"} {
+            set driving $input
+        } elseif {$driving in $local} {
+            set driving ${driving}_$suffix
+        }
+        lappend lines "Vg_$suffix G_$suffix $driving $gate_step"
+    }
+    lappend lines "Cp_$suffix OUTP_$suffix 0 5f" "Cn_$suffix OUTN_$suffix 0 5f"
+    return $lines
+}
+
+# The small-signal figures of a unit at the decision instant, by the model that the unit uses
+proc thurl::spread::probe {unit suffix} {
+    set model sky130_fd_pr__[dict get $unit type]
+    return "@m.x[string tolower [dict get $unit name]]_$suffix.m$model"
+}
+
+# Every copy decides once with INP below INN, so that C, C' and the tail start the read decision from
+# the state that a rising ramp leaves, and the second decision is read.
+proc thurl::spread::deck {library devices mode vthp} {
+    variable terms
+    variable modes
+    variable input_step
+    variable warm_up
+    variable read_level
+    set level [expr {[dict get $modes $mode] ? 1.8 : 0}]
+    set low [expr {0.9 - $warm_up}]
+    set lines [list "* thurl size: nominal copies of the spread comparator for its weights, $mode mode" \
+        ".lib $library tt" ".temp 27" ".param vdd=1.8" \
+        "Vdd VDD 0 {vdd}" "Vdrv VDRV 0 {vdd}" \
+        "Vck CK0 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)" \
+        "Vs S 0 $level" "Vinn INN 0 0.9" \
+        "Vinp INP 0 pwl(0 $low 8n $low 8.1n 0.9)" "Vq INQ INP $input_step"]
+    lappend lines {*}[copy $devices nominal INP] {*}[copy $devices input INQ]
+    foreach {device side} $terms {
+        lappend lines {*}[copy $devices [string tolower $device] INP $device]
+    }
+
+    # operating point of the first unit of every device
+    set saved {}
+    set measures {}
+    foreach unit [thurl::circuit::units spread $devices] {
+        if {[dict get $unit index] != 1 || ([dict get $unit device] ni [dict keys $terms] && [dict get $unit device] ne "Mtail")} {
+            continue
+        }
+        foreach quantity {id gm gds gmbs} {
+            set vector "[probe $unit nominal]\[$quantity\]"
+            lappend saved $vector
+            lappend measures "meas tran op_[dict get $unit device]_$quantity find $vector at=t_star"
+        }
+    }
+    set nodes {A Ap B Bp C Cp tail}
+    foreach node $nodes {
+        lappend saved v(${node}_nominal)
+    }
+    foreach suffix [concat nominal input [string tolower [dict keys $terms]]] {
+        lappend saved v(A_$suffix) v(Ap_$suffix)
+    }
+    lappend lines .control "save v(CLK_nominal) [lsort -unique $saved]" \
+        "tran 2p 14n" \
+        "meas tran t_edge when v(CLK_nominal)=0.9 rise=2" \
+        "meas tran t_star when v(A_nominal)=[expr {1.8 - $vthp}] fall=1 td=10n"
+    foreach node $nodes {
+        lappend lines "meas tran v_$node find v(${node}_nominal) at=t_star"
+    }
+    lappend lines {*}$measures \
+        "let d_nominal = v(Ap_nominal) - v(A_nominal)" \
+        "let d_input = v(Ap_input) - v(A_input) - d_nominal" \
+        "meas tran t_read when d_input=$read_level rise=1 td=10n" \
+        "meas tran r_nominal find d_nominal at=t_read"
+    foreach device [dict keys $terms] {
+        set suffix [string tolower $device]
+        lappend lines "let d_$suffix = v(Ap_$suffix) - v(A_$suffix) - d_nominal" \
+            "meas tran r_$suffix find d_$suffix at=t_read"
+    }
+    foreach name [values_expected] {
+        lappend lines "echo $name = \$&$name"
+    }
+    lappend lines .endc .end
+    join $lines \n
+}
+
+proc thurl::spread::values_expected {} {
+    variable terms
+    set names {t_edge t_star t_read r_nominal}
+    foreach node {A Ap B Bp C Cp tail} {
+        lappend names v_$node
+    }
+    foreach device [concat [dict keys $terms] Mtail] {
+        foreach quantity {id gm gds gmbs} {
+            lappend names op_${device}_$quantity
+        }
+    }
+    foreach device [dict keys $terms] {
+        lappend names r_[string tolower $device]
+    }
+    return $names
+}
+
+proc thurl::spread::read_values {output path} {
+    set expected [values_expected]
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (.*)$} $line -> name value] && $name in $expected} {
+            if {![string is double -strict [string trim $value]]} {
+                fail "$path: $name reads '[string trim $value]', not a number"
+            }
+            dict set values $name [string trim $value]
+        }
+    }
+    foreach name $expected {
+        if {![dict exists $values $name]} {
+            fail "$path: the nominal run gave no $name"
+        }
+    }
+    if {[dict get $values t_read] <= [dict get $values t_edge]} {
+        fail "$path: the raised input did not pull A below A' after the read edge"
+    }
+    return $values
+}
+
+proc thurl::spread::run {fit devices mode work} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        fail "no model library $library"
+    }
+    set vthp [thurl::sizer::vth $fit tt pfet_01v8 [dict get $devices Mp1 w] [dict get $devices Mp1 l]]
+    file mkdir $work
+    set path [file join $work $mode.spice]
+    set channel [open $path w]
+    puts $channel [deck $library $devices $mode $vthp]
+    close $channel
+    set env(OMP_NUM_THREADS) 1
+    if {[catch {exec ngspice -b $path 2>@1} output]} {
+        fail "ngspice failed on $path: [lindex [split $output \n] end]"
+    }
+    set channel [open [file join $work $mode.log] w]
+    puts $channel $output
+    close $channel
+    set values [read_values $output $path]
+    dict set values vthp $vthp
+    dict for {device size} $devices {
+        dict set values units $device [dict get $size units]
+    }
+    return $values
+}
+
+# WEIGHTS
+# Offset change per volt of a source in series with the gate, V(gate) = V(driving net) + delta. For an
+# nfet that is a threshold fall of delta, for a pfet a rise of |Vth| by delta.
+proc thurl::spread::simulated {values} {
+    variable terms
+    variable input_step
+    variable gate_step
+    variable read_level
+    set ratio_input [expr {$read_level / $input_step}]
+    set weights {}
+    foreach device [dict keys $terms] {
+        set ratio [expr {[dict get $values r_[string tolower $device]] / $gate_step / $ratio_input}]
+        dict set weights $device [expr {-$ratio}]
+    }
+    return $weights
+}
+
+# The nominal trip point after a low decision (mV), from the nominal copy's own imbalance
+proc thurl::spread::mean_mv {values} {
+    variable input_step
+    variable read_level
+    expr {-[dict get $values r_nominal] / ($read_level / $input_step) * 1e3}
+}
+
+# EQUATION 14
+# Equations 8 and 9 linearised at the decision instant: the current out of A is the Mn3 current less
+# the Mp1 current, B is quasi-static (Mn3 into B equals Mn1 plus the M5 branch), and the trip point is
+# where the currents out of A and A' are equal. Every device enters with its own gm, gds and gmbs read
+# from the nominal transient, and every voltage from its own source node (tail, B or C), so that no
+# current factors are assumed equal. A holds the A side; the A' side uses its own devices.
+proc thurl::spread::side {values pair latch branch series switch pmos} {
+    foreach {name device} [list pair $pair latch $latch branch $branch series $series switch $switch pmos $pmos] {
+        foreach quantity {gm gds gmbs} {
+            set ${name}_$quantity [dict get $values op_${device}_$quantity]
+        }
+    }
+    foreach {name device} [list pair $pair latch $latch branch $branch series $series switch $switch pmos $pmos] {
+        set count [dict get $values units $device]
+        foreach quantity {gm gds gmbs} {
+            set ${name}_$quantity [expr {[set ${name}_$quantity] * $count}]
+        }
+    }
+
+    # node C: the M5 current into C leaves through M7 and the switch
+    set lower [expr {$series_gds + $switch_gds}]
+    set node_c [expr {$branch_gm + $branch_gmbs + $branch_gds + $lower}]
+    set through [expr {$branch_gm + $branch_gmbs + $branch_gds}]
+    set branch_b [expr {$branch_gds * $lower / $node_c}]
+    set branch_vth [expr {-$branch_gm * $lower / $node_c}]
+    set series_vth [expr {-$through * $series_gm / $node_c}]
+    set switch_vth [expr {-$through * $switch_gm / $node_c}]
+
+    # node B
+    set down [expr {$pair_gds + $branch_b}]
+    set up [expr {$latch_gm + $latch_gmbs + $latch_gds}]
+    set input [expr {$up * $pair_gm / ($up + $down)}]
+
+    # current out of A per volt of threshold rise
+    dict create \
+        input $input \
+        $pair [expr {-$up * $pair_gm / ($up + $down)}] \
+        $branch [expr {$up * $branch_vth / ($up + $down)}] \
+        $series [expr {$up * $series_vth / ($up + $down)}] \
+        $switch [expr {$up * $switch_vth / ($up + $down)}] \
+        $latch [expr {-$down * $latch_gm / ($up + $down)}] \
+        $pmos $pmos_gm
+}
+
+proc thurl::spread::equation14 {values} {
+    set a [side $values Mn1 Mn3 M5 M7 Msw1 Mp1]
+    set b [side $values Mn2 Mn4 M6 M8 Msw2 Mp2]
+    set input [dict get $a input]
+
+    # a threshold rise that cuts the current out of A raises the trip point, one out of A' lowers it;
+    # the weight is per volt of gate source, a threshold fall for an nfet
+    set weights {}
+    foreach device {Mn1 M5 M7 Msw1 Mn3} {
+        dict set weights $device [expr {[dict get $a $device] / $input}]
+    }
+    foreach device {Mn2 M6 M8 Msw2 Mn4} {
+        dict set weights $device [expr {-[dict get $b $device] / $input}]
+    }
+    dict set weights Mp1 [expr {-[dict get $a Mp1] / $input}]
+    dict set weights Mp2 [expr {[dict get $b Mp2] / $input}]
+    return $weights
+}
+
+# PREDICTION (mV)
+# The threshold sigma of every device over its unit count, times its weight, in quadrature
+proc thurl::spread::terms_mv {fit devices weights} {
+    set result {}
+    dict for {device weight} $weights {
+        set size [dict get $devices $device]
+        set type [dict get [thurl::circuit::devices spread] $device type]
+        set sigma [expr {[thurl::fit::sigma $fit $type [dict get $size w] [dict get $size l]] / sqrt([dict get $size units])}]
+        dict set result $device [expr {abs($weight) * $sigma}]
+    }
+    return $result
+}
+
+proc thurl::spread::quadrature {terms {devices {}}} {
+    set sum 0.0
+    dict for {device term} $terms {
+        if {$devices eq "" || $device in $devices} {
+            set sum [expr {$sum + $term * $term}]
+        }
+    }
+    expr {sqrt($sum)}
+}
+
+# Both predictions of a mode, and the one that the search uses: equation 14, or the simulated weights
+# where the two sigmas differ by more than the agreement
+proc thurl::spread::mode_prediction {fit devices values} {
+    variable agreement
+    set equation [equation14 $values]
+    set simulated [simulated $values]
+    set equation_terms [terms_mv $fit $devices $equation]
+    set simulated_terms [terms_mv $fit $devices $simulated]
+    set equation_mv [quadrature $equation_terms]
+    set simulated_mv [quadrature $simulated_terms]
+    set difference [expr {$equation_mv / $simulated_mv - 1}]
+    set basis [expr {abs($difference) > $agreement ? "simulated" : "equation14"}]
+    dict create \
+        equation14 $equation simulated $simulated \
+        equation14_terms $equation_terms simulated_terms $simulated_terms \
+        equation14_mv $equation_mv simulated_mv $simulated_mv difference $difference \
+        basis $basis sigma_mv [expr {$basis eq "simulated" ? $simulated_mv : $equation_mv}] \
+        terms [expr {$basis eq "simulated" ? $simulated_terms : $equation_terms}] \
+        mean_mv [mean_mv $values]
+}
+
+# The current that the INN side can give up before a sample sticks, as an input voltage
+proc thurl::spread::limit_mv {values} {
+    expr {[dict get $values op_Mn2_id] / [dict get $values op_Mn2_gm] * 1e3}
+}
+
+proc thurl::spread::operating_point {values} {
+    set point [dict create \
+        vthp_v [dict get $values vthp] \
+        time_ns [expr {([dict get $values t_star] - [dict get $values t_edge]) * 1e9}]]
+    foreach node {A Ap B Bp C Cp tail} {
+        dict set point [string tolower $node]_v [dict get $values v_$node]
+    }
+    foreach device {Mn1 Mn3 M5 M7 Msw1} {
+        dict set point i_[string tolower $device]_ua \
+            [expr {[dict get $values op_${device}_id] * [dict get $values units $device] * 1e6}]
+    }
+    return $point
+}
+
+# SEARCH
+proc thurl::spread::devices {m5_length m7_length} {
+    variable fixed
+    variable branch_width
+    set result [dict merge [dict remove $thurl::sizer::fixed Mtail Mp1 Mp2] $fixed]
+    foreach device {M5 M6} {
+        dict set result $device [list w $branch_width l $m5_length units 1]
+    }
+    foreach device {M7 M8} {
+        dict set result $device [list w $branch_width l $m7_length units 1]
+    }
+    return $result
+}
+
+# W and L of the M5 and M6 units doubled: four times the area at the same current
+proc thurl::spread::fourfold {devices} {
+    foreach device {M5 M6} {
+        set size [dict get $devices $device]
+        dict set devices $device [list w [thurl::sizer::snap [expr {2 * [dict get $size w]}]] \
+            l [thurl::sizer::snap [expr {2 * [dict get $size l]}]] units [dict get $size units]]
+    }
+    return $devices
+}
+
+# One mode of one candidate, recorded in the search log
+proc thurl::spread::candidate {fit devices mode work} {
+    variable log
+    variable count
+    incr count
+    set values [run $fit $devices $mode [file join $work deck$count]]
+    set prediction [mode_prediction $fit $devices $values]
+    lappend log [list deck $count mode $mode m5 [dict get $devices M5] m7 [dict get $devices M7] \
+        equation14_mv [format %.2f [dict get $prediction equation14_mv]] \
+        simulated_mv [format %.2f [dict get $prediction simulated_mv]]]
+    puts [format "thurl size: deck %d, %s, M5 %s x %s, M7 %s x %s: equation 14 %.2f mV, simulated %.2f mV" \
+        $count $mode [dict get $devices M5 w] [dict get $devices M5 l] [dict get $devices M7 w] [dict get $devices M7 l] \
+        [dict get $prediction equation14_mv] [dict get $prediction simulated_mv]]
+    list $values $prediction
+}
+
+# The longest M5 and M6 whose wide sigma reaches the wide target. The spread falls as L grows from
+# 0.25 um, and below that the short-channel threshold rise makes it irregular, so shorter units are
+# only tried when 0.25 um falls short.
+proc thurl::spread::search_m5 {fit targets m7_length work} {
+    variable decks
+    variable count
+    set target [dict get $targets wide_mv]
+    set tried {}
+    foreach length {0.25 0.2 0.15} {
+        set sigma [wide_sigma $fit $length $m7_length $work]
+        dict set tried $length $sigma
+        if {$sigma >= $target} {
+            break
+        }
+    }
+    if {$sigma < $target} {
+        fail [format "a wide target of %.1f mV is beyond the %.1f mV that the shortest M5 and M6 give" \
+            $target [tcl::mathfunc::max {*}[dict values $tried]]]
+    }
+    if {$length < 0.25} {
+        return $length
+    }
+
+    # longer units in 50 nm steps until the target is missed, then the secant and 5 nm steps back
+    set short 0.25
+    set long 0.3
+    while {[set sigma [wide_sigma $fit $long $m7_length $work]] >= $target} {
+        if {$count >= $decks} {
+            return $long
+        }
+        set short $long
+        set long [thurl::sizer::snap [expr {$long + 0.05}]]
+    }
+    set low [wide_sigma $fit $short $m7_length $work]
+    set length [thurl::sizer::snap [expr {$short + ($long - $short) * ($low - $target) / ($low - $sigma)}]]
+    while {$length > $short && $count < $decks} {
+        if {[wide_sigma $fit $length $m7_length $work] >= $target} {
+            return $length
+        }
+        set length [thurl::sizer::snap [expr {$length - 0.005}]]
+    }
+    return $short
+}
+
+# The wide sigma of the search's basis for one M5 length, each length run once
+proc thurl::spread::wide_sigma {fit m5_length m7_length work} {
+    dict get [lindex [result $fit [devices $m5_length $m7_length] wide $work] 1] sigma_mv
+}
+
+proc thurl::spread::result {fit devices mode work} {
+    variable results
+    set key [list [dict get $devices M5 l] [dict get $devices M7 l] $mode [dict get $devices M5 w]]
+    if {![dict exists $results $key]} {
+        dict set results $key [candidate $fit $devices $mode $work]
+    }
+    dict get $results $key
+}
+
+# Both modes of the sizing, the fourfold variant and every margin
+proc thurl::spread::size {fit targets work} {
+    variable log {}
+    variable count 0
+    variable results {}
+    variable m7_lengths
+    variable switch_share
+    variable stuck_sigmas
+    variable range_mv
+    lassign [list [dict get $targets narrow_mv] [dict get $targets wide_mv] [dict get $targets fourfold_mv]] narrow wide fourfold
+    if {$narrow >= $wide} {
+        fail [format "the narrow target of %.1f mV is not below the wide target of %.1f mV" $narrow $wide]
+    }
+    if {$fourfold >= $wide} {
+        fail [format "the fourfold target of %.1f mV is not below the wide target of %.1f mV" $fourfold $wide]
+    }
+
+    # wide first, then M7 and M8 for the narrow target, and wide again after M7 moves
+    set m7 [lindex $m7_lengths 0]
+    set m5 [search_m5 $fit $targets $m7 $work]
+    foreach m7 $m7_lengths {
+        set narrow_result [result $fit [devices $m5 $m7] narrow $work]
+        if {[dict get [lindex $narrow_result 1] sigma_mv] <= $narrow} {
+            break
+        }
+    }
+    if {[wide_sigma $fit $m5 $m7 $work] < $wide} {
+        set m5 [search_m5 $fit $targets $m7 $work]
+        set narrow_result [result $fit [devices $m5 $m7] narrow $work]
+    }
+    set devices [devices $m5 $m7]
+    set wide_result [result $fit $devices wide $work]
+    set fourfold_result [result $fit [fourfold $devices] wide $work]
+
+    # margins
+    lassign $narrow_result narrow_values narrow_prediction
+    lassign $wide_result wide_values wide_prediction
+    set wide_mv [dict get $wide_prediction sigma_mv]
+    set wide_terms [dict get $wide_prediction terms]
+    set limit [limit_mv $wide_values]
+    set sticking [quadrature $wide_terms {M5 M6 Mn3 Mn4 Mp1 Mp2}]
+    set margins [dict create \
+        narrow_mv [list [dict get $narrow_prediction sigma_mv] max $narrow] \
+        wide_mv [list $wide_mv min $wide] \
+        fourfold_mv [list [dict get [lindex $fourfold_result 1] sigma_mv] max $fourfold] \
+        switch_share [list [expr {pow([quadrature $wide_terms {Msw1 Msw2}] / $wide_mv, 2)}] max $switch_share] \
+        stuck_sigmas [list [expr {$limit / $sticking}] min $stuck_sigmas] \
+        range_mv [list [expr {abs([dict get $wide_prediction mean_mv]) + 4 * $wide_mv}] max $range_mv]]
+    dict create devices $devices \
+        narrow [list $narrow_values $narrow_prediction] wide [list $wide_values $wide_prediction] \
+        fourfold [lindex $fourfold_result 1] limit_mv $limit margins $margins log $log
+}
+
+proc thurl::spread::unmet {margins} {
+    set result {}
+    dict for {name entry} $margins {
+        lassign $entry value sense limit
+        if {($sense eq "max" && $value > $limit) || ($sense eq "min" && $value < $limit)} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# DESIGN FILE
+proc thurl::spread::write {path name targets sizing data} {
+    set lines [list \
+        "# Written by thurl size (tclsh bin/thurl size $name) from designs/$name.targets and [file tail [file dirname $data]]/[file tail $data]; do not edit" \
+        "set block $name" \
+        "set topology spread" \
+        "set targets \{[format "narrow_mv %g wide_mv %g fourfold_mv %g" \
+            [dict get $targets narrow_mv] [dict get $targets wide_mv] [dict get $targets fourfold_mv]]\}" \
+        "" \
+        "# SIZES (um, units a device)" \
+        "set devices \{"]
+    dict for {device size} [dict get $sizing devices] {
+        lappend lines [format "    %-5s \{w %-5s l %-5s units %d\}" $device \
+            [format %g [dict get $size w]] [format %g [dict get $size l]] [dict get $size units]]
+    }
+    lappend lines "\}" "" \
+        "# OPERATING POINT" \
+        "# Nominal schematic at tt with INP = INN = 0.9 V after one decision with INP below INN, when A first" \
+        "# reaches VDD - |Vthp| after the clock edge. The currents are those of every unit of a device." \
+        "set operating_point \{"
+    foreach mode {narrow wide} {
+        set point [operating_point [lindex [dict get $sizing $mode] 0]]
+        lappend lines "    $mode \{"
+        dict for {key value} $point {
+            lappend lines [format "        %-10s %s" $key [format %.4f $value]]
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}" "" \
+        "# WEIGHTS" \
+        "# Offset change per volt of a source in series with the gate, V(gate) = V(driving net) + delta: a threshold" \
+        "# fall of delta for an nfet, a rise of |Vth| by delta for a pfet. Equation 14 linearised with every device's" \
+        "# own gm, gds and gmbs at the decision instant, and the gate-source copies of the nominal deck." \
+        "set weights \{"
+    foreach basis {equation14 simulated} {
+        lappend lines "    $basis \{"
+        foreach mode {narrow wide} {
+            set weights [dict get [lindex [dict get $sizing $mode] 1] $basis]
+            set row {}
+            dict for {device weight} $weights {
+                lappend row $device [format %.4f $weight]
+            }
+            lappend lines "        $mode \{$row\}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}" "" \
+        "# PREDICTION (mV)" \
+        "# Each mode's sigma by equation 14 and by the simulated weights, and the one the search used; the mean" \
+        "# is the nominal trip point after a low decision. The fourfold variant has M5 and M6 of twice W and L." \
+        "set prediction \{"
+    foreach mode {narrow wide} {
+        set prediction [lindex [dict get $sizing $mode] 1]
+        lappend lines [format "    %-8s \{equation14_mv %.3f simulated_mv %.3f difference %.3f basis %s sigma_mv %.3f mean_mv %.3f\}" \
+            $mode [dict get $prediction equation14_mv] [dict get $prediction simulated_mv] \
+            [dict get $prediction difference] [dict get $prediction basis] [dict get $prediction sigma_mv] \
+            [dict get $prediction mean_mv]]
+    }
+    set prediction [dict get $sizing fourfold]
+    lappend lines [format "    %-8s \{equation14_mv %.3f simulated_mv %.3f difference %.3f basis %s sigma_mv %.3f mean_mv %.3f\}" \
+        fourfold [dict get $prediction equation14_mv] [dict get $prediction simulated_mv] \
+        [dict get $prediction difference] [dict get $prediction basis] [dict get $prediction sigma_mv] \
+        [dict get $prediction mean_mv]]
+    lappend lines "\}" "" \
+        "# TERMS (mV)" \
+        "# Threshold sigma of each device times its weight, by the basis of its mode" \
+        "set terms \{"
+    foreach mode {narrow wide} {
+        set row {}
+        dict for {device term} [dict get [lindex [dict get $sizing $mode] 1] terms] {
+            lappend row $device [format %.2f $term]
+        }
+        lappend lines "    $mode \{$row\}"
+    }
+    lappend lines "\}" "" \
+        "# MARGINS" \
+        "# Figure, sense and limit. stuck_sigmas is V_lim, the INN side's current over its gm in wide mode" \
+        "# ([format %.1f [dict get $sizing limit_mv]] mV), over the sigma of the M5, M6 and latch terms." \
+        "set margins \{"
+    dict for {margin entry} [dict get $sizing margins] {
+        lassign $entry value sense limit
+        lappend lines [format "    %-12s \{%.3f %s %g\}" $margin $value $sense $limit]
+    }
+    lappend lines "\}" "" "# SEARCH" "# Every nominal deck of the search, in order" "set search \{"
+    foreach entry [dict get $sizing log] {
+        lappend lines "    \{$entry\}"
+    }
+    lappend lines "\}"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    foreach margin [unmet [dict get $sizing margins]] {
+        lassign [dict get $sizing margins $margin] value sense limit
+        puts stderr [format "thurl size: %s misses its margin %s: %.3f against %s %g" $name $margin $value $sense $limit]
+    }
+}
