@@ -11,6 +11,10 @@ namespace eval thurl::schematic {
     variable escape 20  ;# run out of a sideways pin before the wire turns
     variable reach 40   ;# wire from a trunk end or a free port to its label
 
+    # Netlist order of the unit groups. The branch of the spread comparator comes last, so that its
+    # netlist begins with the latch's own units in the latch's own order.
+    variable groups {pmos nmos pair branch}
+
     # BLOCK DRAWINGS
     # A slot is a drain-source line at x = +-(first + k pitch). Units of a device take the next slots
     # outward, and a later device in the same row and side moves out to make room. A gate faces the
@@ -47,6 +51,49 @@ namespace eval thurl::schematic {
             B    {trunks {{-60 * mid}}}
             Bp   {trunks {{-60 * mid}}}
             tail {trunks {{45 * mid}}}
+            OUTP {trunks {{-230 * -}} port right}
+            OUTN {trunks {{80 * -}} port right}
+        }
+    }
+
+    # The branch of M5 to M8 and the switches hangs below the input pair, M5/M6 in one row and the
+    # parallel M7/M8 and switches in the next, so the tail runs on two trunks, one under the pair and
+    # one over the tail device. The output stage stands one slot further out than in the latch, so
+    # that every row keeps four slots a side for units before it meets the output stage or an edge.
+    variable spread_drawing {
+        first 140
+        pitch 220
+        edges {-1000 1380}
+        rows {pmos -300 latch -160 pair 0 triode 160 series 320 tail 480}
+        devices {
+            Mp1   pmos   left   0 in  Mp2
+            Mr1   pmos   left   1 out Mr2
+            Mr3   pmos   left   2 out Mr4
+            Mn3   latch  left   0 in  Mn4
+            Mn1   pair   left   0 out Mn2
+            M5    triode left   0 in  M6
+            M7    series left   0 in  M8
+            Msw1  series left   1 out Msw2
+            Mtail tail   centre 0 out -
+            Mop1  pmos   right  4 in  -
+            Mon1  latch  right  4 in  -
+            Mop2  pair   right  5 in  -
+            Mon2  triode right  5 in  -
+        }
+        nets {
+            VDD  {trunks {{-380 * -}} port left}
+            VSS  {trunks {{560 * -}} port left}
+            CLK  {labels 1 port {left -120}}
+            INP  {trunks {{80 * -}} port left}
+            INN  {trunks {{80 * right}} port {left 140}}
+            S    {labels 1 port {left 320}}
+            A    {trunks {{-215 {Mr1 Mp1 Mn3 Mp2 Mn4} left} {-230 {Mop1 Mon1} left} {250 {M6 M8} mid}}}
+            Ap   {trunks {{-245 {Mr2 Mp2 Mn4 Mp1 Mn3} right} {80 {Mop2 Mon2} left} {250 {M5 M7} mid}}}
+            B    {trunks {{-60 {Mr3 Mn1 Mn3} mid} {110 {M5} left}}}
+            Bp   {trunks {{-60 {Mr4 Mn2 Mn4} mid} {110 {M6} right}}}
+            C    {trunks {{230 * mid}}}
+            Cp   {trunks {{230 * mid}}}
+            tail {trunks {{45 {Mn1 Mn2} mid} {380 * mid}}}
             OUTP {trunks {{-230 * -}} port right}
             OUTN {trunks {{80 * -}} port right}
         }
@@ -368,6 +415,7 @@ proc thurl::schematic::placement {drawing units} {
     set rows [dict get $drawing rows]
     set first [dict get $drawing first]
     set pitch [dict get $drawing pitch]
+    lassign [dict get $drawing edges] left right
 
     # the partner takes the other side and the reflected gate
     set entries {}
@@ -409,6 +457,9 @@ proc thurl::schematic::placement {drawing units} {
             } else {
                 set x [expr {$sign * ($first + $pitch * $slot)}]
                 set flip [expr {($side eq "left") == ($gate eq "in")}]
+                if {$x <= $left || $x >= $right} {
+                    fail "${device}_$k at x = $x lies outside the edges of the drawing"
+                }
             }
             dict set result ${device}_$k [list $x [dict get $rows $row] $flip]
             incr slot
@@ -430,6 +481,7 @@ proc thurl::schematic::transistor {unit x y flip} {
 
 proc thurl::schematic::block {path topology ports units source} {
     variable serial 0
+    variable groups
     set variable ${topology}_drawing
     variable $variable
     if {![info exists $variable]} {
@@ -449,11 +501,15 @@ proc thurl::schematic::block {path topology ports units source} {
                 [list D [dict get $unit d] G [dict get $unit g] S [dict get $unit s]]] {
             lappend pins [dict get $unit name] $pin
         }
-        dict lappend devices [dict get $unit group] $line
+        set group [dict get $unit group]
+        if {$group ni $groups} {
+            fail "[dict get $unit name] is in group '$group', which has no place in the netlist"
+        }
+        dict lappend devices $group $line
     }
     lassign [draw_nets [dict get $drawing nets] $pins [dict get $drawing edges]] wires labels placed_ports
 
-    # the ports come first, in order, and the units in the order of the netlist: pMOS, nMOS, input pair
+    # the ports come first, in order, and then the units group by group
     set lines {}
     foreach port $ports {
         if {![dict exists $placed_ports $port]} {
@@ -461,7 +517,7 @@ proc thurl::schematic::block {path topology ports units source} {
         }
         lappend lines [dict get $placed_ports $port]
     }
-    foreach group {pmos nmos pair} {
+    foreach group $groups {
         if {[dict exists $devices $group]} {
             lappend lines {*}[dict get $devices $group]
         }
