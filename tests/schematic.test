@@ -80,7 +80,7 @@ test schematic-block-4 {the output inverter on A drives OUTP} -body {
 # TESTBENCHES
 test schematic-bench-1 {every bench has a title line, the block by name and its control script} -body {
     set result {}
-    foreach kind $thurl::benches::kinds {
+    foreach kind [thurl::benches::kinds latch] {
         set text [netlist tb_latch_10mv_$kind]
         lappend result [list $kind \
             [string match "\*\*\ sch_path:*" $text] \
@@ -121,8 +121,8 @@ proc list_outcome {name} {
 }
 
 test schematic-lists-1 {the control scripts of the benches pass, with their lists counted} -body {
-    lmap kind $thurl::benches::kinds {
-        set path [file join $thurl::root benches $kind.ctl]
+    lmap kind [thurl::benches::kinds latch] {
+        set path [file join $thurl::root [thurl::benches::control latch $kind]]
         set channel [open $path]
         set text [read $channel]
         close $channel
@@ -145,7 +145,7 @@ test schematic-lists-4 {a list with no values fails} -body {
 test schematic-lists-5 {thurl schematic stops on a garbled list in a bench} -setup {
     set directory [makeDirectory garbled]
 } -body {
-    thurl::benches::write $directory latch_10mv [thurl::circuit::ports latch] energy \
+    thurl::benches::write $directory latch_10mv latch energy \
         [file join $thurl::root tests cases benches garbled_list.ctl]
 } -returnCodes error -match glob -result "*garbled_list.ctl: compose magnitudes has '1.0.3'*"
 

@@ -1,5 +1,27 @@
 namespace eval thurl::benches {
-    variable kinds {offset delay energy resolution}
+    # benches of each topology, and the folder of their control scripts under benches/
+    variable kinds {
+        latch  {offset delay energy resolution}
+        spread {offset delay energy kickback mode}
+    }
+    variable folders {latch {} spread spread}
+}
+
+proc thurl::benches::kinds {topology} {
+    variable kinds
+    if {![dict exists $kinds $topology]} {
+        error "no benches for topology '$topology'"
+    }
+    dict get $kinds $topology
+}
+
+# The control script of a bench, relative to the root
+proc thurl::benches::control {topology kind} {
+    variable folders
+    if {$kind ni [kinds $topology]} {
+        error "no bench '$kind' for topology '$topology'"
+    }
+    file join benches {*}[dict get $folders $topology] $kind.ctl
 }
 
 proc thurl::benches::fet {name type w d g s b} {
@@ -25,14 +47,23 @@ proc thurl::benches::common {} {
         [fet MD4 pfet_01v8 0.84 CK2 CK1 VDRV VDRV] \
         [source Vclk 0 CK2 CLK] \
         [list Cp capa.sym "name=Cp value=5f m=1" {p OUTP m 0}] \
-        [list Cn capa.sym "name=Cn value=5f m=1" {p OUTN m 0}] \
-        [source Vinn 0.9 INN]
+        [list Cn capa.sym "name=Cn value=5f m=1" {p OUTN m 0}]
 }
 
-proc thurl::benches::inputs {kind} {
+# The inputs of a bench. INN takes 0.9 V straight from Vinn, except in the kickback bench, where it is fed
+# through Rref with Cref at the pin. The spread comparator's S comes from Vs, which the control scripts
+# switch with alter.
+proc thurl::benches::inputs {topology kind} {
+    if {$kind ni [kinds $topology]} {
+        error "no bench '$kind' for topology '$topology'"
+    }
+    set result {}
+    if {$kind ne "kickback"} {
+        lappend result [source Vinn 0.9 INN]
+    }
     switch -- $kind {
         offset {
-            list \
+            lappend result \
                 [source Vstart 0.2 RSTART] \
                 [source Vstep 0.05 RSTEP] \
                 [list Binp bsource.sym \
@@ -40,18 +71,26 @@ proc thurl::benches::inputs {kind} {
                     {p INP m 0}]
         }
         delay {
-            list [source Vinp 0.91 INP]
+            lappend result [source Vinp 0.91 INP]
         }
-        energy {
-            list [source Vinp 0.9 INP]
+        energy - mode {
+            lappend result [source Vinp 0.9 INP]
+        }
+        kickback {
+            lappend result \
+                [source Vinp 0.91 INP] \
+                [source Vref 0.9 REF] \
+                [list Rref res.sym "name=Rref value=1k m=1" {P INN M REF}] \
+                [list Cref capa.sym "name=Cref value=1p m=1" {p INN m 0}]
         }
         resolution {
-            list [source Vcoarse 0.9 INPC] [source Vfine 0 INP INPC]
-        }
-        default {
-            error "unknown bench '$kind'"
+            lappend result [source Vcoarse 0.9 INPC] [source Vfine 0 INP INPC]
         }
     }
+    if {$topology eq "spread"} {
+        lappend result [source Vs 0 S]
+    }
+    return $result
 }
 
 # ngspice reads the values of compose as one expression, so "10 -10" becomes 0 and "1.2.3" becomes
@@ -75,12 +114,12 @@ proc thurl::benches::check_lists {control_path control} {
     return $found
 }
 
-proc thurl::benches::write {directory block ports kind control_path} {
+proc thurl::benches::write {directory block topology kind control_path} {
     set channel [open $control_path]
     set control [read $channel]
     close $channel
     check_lists $control_path $control
     thurl::schematic::testbench [file join $directory tb_${block}_$kind.sch] \
-        $block $ports [concat [common] [inputs $kind]] $control \
-        "designs/$block.tcl and benches/$kind.ctl"
+        $block [thurl::circuit::ports $topology] [concat [common] [inputs $topology $kind]] $control \
+        "designs/$block.tcl and [control $topology $kind]"
 }

@@ -7,6 +7,7 @@ namespace eval thurl::schematic {
         vsource.sym {p {0 -30 up} m {0 30 down}}
         bsource.sym {p {0 -30 up} m {0 30 down}}
         capa.sym {p {0 -30 up} m {0 30 down}}
+        res.sym {P {0 -30 up} M {0 30 down}}
     }
     variable escape 20  ;# run out of a sideways pin before the wire turns
     variable reach 40   ;# wire from a trunk end or a free port to its label
@@ -105,7 +106,7 @@ namespace eval thurl::schematic {
     # bench are skipped.
     variable bench_drawing {
         elements {
-            xdut   {0 0 0 {INP 60 CLK 70}}
+            xdut   {0 0 0 {INP 60 CLK 70 S 10}}
             Vdd    {200 -110 0}
             Vdrv   {-780 -110 1}
             Vck    {-780 50 1}
@@ -123,6 +124,10 @@ namespace eval thurl::schematic {
             Vcoarse {-640 310 0}
             Vstart {-860 310 0}
             Vstep  {-640 310 0}
+            Vs     {-40 290 0}
+            Cref   {40 270 0}
+            Rref   {140 270 0}
+            Vref   {300 330 0}
         }
         nets {
             VDD    {trunks {{-140 * mid}}}
@@ -138,6 +143,8 @@ namespace eval thurl::schematic {
             RSTART {trunks {{260 * right}}}
             RSTEP  {trunks {{260 * right}}}
             INPC   {trunks {{370 Vfine right} {260 Vcoarse right}}}
+            S      {trunks {{260 * mid}}}
+            REF    {trunks {{300 * mid}}}
             0      {ground 1}
         }
         code {-940 460}

@@ -85,9 +85,9 @@ proc thurl::schematic_command {name directory} {
     thurl::schematic::block [file join $directory $name.sch] $topology $ports \
         [thurl::circuit::units $topology [dict get $design devices]] $source
     thurl::schematic::symbol [file join $directory $name.sym] $ports $source
-    foreach kind $thurl::benches::kinds {
-        thurl::benches::write $directory $name $ports $kind \
-            [file join $root benches $kind.ctl]
+    foreach kind [thurl::benches::kinds $topology] {
+        thurl::benches::write $directory $name $topology $kind \
+            [file join $root [thurl::benches::control $topology $kind]]
     }
     thurl::schematic::xschemrc [file join $directory xschemrc]
 }
