@@ -1,16 +1,25 @@
 BLOCKS := latch_10mv latch_30mv
-BENCHES := offset delay energy resolution
 NAME ?= latch_10mv
+
+# Every block with views. The spread comparator has no sizer, sign-off or layout yet.
+DRAWN := $(BLOCKS) spread_comparator
+
+# Benches of each block, as thurl schematic writes them
+LATCH_BENCHES := offset delay energy resolution
+SPREAD_BENCHES := offset delay energy kickback mode
+latch_10mv_BENCHES := $(LATCH_BENCHES)
+latch_30mv_BENCHES := $(LATCH_BENCHES)
+spread_comparator_BENCHES := $(SPREAD_BENCHES)
 
 THURL := tclsh bin/thurl
 # Every block has its own schematic and layout folders, so that make -j shares no file between blocks
 XSCHEM = xschem -n -s -q -x --rcfile build/xschem/$*/xschemrc
-VIEWS := $(foreach name,$(BLOCKS),$(name) $(BENCHES:%=tb_$(name)_%))
+VIEWS := $(foreach name,$(DRAWN),$(name) $($(name)_BENCHES:%=tb_$(name)_%))
 
 export OMP_NUM_THREADS := 1
 
 .PHONY: all views svg test check signoff fit sizes prediction mc1000 fit-size-time update-sizes fixtures \
-	$(BLOCKS:%=signoff-%) $(BLOCKS:%=views-%) $(BLOCKS:%=svg-%) $(BLOCKS:%=mc1000-%) update-views resolution crossings clean
+	$(BLOCKS:%=signoff-%) $(DRAWN:%=views-%) $(DRAWN:%=svg-%) $(BLOCKS:%=mc1000-%) update-views resolution crossings clean
 
 all: signoff
 
@@ -36,17 +45,17 @@ fit-size-time:
 # VIEWS
 views: views-$(NAME)
 
-$(BLOCKS:%=views-%): views-%:
+$(DRAWN:%=views-%): views-%:
 	$(THURL) schematic $* build/xschem/$*
 	mkdir -p build/netlist build/benches
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice build/xschem/$*/$*.sch
-	for bench in $(BENCHES); do \
+	for bench in $($*_BENCHES); do \
 		$(XSCHEM) -o build/benches -N $*_$$bench.spice build/xschem/$*/tb_$*_$$bench.sch || exit 1; \
 	done
-	$(THURL) layout $* build/layout/$* build/gds
+	$(if $(filter $*,$(BLOCKS)),$(THURL) layout $* build/layout/$* build/gds)
 
 update-views:
-	for name in $(BLOCKS); do $(THURL) schematic $$name xschem || exit 1; done
+	for name in $(DRAWN); do $(THURL) schematic $$name xschem || exit 1; done
 	$(call render,xschem,doc/schematics,$(VIEWS))
 
 # FIXTURES of the schematic comparison, from the committed views of latch_10mv. The path comments that
@@ -55,7 +64,7 @@ fixtures:
 	mkdir -p tests/fixtures/netlists
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -o tests/fixtures/netlists \
 		-N latch_10mv.spice xschem/latch_10mv.sch
-	for view in $(BENCHES:%=tb_latch_10mv_%); do \
+	for view in $(latch_10mv_BENCHES:%=tb_latch_10mv_%); do \
 		xschem -n -s -q -x --rcfile xschem/xschemrc -o tests/fixtures/netlists -N $$view.spice xschem/$$view.sch || exit 1; \
 	done
 	sed -i '/^\*\* s[cy][hm]_path: /d' tests/fixtures/netlists/*.spice
@@ -76,8 +85,8 @@ endef
 svg:
 	$(call render,xschem,doc/schematics,$(VIEWS))
 
-$(BLOCKS:%=svg-%): svg-%: views-%
-	$(call render,build/xschem/$*,build/svg,$* $(BENCHES:%=tb_$*_%))
+$(DRAWN:%=svg-%): svg-%: views-%
+	$(call render,build/xschem/$*,build/svg,$* $($*_BENCHES:%=tb_$*_%))
 
 # SIGN-OFF
 signoff: $(BLOCKS:%=signoff-%)
