@@ -59,8 +59,9 @@ namespace eval thurl::schematic {
 
     # The branch of M5 to M8 and the switches hangs below the input pair, M5/M6 in one row and the
     # parallel M7/M8 and switches in the next, so the tail runs on two trunks, one under the pair and
-    # one over the tail device. The output stage stands one slot further out than in the latch, so
-    # that every row keeps four slots a side for units before it meets the output stage or an edge.
+    # one over the tail device. Mr3/Mr4 and the output stage stand one slot further out than in the
+    # latch, so that the wires of Mr3/Mr4 down to B/B' and of the output stage to VSS pass no unit
+    # while a row holds up to three units a side, and up to four in the rows below the latch.
     variable spread_drawing {
         first 140
         pitch 220
@@ -69,7 +70,7 @@ namespace eval thurl::schematic {
         devices {
             Mp1   pmos   left   0 in  Mp2
             Mr1   pmos   left   1 out Mr2
-            Mr3   pmos   left   2 out Mr4
+            Mr3   pmos   left   3 out Mr4
             Mn3   latch  left   0 in  Mn4
             Mn1   pair   left   0 out Mn2
             M5    triode left   0 in  M6
@@ -385,6 +386,7 @@ proc thurl::schematic::draw_nets {nets pins edges} {
         dict set used [dict get $pin net] 1
     }
     set wires {}
+    set segments {}
     set labels {}
     set ports {}
     dict for {net style} $nets {
@@ -393,6 +395,9 @@ proc thurl::schematic::draw_nets {nets pins edges} {
         }
         lassign [draw_net $net $style $pins $edges] more named port
         lappend wires {*}$more
+        foreach line $more {
+            lappend segments [list $net {*}[lrange $line 1 4]]
+        }
         lappend labels {*}$named
         if {$port ne ""} {
             dict set ports $net $port
@@ -402,7 +407,30 @@ proc thurl::schematic::draw_nets {nets pins edges} {
     if {[dict size $used] > 0} {
         fail "no drawing for net [join [dict keys $used] {, }]"
     }
+    joins $segments $pins
     return [list $wires $labels $ports]
+}
+
+# xschem joins a wire to every wire end and pin that lies on it, so one of another net is a short
+proc thurl::schematic::joins {segments pins} {
+    set points {}
+    foreach segment $segments {
+        lassign $segment net x1 y1 x2 y2
+        lappend points [list $net $x1 $y1] [list $net $x2 $y2]
+    }
+    foreach {owner pin} $pins {
+        lappend points [list [dict get $pin net] [dict get $pin x] [dict get $pin y]]
+    }
+    foreach segment $segments {
+        lassign $segment net x1 y1 x2 y2
+        foreach point $points {
+            lassign $point other x y
+            if {$other ne $net && $x >= min($x1, $x2) && $x <= max($x1, $x2)
+                    && $y >= min($y1, $y2) && $y <= max($y1, $y2)} {
+                fail "nets $net and $other meet at $x $y"
+            }
+        }
+    }
 }
 
 proc thurl::schematic::write_file {path source lines {kind {}}} {
