@@ -30,8 +30,8 @@ foreach {name file message} {
     2 absent.targets "no such targets file"
     3 garbled.targets "garbled, it must hold key and value pairs"
     4 unknown.targets "unknown key 'units'"
-    5 negative.targets "the target sigma '-5' is not a positive number of mV"
-    6 spread.targets "the sizer knows the plain latch only, not 'spread'"
+    5 negative.targets "the target sigma_mv '-5' is not a positive number of mV"
+    6 ring.targets "the sizer knows the latch and spread topologies, not 'ring'"
     7 nosigma.targets "no sigma_mv"
 } {
     test sizer-targets-$name "a wrong targets file fails: $file" -body {
@@ -149,6 +149,10 @@ test sizer-nominal-1 {weights from a nominal run: a gate source that moves A as 
 test sizer-nominal-2 {a garbled value fails} -body {
     outcome {thurl::sizer::read_values [read_output output_garbled.txt] output_garbled.txt}
 } -result "error: thurl size: output_garbled.txt: r_mn3 reads '0.08.55', not a number"
+
+test sizer-output-nan {a figure that ngspice printed as nan fails} -body {
+    outcome {thurl::sizer::read_values [read_output output_nan.txt] output_nan.txt}
+} -result "error: thurl size: output_nan.txt: r_mp1 reads 'nan', not a number"
 
 test sizer-nominal-3 {a missing value fails} -body {
     outcome {thurl::sizer::read_values [read_output output_missing.txt] output_missing.txt}

@@ -502,7 +502,7 @@ proc thurl::sizer::read_values {output path} {
     set values {}
     foreach line [split $output \n] {
         if {[regexp {^(t_edge|t_star|a_v|b_v|tail_v|i_mn1|i_mn3|t_read|r_input|r_mn3|r_mp1) = (.*)$} $line -> name value]} {
-            if {![string is double -strict [string trim $value]]} {
+            if {![thurl::number [string trim $value]]} {
                 fail "$path: $name reads '$value', not a number"
             }
             dict set values $name [string trim $value]

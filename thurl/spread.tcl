@@ -5,30 +5,33 @@ namespace eval thurl::spread {
     }
     variable modes {narrow 0 wide 1}
 
-    # The core that the M5 to M8 branch is sized against. A weak latch nMOS lowers B at the decision
-    # instant, which puts the pair deeper in triode and raises the current it can give up before a
-    # sample sticks; the latch devices are made large because they weigh 1.5 to 3 at the input in
-    # wide mode.
+    # The core that the M5 to M8 branch is sized against. The latch devices are large because they weigh
+    # 1.5 to 3 at the input in wide mode. The switches are long, so that their on-resistance holds down
+    # the M5 current when INP is low and B stays high, which is what makes a sample stick.
     variable fixed {
         Mtail {w 2    l 0.15 units 1}
         Mn1   {w 1    l 1    units 2}
         Mn2   {w 1    l 1    units 2}
         Mn3   {w 1.68 l 0.5  units 1}
         Mn4   {w 1.68 l 0.5  units 1}
-        Mp1   {w 2.8  l 0.15 units 1}
-        Mp2   {w 2.8  l 0.15 units 1}
-        Msw1  {w 1    l 0.15 units 1}
-        Msw2  {w 1    l 0.15 units 1}
+        Mp1   {w 1.4  l 0.15 units 1}
+        Mp2   {w 1.4  l 0.15 units 1}
+        Msw1  {w 0.42 l 0.3  units 1}
+        Msw2  {w 0.42 l 0.3  units 1}
     }
     variable branch_width 0.42          ;# M5 to M8 units
+    variable m5_lengths {0.4 0.3 0.25 0.2 0.15}
     variable m7_lengths {0.5 0.75 1}    ;# tried in order for the narrow target
+    variable shifts {}                  ;# of the M5 threshold in the sticking run, 15 mV to 300 mV
+    for {set step 1} {$step <= 20} {incr step} {
+        lappend shifts [format %.3f [expr {$step * 0.015}]]
+    }
 
     # Margins that the search holds beside the targets
     variable switch_share 0.10          ;# of the wide variance, both switches together
     variable stuck_sigmas 4             ;# V_lim over the sigma of the M5, M6 and latch terms, wide mode
     variable range_mv 700               ;# mean plus four sigma, wide mode
     variable agreement 0.15             ;# equation 14 against the simulated weights, a mode's sigma
-    variable decks 8                    ;# wide decks of the M5 search before it fails
 
     # Perturbations of the nominal deck (V), the warm-up input below INN, and the level of the input
     # step's A' - A at which every copy is read
@@ -174,7 +177,7 @@ proc thurl::spread::read_values {output path} {
     set values {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (.*)$} $line -> name value] && $name in $expected} {
-            if {![string is double -strict [string trim $value]]} {
+            if {![thurl::number [string trim $value]]} {
                 fail "$path: $name reads '[string trim $value]', not a number"
             }
             dict set values $name [string trim $value]
@@ -371,16 +374,103 @@ proc thurl::spread::operating_point {values} {
     return $point
 }
 
+# STICKING
+# A wide-mode copy for each shift of the M5 threshold (a gate source of that size) with INP at the
+# bottom of the input range, read on its third decision. A copy whose OUTP is high never trips.
+proc thurl::spread::stuck_deck {library devices} {
+    variable shifts
+    set lines [list "* thurl size: wide-mode copies with INP at 0.2 V and M5 made stronger" \
+        ".lib $library tt" ".temp 27" ".param vdd=1.8" \
+        "Vdd VDD 0 {vdd}" "Vdrv VDRV 0 {vdd}" \
+        "Vck CK0 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)" \
+        "Vs S 0 {vdd}" "Vinn INN 0 0.9" "Vinp INP 0 0.2"]
+    foreach shift $shifts {
+        set suffix s[expr {round($shift * 1000)}]
+        foreach line [copy $devices $suffix INP M5] {
+            if {[string match Vg_* $line]} {
+                set line [lreplace $line 3 3 $shift]
+            }
+            lappend lines $line
+        }
+    }
+    lappend lines .control "tran 10p 26n"
+    foreach shift $shifts {
+        set suffix s[expr {round($shift * 1000)}]
+        lappend lines "meas tran high_$suffix find v(OUTP_$suffix) at=25n" \
+            "meas tran low_$suffix find v(OUTN_$suffix) at=25n" \
+            "echo high_$suffix = \$&high_$suffix" "echo low_$suffix = \$&low_$suffix"
+    }
+    lappend lines .endc .end
+    join $lines \n
+}
+
+# The sticking run starts in the background and is read once the wide deck of the same sizing is done
+proc thurl::spread::stuck_start {devices work} {
+    global env
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    file mkdir $work
+    set path [file join $work stuck.spice]
+    set channel [open $path w]
+    puts $channel [stuck_deck $library $devices]
+    close $channel
+    set env(OMP_NUM_THREADS) 1
+    list [open "|ngspice -b $path 2>@1"] $path
+}
+
+# The largest M5 shift (V) at which the comparator still decides low at the bottom of the range
+proc thurl::spread::stuck_finish {started} {
+    lassign $started pipe path
+    set output [read $pipe]
+    if {[catch {close $pipe} message]} {
+        fail "ngspice failed on $path: [lindex [split [string trim $output] \n] end]"
+    }
+    set channel [open [file rootname $path].log w]
+    puts $channel $output
+    close $channel
+    stuck_read $output $path
+}
+
+proc thurl::spread::stuck_read {output path} {
+    variable shifts
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^((high|low)_s\d+) = (.*)$} $line -> name - value]} {
+            if {![thurl::number [string trim $value]]} {
+                fail "$path: $name reads '[string trim $value]', not a number"
+            }
+            dict set values $name [string trim $value]
+        }
+    }
+    set held 0.0
+    foreach shift $shifts {
+        set suffix s[expr {round($shift * 1000)}]
+        foreach name [list high_$suffix low_$suffix] {
+            if {![dict exists $values $name]} {
+                fail "$path: the sticking run gave no $name"
+            }
+        }
+        if {[dict get $values high_$suffix] > [dict get $values low_$suffix]} {
+            return $held
+        }
+        set held $shift
+    }
+    return $held
+}
+
 # SEARCH
 proc thurl::spread::devices {m5_length m7_length} {
     variable fixed
     variable branch_width
-    set result [dict merge [dict remove $thurl::sizer::fixed Mtail Mp1 Mp2] $fixed]
+    set sizes [dict merge $thurl::sizer::fixed $fixed]
     foreach device {M5 M6} {
-        dict set result $device [list w $branch_width l $m5_length units 1]
+        dict set sizes $device [list w $branch_width l $m5_length units 1]
     }
     foreach device {M7 M8} {
-        dict set result $device [list w $branch_width l $m7_length units 1]
+        dict set sizes $device [list w $branch_width l $m7_length units 1]
+    }
+    set result {}
+    foreach device [dict keys [thurl::circuit::devices spread]] {
+        dict set result $device [dict get $sizes $device]
     }
     return $result
 }
@@ -395,78 +485,102 @@ proc thurl::spread::fourfold {devices} {
     return $devices
 }
 
-# One mode of one candidate, recorded in the search log
-proc thurl::spread::candidate {fit devices mode work} {
+# One mode of one sizing, run once and recorded in the search log
+proc thurl::spread::result {fit devices mode work} {
     variable log
     variable count
+    variable results
+    set key [list $devices $mode]
+    if {[dict exists $results $key]} {
+        return [dict get $results $key]
+    }
     incr count
     set values [run $fit $devices $mode [file join $work deck$count]]
     set prediction [mode_prediction $fit $devices $values]
-    lappend log [list deck $count mode $mode m5 [dict get $devices M5] m7 [dict get $devices M7] \
+    lappend log [list deck $count mode $mode m5 [size_text $devices M5] m7 [size_text $devices M7] \
         equation14_mv [format %.2f [dict get $prediction equation14_mv]] \
         simulated_mv [format %.2f [dict get $prediction simulated_mv]]]
-    puts [format "thurl size: deck %d, %s, M5 %s x %s, M7 %s x %s: equation 14 %.2f mV, simulated %.2f mV" \
-        $count $mode [dict get $devices M5 w] [dict get $devices M5 l] [dict get $devices M7 w] [dict get $devices M7 l] \
+    puts [format "thurl size: deck %d, %s mode, M5 %s, M7 %s: equation 14 %.2f mV, simulated weights %.2f mV" \
+        $count $mode [size_text $devices M5] [size_text $devices M7] \
         [dict get $prediction equation14_mv] [dict get $prediction simulated_mv]]
-    list $values $prediction
+    dict set results $key [list $values $prediction]
+    return [list $values $prediction]
 }
 
-# The longest M5 and M6 whose wide sigma reaches the wide target. The spread falls as L grows from
-# 0.25 um, and below that the short-channel threshold rise makes it irregular, so shorter units are
-# only tried when 0.25 um falls short.
-proc thurl::spread::search_m5 {fit targets m7_length work} {
-    variable decks
+proc thurl::spread::size_text {devices device} {
+    format "%gx%g" [dict get $devices $device w] [dict get $devices $device l]
+}
+
+# The sticking limit of a wide result, referred to the input (mV), and its margin in sigmas of the M5,
+# M6 and latch terms
+proc thurl::spread::sticking {fit devices work} {
+    variable log
     variable count
+    variable results
+    set key [list $devices stuck]
+    if {[dict exists $results $key]} {
+        return [dict get $results $key]
+    }
+    incr count
+    set deck $count
+    set started [stuck_start $devices [file join $work deck$deck]]
+    set prediction [lindex [result $fit $devices wide $work] 1]
+    set shift [stuck_finish $started]
+    set limit [expr {abs([dict get $prediction [dict get $prediction basis] M5]) * $shift * 1e3}]
+    set sigmas [expr {$limit / [quadrature [dict get $prediction terms] {M5 M6 Mn3 Mn4 Mp1 Mp2}]}]
+    lappend log [list deck $deck mode stuck m5 [size_text $devices M5] m7 [size_text $devices M7] \
+        shift_mv [format %.0f [expr {$shift * 1e3}]] limit_mv [format %.1f $limit] sigmas [format %.2f $sigmas]]
+    puts [format "thurl size: deck %d, sticking, M5 %s: holds to %.0f mV of M5, %.1f mV at the input, %.2f sigma" \
+        $deck [size_text $devices M5] [expr {$shift * 1e3}] $limit $sigmas]
+    dict set results $key [list $limit $sigmas]
+    list $limit $sigmas
+}
+
+# M5 and M6 from long to short: the longest whose wide sigma reaches the target, or else the shortest
+# that keeps the sticking margin, found between two lengths of the ladder on the 5 nm grid
+proc thurl::spread::search_m5 {fit targets m7_length work} {
+    variable m5_lengths
     set target [dict get $targets wide_mv]
-    set tried {}
-    foreach length {0.25 0.2 0.15} {
-        set sigma [wide_sigma $fit $length $m7_length $work]
-        dict set tried $length $sigma
-        if {$sigma >= $target} {
+    set held {}
+    set missed {}
+    foreach length $m5_lengths {
+        lassign [judge $fit [devices $length $m7_length] $work] sigma holds
+        if {!$holds} {
+            set missed $length
             break
         }
-    }
-    if {$sigma < $target} {
-        fail [format "a wide target of %.1f mV is beyond the %.1f mV that the shortest M5 and M6 give" \
-            $target [tcl::mathfunc::max {*}[dict values $tried]]]
-    }
-    if {$length < 0.25} {
-        return $length
-    }
-
-    # longer units in 50 nm steps until the target is missed, then the secant and 5 nm steps back
-    set short 0.25
-    set long 0.3
-    while {[set sigma [wide_sigma $fit $long $m7_length $work]] >= $target} {
-        if {$count >= $decks} {
-            return $long
-        }
-        set short $long
-        set long [thurl::sizer::snap [expr {$long + 0.05}]]
-    }
-    set low [wide_sigma $fit $short $m7_length $work]
-    set length [thurl::sizer::snap [expr {$short + ($long - $short) * ($low - $target) / ($low - $sigma)}]]
-    while {$length > $short && $count < $decks} {
-        if {[wide_sigma $fit $length $m7_length $work] >= $target} {
+        set held $length
+        if {$sigma >= $target} {
             return $length
         }
-        set length [thurl::sizer::snap [expr {$length - 0.005}]]
     }
-    return $short
+    if {$held eq ""} {
+        return [lindex $m5_lengths 0]
+    }
+    if {$missed eq ""} {
+        return $held
+    }
+    while {round(($held - $missed) / $thurl::sizer::grid) > 1} {
+        set middle [thurl::sizer::snap [expr {($held + $missed) / 2.0}]]
+        lassign [judge $fit [devices $middle $m7_length] $work] sigma holds
+        if {!$holds} {
+            set missed $middle
+        } else {
+            set held $middle
+            if {$sigma >= $target} {
+                return $held
+            }
+        }
+    }
+    return $held
 }
 
-# The wide sigma of the search's basis for one M5 length, each length run once
-proc thurl::spread::wide_sigma {fit m5_length m7_length work} {
-    dict get [lindex [result $fit [devices $m5_length $m7_length] wide $work] 1] sigma_mv
-}
-
-proc thurl::spread::result {fit devices mode work} {
-    variable results
-    set key [list [dict get $devices M5 l] [dict get $devices M7 l] $mode [dict get $devices M5 w]]
-    if {![dict exists $results $key]} {
-        dict set results $key [candidate $fit $devices $mode $work]
-    }
-    dict get $results $key
+# The wide sigma of a sizing, and whether it keeps the sticking margin
+proc thurl::spread::judge {fit devices work} {
+    variable stuck_sigmas
+    lassign [sticking $fit $devices $work] limit sigmas
+    set prediction [lindex [result $fit $devices wide $work] 1]
+    list [dict get $prediction sigma_mv] [expr {$sigmas >= $stuck_sigmas}]
 }
 
 # Both modes of the sizing, the fourfold variant and every margin
@@ -474,6 +588,7 @@ proc thurl::spread::size {fit targets work} {
     variable log {}
     variable count 0
     variable results {}
+    variable m5_lengths
     variable m7_lengths
     variable switch_share
     variable stuck_sigmas
@@ -486,40 +601,46 @@ proc thurl::spread::size {fit targets work} {
         fail [format "the fourfold target of %.1f mV is not below the wide target of %.1f mV" $fourfold $wide]
     }
 
-    # wide first, then M7 and M8 for the narrow target, and wide again after M7 moves
+    # the widest spread there is, with the shortest M5 and M6
     set m7 [lindex $m7_lengths 0]
+    set widest [dict get [lindex [result $fit [devices [lindex $m5_lengths end] $m7] wide $work] 1] sigma_mv]
+    if {$widest < $wide} {
+        fail [format "a wide target of %.1f mV is beyond the %.1f mV that the shortest M5 and M6 give" $wide $widest]
+    }
+
+    # wide first, then M7 and M8 for the narrow target, and wide again once M7 has moved
     set m5 [search_m5 $fit $targets $m7 $work]
+    set first $m7
     foreach m7 $m7_lengths {
         set narrow_result [result $fit [devices $m5 $m7] narrow $work]
         if {[dict get [lindex $narrow_result 1] sigma_mv] <= $narrow} {
             break
         }
     }
-    if {[wide_sigma $fit $m5 $m7 $work] < $wide} {
+    if {$m7 != $first} {
         set m5 [search_m5 $fit $targets $m7 $work]
         set narrow_result [result $fit [devices $m5 $m7] narrow $work]
     }
     set devices [devices $m5 $m7]
-    set wide_result [result $fit $devices wide $work]
-    set fourfold_result [result $fit [fourfold $devices] wide $work]
+    lassign [sticking $fit $devices $work] limit sigmas
+    lassign [result $fit $devices wide $work] wide_values wide_prediction
+    set fourfold_prediction [lindex [result $fit [fourfold $devices] wide $work] 1]
 
     # margins
-    lassign $narrow_result narrow_values narrow_prediction
-    lassign $wide_result wide_values wide_prediction
+    set narrow_prediction [lindex $narrow_result 1]
     set wide_mv [dict get $wide_prediction sigma_mv]
     set wide_terms [dict get $wide_prediction terms]
-    set limit [limit_mv $wide_values]
-    set sticking [quadrature $wide_terms {M5 M6 Mn3 Mn4 Mp1 Mp2}]
     set margins [dict create \
         narrow_mv [list [dict get $narrow_prediction sigma_mv] max $narrow] \
         wide_mv [list $wide_mv min $wide] \
-        fourfold_mv [list [dict get [lindex $fourfold_result 1] sigma_mv] max $fourfold] \
+        fourfold_mv [list [dict get $fourfold_prediction sigma_mv] max $fourfold] \
         switch_share [list [expr {pow([quadrature $wide_terms {Msw1 Msw2}] / $wide_mv, 2)}] max $switch_share] \
-        stuck_sigmas [list [expr {$limit / $sticking}] min $stuck_sigmas] \
+        stuck_sigmas [list $sigmas min $stuck_sigmas] \
         range_mv [list [expr {abs([dict get $wide_prediction mean_mv]) + 4 * $wide_mv}] max $range_mv]]
     dict create devices $devices \
-        narrow [list $narrow_values $narrow_prediction] wide [list $wide_values $wide_prediction] \
-        fourfold [lindex $fourfold_result 1] limit_mv $limit margins $margins log $log
+        narrow $narrow_result wide [list $wide_values $wide_prediction] \
+        fourfold $fourfold_prediction limit_mv [limit_mv $wide_values] stuck_mv $limit \
+        margins $margins log $log
 }
 
 proc thurl::spread::unmet {margins} {
@@ -609,8 +730,10 @@ proc thurl::spread::write {path name targets sizing data} {
     }
     lappend lines "\}" "" \
         "# MARGINS" \
-        "# Figure, sense and limit. stuck_sigmas is V_lim, the INN side's current over its gm in wide mode" \
-        "# ([format %.1f [dict get $sizing limit_mv]] mV), over the sigma of the M5, M6 and latch terms." \
+        "# Figure, sense and limit. stuck_sigmas is the sticking limit at the input over the sigma of the M5, M6" \
+        "# and latch terms in wide mode: the largest M5 threshold fall at which the comparator still decides low" \
+        "# with INP at 0.2 V, times the M5 weight ([format %.1f [dict get $sizing stuck_mv]] mV). V_lim, the INN side's current" \
+        "# over its gm at the decision instant, is [format %.1f [dict get $sizing limit_mv]] mV." \
         "set margins \{"
     dict for {margin entry} [dict get $sizing margins] {
         lassign $entry value sense limit

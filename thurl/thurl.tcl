@@ -43,6 +43,12 @@ proc thurl::read_settings {path kind required optional code} {
     return $result
 }
 
+# A finite decimal number as a simulator prints it. Tcl's own test takes nan and inf as doubles, which
+# a failed ngspice measure can print.
+proc thurl::number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
 # The text of a file, or an error that names the command which asked for it
 proc thurl::read_text {path command} {
     if {![file isfile $path] || ![file readable $path]} {
