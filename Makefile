@@ -1,8 +1,9 @@
-BLOCKS := latch_10mv latch_30mv
+BLOCKS := latch_10mv latch_30mv spread_comparator
 NAME ?= latch_10mv
 
-# Every block with views. The spread comparator has no sizer, sign-off or layout yet.
-DRAWN := $(BLOCKS) spread_comparator
+# Blocks with a layout; the spread comparator is signed off on its schematic until its layout is drawn
+LAID := latch_10mv latch_30mv
+DRAWN := $(BLOCKS)
 
 # Benches of each block, as thurl schematic writes them
 LATCH_BENCHES := offset delay energy resolution
@@ -52,7 +53,7 @@ $(DRAWN:%=views-%): views-%:
 	for bench in $($*_BENCHES); do \
 		$(XSCHEM) -o build/benches -N $*_$$bench.spice build/xschem/$*/tb_$*_$$bench.sch || exit 1; \
 	done
-	$(if $(filter $*,$(BLOCKS)),$(THURL) layout $* build/layout/$* build/gds)
+	$(if $(filter $*,$(LAID)),$(THURL) layout $* build/layout/$* build/gds)
 
 update-views:
 	for name in $(DRAWN); do $(THURL) schematic $$name xschem || exit 1; done
@@ -107,7 +108,7 @@ prediction:
 proof: signoff
 	$(THURL) proof
 
-# 1000 offset samples of each extracted layout at tt, outside CI
+# 1000 offset samples of each block at tt, on its extracted layout where it has one, outside CI
 mc1000: $(BLOCKS:%=mc1000-%)
 	$(THURL) report
 
@@ -116,8 +117,8 @@ $(BLOCKS:%=mc1000-%): mc1000-%: views-%
 	$(THURL) collect $* 1000
 
 # CROSSINGS of every block's corners and wiring into doc/crossings.md, outside CI
-crossings: $(BLOCKS:%=views-%)
-	$(THURL) crossings $(BLOCKS)
+crossings: $(LAID:%=views-%)
+	$(THURL) crossings $(LAID)
 
 # TESTS
 check: $(BLOCKS:%=svg-%)
@@ -127,7 +128,7 @@ test: check signoff prediction proof
 	@tclsh tests/summary.tcl
 
 # CHARACTERISATION, outside CI
-resolution: $(BLOCKS:%=views-%)
+resolution: $(LAID:%=views-%)
 	tclsh tests/resolution.tcl tt ss ff slow_cold
 
 clean:
