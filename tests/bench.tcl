@@ -29,9 +29,12 @@ proc bench::edit {name text edits} {
     return $text
 }
 
-# The edits of a case file, as pairs of from and to
+# The edits of a case file, as pairs of from and to, after the comment lines that begin it
 proc bench::edits {path} {
     set edits [read_file $path]
+    while {[regexp {^\s*#[^\n]*\n(.*)$} $edits -> rest]} {
+        set edits $rest
+    }
     if {[catch {llength $edits} count] || $count == 0 || $count % 2} {
         error "[file tail $path] does not hold pairs of from and to"
     }
@@ -95,6 +98,11 @@ proc bench::run {label text} {
     puts $channel $text
     close $channel
     set ::env(OMP_NUM_THREADS) 1
+
+    # ngspice starts two OpenMP threads unless its init file says otherwise, whatever OMP_NUM_THREADS holds
+    set channel [open [file join $work .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
 
     # ngspice leaves model check files in the folder it runs in
     set here [pwd]
