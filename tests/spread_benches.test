@@ -320,4 +320,17 @@ test spread-mode-tran-fail-2 {a bisection transient that stops part way fails th
         [bench::printed $output .]
 } -result {1 1 {}}
 
+# CASE FILES
+test spread-edits-1 {the comment line that begins a planted case is not an edit} -body {
+    llength [bench::edits $cases/spread_mode_late.edit]
+} -result 6
+
+test spread-edits-2 {a case file that holds only a comment fails} -setup {
+    set comment [makeFile "# Deliberate test bug: no edit follows" comment.edit]
+} -body {
+    bench::edits $comment
+} -cleanup {
+    removeFile comment.edit
+} -returnCodes error -result {comment.edit does not hold pairs of from and to}
+
 cleanupTests
