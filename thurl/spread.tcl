@@ -20,7 +20,8 @@ namespace eval thurl::spread {
         Msw2  {w 0.42 l 0.3  units 1}
     }
     variable branch_width 0.42          ;# M5 to M8 units
-    variable m5_lengths {0.4 0.3 0.25 0.2 0.15}
+    variable m5_lengths {1 0.75 0.5 0.4 0.3 0.25 0.2 0.15}    ;# long to short
+    variable m5_start 0.4
     variable m7_lengths {0.5 0.75 1}    ;# tried in order for the narrow target
     variable shifts {}                  ;# of the M5 threshold in the sticking run, 15 mV to 300 mV
     for {set step 1} {$step <= 20} {incr step} {
@@ -536,22 +537,42 @@ proc thurl::spread::sticking {fit devices work} {
     list $limit $sigmas
 }
 
-# M5 and M6 from long to short: the longest whose wide sigma reaches the target, or else the shortest
-# that keeps the sticking margin, found between two lengths of the ladder on the 5 nm grid
+# M5 and M6 from the middle of the ladder: shorter while the sticking margin holds, longer until it does.
+# The choice is the longest length whose wide sigma reaches the target, or else the shortest that keeps
+# the margin, found between two lengths of the ladder on the 5 nm grid.
 proc thurl::spread::search_m5 {fit targets m7_length work} {
     variable m5_lengths
+    variable m5_start
     set target [dict get $targets wide_mv]
     set held {}
     set missed {}
-    foreach length $m5_lengths {
-        lassign [judge $fit [devices $length $m7_length] $work] sigma holds
-        if {!$holds} {
-            set missed $length
-            break
-        }
-        set held $length
+    set start [lsearch -exact $m5_lengths $m5_start]
+    lassign [judge $fit [devices $m5_start $m7_length] $work] sigma holds
+    if {$holds} {
+        set held $m5_start
         if {$sigma >= $target} {
-            return $length
+            return $held
+        }
+        set steps [lrange $m5_lengths $start+1 end]
+    } else {
+        set missed $m5_start
+        set steps [lreverse [lrange $m5_lengths 0 $start-1]]
+    }
+    foreach length $steps {
+        lassign [judge $fit [devices $length $m7_length] $work] sigma holds
+        if {$holds} {
+            set held $length
+            if {$sigma >= $target} {
+                return $held
+            }
+            if {$missed ne ""} {
+                break
+            }
+        } else {
+            set missed $length
+            if {$held ne ""} {
+                break
+            }
         }
     }
     if {$held eq ""} {
@@ -560,7 +581,7 @@ proc thurl::spread::search_m5 {fit targets m7_length work} {
     if {$missed eq ""} {
         return $held
     }
-    while {round(($held - $missed) / $thurl::sizer::grid) > 1} {
+    while {round(abs($held - $missed) / $thurl::sizer::grid) > 1} {
         set middle [thurl::sizer::snap [expr {($held + $missed) / 2.0}]]
         lassign [judge $fit [devices $middle $m7_length] $work] sigma holds
         if {!$holds} {
