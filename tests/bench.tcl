@@ -90,6 +90,12 @@ proc bench::extract {block} {
 proc bench::run {label text} {
     variable work
     file mkdir $work
+
+    # ngspice sets its own thread count for the BSIM4 devices, two unless num_threads is set, whatever
+    # OMP_NUM_THREADS says. It reads the .spiceinit of the folder it runs in.
+    set init [open [file join $work .spiceinit] w]
+    puts $init "set num_threads=1"
+    close $init
     set path [file join $work $label.spice]
     set channel [open $path w]
     puts $channel $text
