@@ -1,0 +1,3 @@
+      if ramp = 3
+        let start = start - 0.05
+      end

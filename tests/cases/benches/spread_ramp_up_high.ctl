@@ -1,0 +1,3 @@
+      if ramp = 1
+        let start = start + 0.08
+      end

@@ -1,0 +1,3 @@
+      if ramp = 2
+        let start = start - 0.015
+      end
