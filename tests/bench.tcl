@@ -105,11 +105,6 @@ proc bench::run {label text} {
     close $channel
     set ::env(OMP_NUM_THREADS) 1
 
-    # ngspice starts two OpenMP threads unless its init file says otherwise, whatever OMP_NUM_THREADS holds
-    set channel [open [file join $work .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-
     # ngspice leaves model check files in the folder it runs in
     set here [pwd]
     cd $work

@@ -210,9 +210,10 @@ proc thurl::spread::run {fit devices mode work} {
     set channel [open $path w]
     puts $channel [deck $library $devices $mode $vthp]
     close $channel
-    set env(OMP_NUM_THREADS) 1
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        fail "ngspice failed on $path: [lindex [split $output \n] end]"
+    set pipe [thurl::ngspice_pipe $work $path]
+    set output [read $pipe]
+    if {[catch {close $pipe}]} {
+        fail "ngspice failed on $path: [lindex [split [string trim $output] \n] end]"
     }
     set channel [open [file join $work $mode.log] w]
     puts $channel $output
@@ -414,8 +415,7 @@ proc thurl::spread::stuck_start {devices work} {
     set channel [open $path w]
     puts $channel [stuck_deck $library $devices]
     close $channel
-    set env(OMP_NUM_THREADS) 1
-    list [open "|ngspice -b $path 2>@1"] $path
+    list [thurl::ngspice_pipe $work $path] $path
 }
 
 # The largest M5 shift (V) at which the comparator still decides low at the bottom of the range

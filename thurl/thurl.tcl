@@ -49,6 +49,28 @@ proc thurl::number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
+# ngspice runs its BSIM4 devices in two threads unless num_threads is set, whatever OMP_NUM_THREADS
+# says, and it reads the .spiceinit of the folder that it runs in
+proc thurl::one_thread {directory} {
+    file mkdir $directory
+    set channel [open [file join $directory .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
+# ngspice in batch in a folder of its own, as a pipe that the caller reads and closes
+proc thurl::ngspice_pipe {directory path} {
+    one_thread $directory
+    set here [pwd]
+    cd $directory
+    try {
+        set pipe [open "|ngspice -b [file normalize $path] 2>@1"]
+    } finally {
+        cd $here
+    }
+    return $pipe
+}
+
 # The text of a file, or an error that names the command which asked for it
 proc thurl::read_text {path command} {
     if {![file isfile $path] || ![file readable $path]} {
