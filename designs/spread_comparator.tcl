@@ -5,13 +5,13 @@ set targets {narrow_mv 20 wide_mv 62 fourfold_mv 42}
 
 # SIZES (um, units a device)
 set devices {
-    Mtail {w 2     l 0.15  units 1}
-    Mn1   {w 1     l 1     units 2}
-    Mn2   {w 1     l 1     units 2}
-    Mn3   {w 1.68  l 0.5   units 1}
-    Mn4   {w 1.68  l 0.5   units 1}
-    Mp1   {w 1.4   l 0.15  units 1}
-    Mp2   {w 1.4   l 0.15  units 1}
+    Mtail {w 1     l 0.15  units 1}
+    Mn1   {w 0.42  l 1     units 2}
+    Mn2   {w 0.42  l 1     units 2}
+    Mn3   {w 1.26  l 0.5   units 1}
+    Mn4   {w 1.26  l 0.5   units 1}
+    Mp1   {w 1     l 0.15  units 1}
+    Mp2   {w 1     l 0.15  units 1}
     Mr1   {w 0.42  l 0.15  units 1}
     Mr2   {w 0.42  l 0.15  units 1}
     Mr3   {w 0.42  l 0.15  units 1}
@@ -20,8 +20,8 @@ set devices {
     Mop1  {w 0.42  l 0.25  units 1}
     Mon2  {w 0.42  l 0.15  units 1}
     Mop2  {w 0.42  l 0.25  units 1}
-    M5    {w 0.42  l 0.315 units 1}
-    M6    {w 0.42  l 0.315 units 1}
+    M5    {w 0.42  l 0.5   units 1}
+    M6    {w 0.42  l 0.5   units 1}
     M7    {w 0.42  l 0.5   units 1}
     M8    {w 0.42  l 0.5   units 1}
     Msw1  {w 0.42  l 0.3   units 1}
@@ -33,36 +33,36 @@ set devices {
 # reaches VDD - |Vthp| after the clock edge. The currents are those of every unit of a device.
 set operating_point {
     narrow {
-        vthp_v     0.6137
-        time_ns    0.2599
-        a_v        1.1863
-        ap_v       1.1863
-        b_v        0.2888
-        bp_v       0.2888
-        c_v        0.1535
-        cp_v       0.1535
-        tail_v     0.0248
-        i_mn1_ua   16.0258
-        i_mn3_ua   18.5633
-        i_m5_ua    10.9308
-        i_m7_ua    9.9814
+        vthp_v     0.6075
+        time_ns    0.2817
+        a_v        1.1925
+        ap_v       1.1925
+        b_v        0.3016
+        bp_v       0.3016
+        c_v        0.1315
+        cp_v       0.1315
+        tail_v     0.0297
+        i_mn1_ua   7.0346
+        i_mn3_ua   12.4476
+        i_m5_ua    9.1911
+        i_m7_ua    8.1613
         i_msw1_ua  0.0000
     }
     wide {
-        vthp_v     0.6137
-        time_ns    0.2099
-        a_v        1.1863
-        ap_v       1.1863
-        b_v        0.2724
-        bp_v       0.2724
-        c_v        0.0816
-        cp_v       0.0816
-        tail_v     0.0312
-        i_mn1_ua   14.9041
-        i_mn3_ua   21.8692
-        i_m5_ua    17.8521
-        i_m7_ua    4.2435
-        i_msw1_ua  12.0083
+        vthp_v     0.6075
+        time_ns    0.2330
+        a_v        1.1925
+        ap_v       1.1925
+        b_v        0.2875
+        bp_v       0.2875
+        c_v        0.0729
+        cp_v       0.0729
+        tail_v     0.0372
+        i_mn1_ua   6.5039
+        i_mn3_ua   14.4413
+        i_m5_ua    13.0772
+        i_m7_ua    3.0540
+        i_msw1_ua  8.5488
     }
 }
 
@@ -72,12 +72,12 @@ set operating_point {
 # own gm, gds and gmbs at the decision instant, and the gate-source copies of the nominal deck.
 set weights {
     equation14 {
-        narrow {Mn1 -1.0000 M5 -0.1352 M7 -0.1242 Msw1 -0.0000 Mn3 -0.3154 Mn2 1.0000 M6 0.1352 M8 0.1242 Msw2 0.0000 Mn4 0.3154 Mp1 -0.0666 Mp2 0.0666}
-        wide {Mn1 -1.0000 M5 -0.3709 M7 -0.0219 Msw1 -0.0204 Mn3 -0.5977 Mn2 1.0000 M6 0.3709 M8 0.0219 Msw2 0.0204 Mn4 0.5977 Mp1 -0.0783 Mp2 0.0783}
+        narrow {Mn1 -1.0000 M5 -0.3283 M7 -0.1878 Msw1 -0.0000 Mn3 -0.4995 Mn2 1.0000 M6 0.3283 M8 0.1878 Msw2 0.0000 Mn4 0.4995 Mp1 -0.1250 Mp2 0.1250}
+        wide {Mn1 -1.0000 M5 -0.6986 M7 -0.0258 Msw1 -0.0240 Mn3 -0.8528 Mn2 1.0000 M6 0.6986 M8 0.0258 Msw2 0.0240 Mn4 0.8528 Mp1 -0.1432 Mp2 0.1432}
     }
     simulated {
-        narrow {Mn1 -0.9873 Mn2 0.9873 M5 -0.1945 M6 0.1945 M7 -0.2392 M8 0.2392 Msw1 0.0001 Msw2 -0.0001 Mn3 -0.5805 Mn4 0.5805 Mp1 -0.2906 Mp2 0.2906}
-        wide {Mn1 -0.9878 Mn2 0.9878 M5 -0.6697 M6 0.6697 M7 0.0202 M8 -0.0202 Msw1 -0.1442 Msw2 0.1442 Mn3 -1.0066 Mn4 1.0066 Mp1 -0.4902 Mp2 0.4902}
+        narrow {Mn1 -0.9859 Mn2 0.9859 M5 -0.3735 M6 0.3735 M7 -0.2903 M8 0.2903 Msw1 0.0001 Msw2 -0.0001 Mn3 -0.9143 Mn4 0.9143 Mp1 -0.5551 Mp2 0.5550}
+        wide {Mn1 -0.9874 Mn2 0.9874 M5 -1.0575 M6 1.0575 M7 0.0868 M8 -0.0868 Msw1 -0.1564 Msw2 0.1564 Mn3 -1.4361 Mn4 1.4361 Mp1 -0.8622 Mp2 0.8622}
     }
 }
 
@@ -85,48 +85,48 @@ set weights {
 # Each mode's sigma by equation 14 and by the simulated weights, and the one the search used; the mean
 # is the nominal trip point after a low decision. The fourfold variant has M5 and M6 of twice W and L.
 set prediction {
-    narrow   {equation14_mv 7.425 simulated_mv 11.343 difference -0.345 basis simulated sigma_mv 11.343 mean_mv 0.000}
-    wide     {equation14_mv 14.364 simulated_mv 26.403 difference -0.456 basis simulated sigma_mv 26.403 mean_mv 0.000}
-    fourfold {equation14_mv 7.052 simulated_mv 14.944 difference -0.528 basis simulated sigma_mv 14.944 mean_mv 0.000}
+    narrow   {equation14_mv 13.292 simulated_mv 18.669 difference -0.288 basis simulated sigma_mv 18.669 mean_mv 0.000}
+    wide     {equation14_mv 19.654 simulated_mv 32.556 difference -0.396 basis simulated sigma_mv 32.556 mean_mv 0.000}
+    fourfold {equation14_mv 12.249 simulated_mv 34.041 difference -0.640 basis simulated sigma_mv 34.041 mean_mv 0.002}
 }
 
 # TERMS (mV)
 # Threshold sigma of each device times its weight, by the basis of its mode
 set terms {
-    narrow {Mn1 3.08 Mn2 3.08 M5 4.81 M6 4.81 M7 3.80 M8 3.80 Msw1 0.00 Msw2 0.00 Mn3 2.77 Mn4 2.77 Mp1 3.10 Mp2 3.10}
-    wide {Mn1 3.08 Mn2 3.08 M5 16.57 M6 16.57 M7 0.32 M8 0.32 Msw1 3.75 Msw2 3.75 Mn3 4.80 Mn4 4.80 Mp1 5.23 Mp2 5.23}
+    narrow {Mn1 6.33 Mn2 6.33 M5 5.93 M6 5.93 M7 4.61 M8 4.61 Msw1 0.00 Msw2 0.00 Mn3 5.37 Mn4 5.37 Mp1 7.00 Mp2 7.00}
+    wide {Mn1 6.34 Mn2 6.34 M5 16.79 M6 16.79 M7 1.38 M8 1.38 Msw1 4.07 Msw2 4.07 Mn3 8.43 Mn4 8.43 Mp1 10.87 Mp2 10.87}
 }
 
 # MARGINS
 # Figure, sense and limit. stuck_sigmas is the sticking limit at the input over the sigma of the M5, M6
 # and latch terms in wide mode: the largest M5 threshold fall at which the comparator still decides low
-# with INP at 0.2 V, times the M5 weight (110.5 mV). V_lim, the INN side's current
-# over its gm at the decision instant, is 154.2 mV.
+# with INP at 0.2 V, times the M5 weight (126.9 mV). V_lim, the INN side's current
+# over its gm at the decision instant, is 158.1 mV.
 set margins {
-    narrow_mv    {11.343 max 20}
-    wide_mv      {26.403 min 62}
-    fourfold_mv  {14.944 max 42}
-    switch_share {0.040 max 0.1}
-    stuck_sigmas {4.335 min 4}
-    range_mv     {105.613 max 700}
+    narrow_mv    {18.669 max 20}
+    wide_mv      {32.556 min 62}
+    fourfold_mv  {34.041 max 42}
+    switch_share {0.031 max 0.1}
+    stuck_sigmas {4.133 min 4}
+    range_mv     {130.223 max 700}
 }
 
 # SEARCH
 # Every nominal deck of the search, in order
 set search {
-    {deck 1 mode wide m5 0.42x0.15 m7 0.42x0.5 equation14_mv 50.76 simulated_mv 93.16}
-    {deck 3 mode wide m5 0.42x0.4 m7 0.42x0.5 equation14_mv 10.73 simulated_mv 18.69}
-    {deck 2 mode stuck m5 0.42x0.4 m7 0.42x0.5 shift_mv 240 limit_mv 135.7 sigmas 7.63}
-    {deck 5 mode wide m5 0.42x0.3 m7 0.42x0.5 equation14_mv 15.31 simulated_mv 28.43}
-    {deck 4 mode stuck m5 0.42x0.3 m7 0.42x0.5 shift_mv 150 limit_mv 103.9 sigmas 3.78}
-    {deck 7 mode wide m5 0.42x0.35 m7 0.42x0.5 equation14_mv 12.58 simulated_mv 22.60}
-    {deck 6 mode stuck m5 0.42x0.35 m7 0.42x0.5 shift_mv 195 limit_mv 121.4 sigmas 5.60}
-    {deck 9 mode wide m5 0.42x0.325 m7 0.42x0.5 equation14_mv 13.80 simulated_mv 25.19}
-    {deck 8 mode stuck m5 0.42x0.325 m7 0.42x0.5 shift_mv 165 limit_mv 108.1 sigmas 4.45}
-    {deck 11 mode wide m5 0.42x0.315 m7 0.42x0.5 equation14_mv 14.36 simulated_mv 26.40}
-    {deck 10 mode stuck m5 0.42x0.315 m7 0.42x0.5 shift_mv 165 limit_mv 110.5 sigmas 4.33}
-    {deck 13 mode wide m5 0.42x0.31 m7 0.42x0.5 equation14_mv 14.67 simulated_mv 27.05}
-    {deck 12 mode stuck m5 0.42x0.31 m7 0.42x0.5 shift_mv 150 limit_mv 101.6 sigmas 3.89}
-    {deck 14 mode narrow m5 0.42x0.315 m7 0.42x0.5 equation14_mv 7.42 simulated_mv 11.34}
-    {deck 15 mode wide m5 0.84x0.63 m7 0.42x0.5 equation14_mv 7.05 simulated_mv 14.94}
+    {deck 1 mode wide m5 0.42x0.15 m7 0.42x0.5 equation14_mv 122.30 simulated_mv 236.95}
+    {deck 3 mode wide m5 0.42x0.4 m7 0.42x0.5 equation14_mv 25.44 simulated_mv 44.65}
+    {deck 2 mode stuck m5 0.42x0.4 m7 0.42x0.5 shift_mv 75 limit_mv 96.8 sigmas 2.26}
+    {deck 5 mode wide m5 0.42x0.5 m7 0.42x0.5 equation14_mv 19.65 simulated_mv 32.56}
+    {deck 4 mode stuck m5 0.42x0.5 m7 0.42x0.5 shift_mv 120 limit_mv 126.9 sigmas 4.13}
+    {deck 7 mode wide m5 0.42x0.45 m7 0.42x0.5 equation14_mv 22.12 simulated_mv 37.65}
+    {deck 6 mode stuck m5 0.42x0.45 m7 0.42x0.5 shift_mv 90 limit_mv 104.7 sigmas 2.92}
+    {deck 9 mode wide m5 0.42x0.475 m7 0.42x0.5 equation14_mv 20.80 simulated_mv 34.91}
+    {deck 8 mode stuck m5 0.42x0.475 m7 0.42x0.5 shift_mv 105 limit_mv 116.4 sigmas 3.52}
+    {deck 11 mode wide m5 0.42x0.49 m7 0.42x0.5 equation14_mv 20.09 simulated_mv 33.46}
+    {deck 10 mode stuck m5 0.42x0.49 m7 0.42x0.5 shift_mv 105 limit_mv 113.1 sigmas 3.58}
+    {deck 13 mode wide m5 0.42x0.495 m7 0.42x0.5 equation14_mv 19.87 simulated_mv 33.00}
+    {deck 12 mode stuck m5 0.42x0.495 m7 0.42x0.5 shift_mv 105 limit_mv 112.1 sigmas 3.60}
+    {deck 14 mode narrow m5 0.42x0.5 m7 0.42x0.5 equation14_mv 13.29 simulated_mv 18.67}
+    {deck 15 mode wide m5 0.84x1 m7 0.42x0.5 equation14_mv 12.25 simulated_mv 34.04}
 }

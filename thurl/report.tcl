@@ -4,6 +4,7 @@ namespace eval thurl::report {
     variable proof_limit 0.30          ;# largest error against either measured sigma
     variable proof_samples 1000
     variable signoff_samples 40
+    variable spread_figures {vos_narrow vos_wide hysteresis_narrow hysteresis_wide}
 }
 
 proc thurl::report::fail {message} {
@@ -243,6 +244,9 @@ proc thurl::report::block_section {block root} {
     variable proof_limit
     variable proof_samples
     set design [thurl::sizing::read [file join $root designs $block.tcl]]
+    if {[dict get $design topology] eq "spread"} {
+        return [spread_section $block $root]
+    }
     foreach key {target_mv prediction} {
         if {![dict exists $design $key]} {
             fail "designs/$block.tcl has no $key"
@@ -373,8 +377,14 @@ proc thurl::report::command {root path} {
 proc thurl::report::collect_command {block directory count} {
     set root $thurl::root
     set commit [thurl::design_commit $root "thurl report" samples]
-    set devices [dict get [thurl::sizing::read [file join $root designs $block.tcl]] devices]
+    set design [thurl::sizing::read [file join $root designs $block.tcl]]
+    set devices [dict get $design devices]
     set header "Written by thurl collect from signoff sim signoff/$block.toml offset --samples $count --corner tt"
+    if {[dict get $design topology] eq "spread"} {
+        append header " on the schematic at commit $commit"
+        spread_collect $directory $count [file join $root doc mc1000 $block.csv] $header $devices
+        return
+    }
     append header " on the extracted netlist at commit $commit"
     collect $block $directory $count [file join $root doc mc1000 $block.csv] $header $devices
 }
@@ -512,13 +522,267 @@ proc thurl::report::proof_command {root} {
         }
     }
     foreach block [blocks $root] {
-        lassign [proof_block $block $root] passed line
-        puts $line
-        if {!$passed} {
-            lappend failed $block
+        if {[catch {dict get [thurl::sizing::read [file join $root designs $block.tcl]] topology} topology]} {
+            set topology latch
+        }
+        if {$topology eq "spread"} {
+            set results [proof_spread $block $root]
+        } else {
+            set results [proof_block $block $root]
+        }
+        foreach {passed line} $results {
+            puts $line
+            if {!$passed} {
+                lappend failed $block
+            }
         }
     }
     if {[llength $failed]} {
         error "thurl proof: [join $failed {, }] failed" {} [list THURL PROOF]
     }
+}
+
+# SPREAD COMPARATOR
+# Every sample of a signoff sim run of the spread comparator's offset bench, as {sample seed status
+# narrow wide narrow_hysteresis wide_hysteresis}. A run that the bench voided because a mode never trips is
+# kept as stuck in that mode; any other run without its figures fails.
+proc thurl::report::spread_samples {directory count} {
+    variable spread_figures
+    set rows {}
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        set folder [file join $directory tt_sample_$sample]
+        set deck [read_text [file join $folder run.sp]]
+        if {![regexp -line {^\.option seed=([0-9]+)} $deck -> seed]} {
+            fail "[file join $folder run.sp] names no seed"
+        }
+        set log [read_text [file join $folder run.log]]
+        set values {}
+        foreach line [split $log \n] {
+            if {[regexp {^(\w+) = (.*)$} $line -> name value] && $name in $spread_figures} {
+                if {![thurl::number $value]} {
+                    fail "[file join $folder run.log]: $name reads '$value', not a number"
+                }
+                dict set values $name $value
+            }
+        }
+        if {[dict size $values] == [llength $spread_figures]} {
+            lappend rows [list $sample $seed ok {*}[lmap name $spread_figures {dict get $values $name}]]
+        } elseif {[regexp {offset: the (narrow|wide) comparator never trips} $log -> mode]} {
+            set measured [lmap name $spread_figures {
+                expr {[dict exists $values $name] ? [dict get $values $name] : ""}
+            }]
+            lappend rows [list $sample $seed stuck_$mode {*}$measured]
+        } else {
+            fail "[file join $folder run.log] gives no [join [lmap name $spread_figures {
+                expr {[dict exists $values $name] ? [continue] : $name}}] {, }] and no mode that never trips"
+        }
+    }
+    if {[llength [glob -nocomplain -directory $directory tt_sample_*]] != $count} {
+        fail "$directory holds [llength [glob -nocomplain -directory $directory tt_sample_*]] samples, not $count"
+    }
+    return $rows
+}
+
+proc thurl::report::spread_collect {directory count path header devices} {
+    set rows [spread_samples $directory $count]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# $header"
+    puts $channel "# devices [device_line $devices]"
+    puts $channel "sample,seed,status,vos_narrow_mv,vos_wide_mv,hysteresis_narrow_mv,hysteresis_wide_mv"
+    foreach row $rows {
+        puts $channel [join $row ,]
+    }
+    close $channel
+}
+
+# The committed samples of the spread comparator: the offsets and hysteresis of each mode over the
+# samples that trip in it, and the count of samples stuck in each mode
+proc thurl::report::read_spread_samples {path} {
+    set result [dict create narrow {} wide {} hysteresis_narrow {} hysteresis_wide {} stuck_narrow 0 stuck_wide 0 count 0]
+    set header 0
+    set seen {}
+    foreach line [split [string trimright [read_text $path] \n] \n] {
+        if {[string match #* $line]} {
+            continue
+        }
+        if {!$header} {
+            if {$line ne "sample,seed,status,vos_narrow_mv,vos_wide_mv,hysteresis_narrow_mv,hysteresis_wide_mv"} {
+                fail "$path: the header reads '$line'"
+            }
+            set header 1
+            continue
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != 7} {
+            fail "$path: the line '$line' does not hold seven fields"
+        }
+        lassign $fields sample seed status narrow wide narrow_hysteresis wide_hysteresis
+        if {![string is integer -strict $sample] || ![string is integer -strict $seed]} {
+            fail "$path: the line '$line' has a sample or seed that is not a whole number"
+        }
+        if {[dict exists $seen $sample]} {
+            fail "$path: sample $sample appears twice"
+        }
+        dict set seen $sample 1
+        dict incr result count
+        switch -- $status {
+            ok {set modes {narrow wide}}
+            stuck_wide {set modes {narrow}; dict incr result stuck_wide}
+            stuck_narrow {set modes {}; dict incr result stuck_narrow}
+            default {fail "$path: the line '$line' has the status '$status'"}
+        }
+        foreach mode $modes {
+            foreach value [list [set $mode] [set ${mode}_hysteresis]] {
+                if {![thurl::number $value]} {
+                    fail "$path: the line '$line' has a $mode figure that is not a number"
+                }
+            }
+            dict lappend result $mode [set $mode]
+            dict lappend result hysteresis_$mode [set ${mode}_hysteresis]
+        }
+    }
+    if {!$header} {
+        fail "$path holds no samples"
+    }
+    return $result
+}
+
+proc thurl::report::spread_section {block root} {
+    variable proof_limit
+    variable proof_samples
+    set design [thurl::sizing::read [file join $root designs $block.tcl]]
+    if {![dict exists $design prediction] || ![dict exists $design targets]} {
+        fail "designs/$block.tcl has no prediction or no targets"
+    }
+    set samples [read_spread_samples [file join $root doc mc1000 $block.csv]]
+    if {[dict get $samples count] != $proof_samples} {
+        fail "doc/mc1000/$block.csv holds [dict get $samples count] samples, not $proof_samples"
+    }
+    set lines [list "## $block" "" \
+        "Thurl predicts each mode by equation 14, linearised at the decision instant with every device's own gm,\
+        and by the weights of a gate-source deck; the search uses the simulated weights in a mode where the two\
+        differ by more than 15%. The error of each is taken against the 1000 samples of make mc1000 on the\
+        schematic at tt, over the samples that trip in that mode." "" \
+        "| mode | target (mV) | equation 14 (mV) | simulated weights (mV) | make mc1000 (mV) | samples that trip | error of equation 14 | error of the simulated weights |" \
+        "|---|---|---|---|---|---|---|---|"]
+    set misses {}
+    foreach mode {narrow wide} {
+        set prediction [dict get $design prediction $mode]
+        lassign [statistics [dict get $samples $mode]] mean sigma count
+        dict set means $mode $mean
+        set equation [dict get $prediction equation14_mv]
+        set simulated [dict get $prediction simulated_mv]
+        lappend lines [format "| %s | %s %g | %.2f | %.2f | %.2f | %d | %s | %s |" $mode \
+            [expr {$mode eq "narrow" ? "at most" : "at least"}] [dict get $design targets ${mode}_mv] \
+            $equation $simulated $sigma $count [percent [error_of $equation $sigma]] [percent [error_of $simulated $sigma]]]
+        if {abs([error_of $equation $sigma]) > $proof_limit} {
+            lappend misses $mode
+        }
+    }
+    set hysteresis {}
+    foreach mode {narrow wide} {
+        set largest 0.0
+        foreach value [dict get $samples hysteresis_$mode] {
+            set largest [expr {max($largest, abs($value))}]
+        }
+        lappend hysteresis [format %.2f $largest]
+    }
+    lappend lines "" [format "Of the %d samples, %d never trip in narrow mode and %d never trip in wide mode between 0.2 and 1.6 V;\
+        those are left out of the sigma of their mode and of every mode after it in the run. The mean offset is %+.2f mV narrow and\
+        %+.2f mV wide. The largest hysteresis is %s mV narrow and %s mV wide. The fourfold variant (M5 and M6 of twice\
+        W and L) is predicted at %.2f mV wide." \
+        [dict get $samples count] [dict get $samples stuck_narrow] [dict get $samples stuck_wide] \
+        [dict get $means narrow] [dict get $means wide] {*}$hysteresis [dict get $design prediction fourfold sigma_mv]]
+    foreach mode {narrow wide} {
+        if {$mode in $misses} {
+            lappend lines "" [format "Equation 14 misses the %s sigma by more than %.0f%%, so thurl:proof:spread_%s stays open." \
+                $mode [expr {100 * $proof_limit}] $mode]
+        } else {
+            lappend lines "" [format "Equation 14 is within %.0f%% of the %s sigma." [expr {100 * $proof_limit}] $mode]
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
+# The 40-sample sigma of one spread row at tt, from the values that the sign-off run leaves
+proc thurl::report::signoff_row_sigma {path row} {
+    set found {}
+    foreach line [lrange [split [string trim [read_text $path]] \n] 1 end] {
+        if {![regexp {^([a-z_]+),"([^"]*)",([^,]*),mV,(schematic|layout)$} $line -> name where value netlist]} {
+            continue
+        }
+        if {$name eq $row && [regexp {^tt, sigma of ([0-9]+) samples$} $where -> samples]} {
+            if {![thurl::number $value]} {
+                fail "$path: the $row row at tt gives '$value', not a number"
+            }
+            lappend found [list $value $samples]
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "$path gives [llength $found] values of $row at tt, not one"
+    }
+    lindex $found 0
+}
+
+# Each mode of the spread comparator passes (1) or fails (0), with its line
+proc thurl::report::proof_spread {block root} {
+    variable proof_limit
+    variable proof_samples
+    variable signoff_samples
+    set sample_file doc/mc1000/$block.csv
+    set results {}
+    foreach mode {narrow wide} {
+        set key thurl:proof:spread_$mode
+        try {
+            set design [thurl::sizing::read [file join $root designs $block.tcl]]
+            if {[catch {dict get $design prediction $mode equation14_mv} total] || ![thurl::number $total]} {
+                fail "designs/$block.tcl predicts no $mode equation14_mv"
+            }
+            set values build/signoff/$block/spec/values.csv
+            lassign [signoff_row_sigma [file join $root $values] offset_sigma_$mode] signoff signoff_count
+            if {$signoff_count != $signoff_samples} {
+                fail "$values gives the $mode sigma of $signoff_count samples, not $signoff_samples"
+            }
+            set samples [read_spread_samples [file join $root $sample_file]]
+            if {[dict get $samples count] != $proof_samples} {
+                fail "$sample_file holds [dict get $samples count] samples, not $proof_samples"
+            }
+            lassign [statistics [dict get $samples $mode]] - sigma count
+            set header [run_header [file join $root $sample_file]]
+            set pending [pending_rows [file join $root signoff pending]]
+        } on error {message} {
+            lappend results 0 "$block $mode: [input_failure $message $root]: FAIL"
+            continue
+        }
+        set errors [list [error_of $total $signoff] [error_of $total $sigma]]
+        set met [expr {abs([lindex $errors 0]) <= $proof_limit && abs([lindex $errors 1]) <= $proof_limit}]
+        set listed [expr {$key in $pending}]
+        set passed [expr {$met != $listed}]
+        set window [format %.0f%% [expr {100 * $proof_limit}]]
+        if {$met && $listed} {
+            set verdict "within $window but $key is still in signoff/pending"
+        } elseif {$met} {
+            set verdict "within $window"
+        } elseif {$listed} {
+            set verdict "more than $window and $key is pending"
+        } else {
+            set verdict "more than $window and $key is not in signoff/pending"
+        }
+        if {![dict exists $header devices]} {
+            append verdict ", $sample_file names no devices"
+            set passed 0
+        } else {
+            set changed [size_changes [dict get $header devices] [dict get $design devices]]
+            if {[llength $changed]} {
+                append verdict ", $sample_file was made from other sizes than designs/$block.tcl ([join $changed {, }])"
+                set passed 0
+            }
+        }
+        lappend results $passed [format "%s %s: equation 14 %.2f mV, %s against %d samples (%.2f mV), %s against %d samples that trip (%.2f mV), %s: %s" \
+            $block $mode $total [percent [lindex $errors 0]] $signoff_count $signoff [percent [lindex $errors 1]] $count $sigma \
+            $verdict [expr {$passed ? "PASS" : "FAIL"}]]
+    }
+    return $results
 }

@@ -5,19 +5,21 @@ namespace eval thurl::spread {
     }
     variable modes {narrow 0 wide 1}
 
-    # The core that the M5 to M8 branch is sized against. The latch devices are large because they weigh
-    # 1.5 to 3 at the input in wide mode. The switches are long, so that their on-resistance holds down
-    # the M5 current when INP is low and B stays high, which is what makes a sample stick.
+    # The core that the M5 to M8 branch is sized against. The branch charges the tail up towards VDD - Vth in
+    # every reset, so the pair is narrow and the tail small, to keep the charge that the tail and the
+    # pair's gates take from VDD low. The latch nMOS and pMOS are larger than the latch's because they
+    # weigh about 1 at the input in wide mode. The switches are long, so that their on-resistance holds
+    # down the M5 current when INP is low and B stays high, which is what makes a sample stick.
     variable fixed {
-        Mtail {w 2    l 0.15 units 1}
-        Mn1   {w 1    l 1    units 2}
-        Mn2   {w 1    l 1    units 2}
-        Mn3   {w 1.68 l 0.5  units 1}
-        Mn4   {w 1.68 l 0.5  units 1}
-        Mp1   {w 1.4  l 0.15 units 1}
-        Mp2   {w 1.4  l 0.15 units 1}
-        Msw1  {w 0.42 l 0.3  units 1}
-        Msw2  {w 0.42 l 0.3  units 1}
+        Mtail {w 1 l 0.15 units 1}
+        Mn1   {w 0.42 l 1 units 2}
+        Mn2   {w 0.42 l 1 units 2}
+        Mn3   {w 1.26 l 0.5 units 1}
+        Mn4   {w 1.26 l 0.5 units 1}
+        Mp1   {w 1 l 0.15 units 1}
+        Mp2   {w 1 l 0.15 units 1}
+        Msw1  {w 0.42 l 0.3 units 1}
+        Msw2  {w 0.42 l 0.3 units 1}
     }
     variable branch_width 0.42          ;# M5 to M8 units
     variable m5_lengths {1 0.75 0.5 0.4 0.3 0.25 0.2 0.15}    ;# long to short
