@@ -14,7 +14,7 @@ C {iopin.sym} -1000 -380 0 1 {name=p_VDD lab=VDD}
 C {iopin.sym} -1000 560 0 1 {name=p_VSS lab=VSS}
 C {sky130_fd_pr/pfet3_01v8.sym} -120 -300 0 1 {name=Mp1_1
 L=0.15
-W=1.4
+W=1
 body=VDD
 nf=1
 mult=1
@@ -22,7 +22,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 120 -300 0 0 {name=Mp2_1
 L=0.15
-W=1.4
+W=1
 body=VDD
 nf=1
 mult=1
@@ -78,7 +78,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -20 480 0 0 {name=Mtail_1
 L=0.15
-W=2
+W=1
 body=VSS
 nf=1
 mult=1
@@ -86,7 +86,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -120 -160 0 1 {name=Mn3_1
 L=0.5
-W=1.68
+W=1.26
 body=VSS
 nf=1
 mult=1
@@ -94,7 +94,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 120 -160 0 0 {name=Mn4_1
 L=0.5
-W=1.68
+W=1.26
 body=VSS
 nf=1
 mult=1
@@ -118,7 +118,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -160 0 0 0 {name=Mn1_1
 L=1
-W=1
+W=0.42
 body=VSS
 nf=1
 mult=1
@@ -126,7 +126,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -380 0 0 0 {name=Mn1_2
 L=1
-W=1
+W=0.42
 body=VSS
 nf=1
 mult=1
@@ -134,7 +134,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 160 0 0 1 {name=Mn2_1
 L=1
-W=1
+W=0.42
 body=VSS
 nf=1
 mult=1
@@ -142,14 +142,14 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 380 0 0 1 {name=Mn2_2
 L=1
-W=1
+W=0.42
 body=VSS
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -120 160 0 1 {name=M5_1
-L=0.315
+L=0.5
 W=0.42
 body=VSS
 nf=1
@@ -157,7 +157,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 120 160 0 0 {name=M6_1
-L=0.315
+L=0.5
 W=0.42
 body=VSS
 nf=1
