@@ -19,7 +19,7 @@ VIEWS := $(foreach name,$(DRAWN),$(name) $($(name)_BENCHES:%=tb_$(name)_%))
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views svg test check signoff fit sizes prediction mc1000 fit-size-time update-sizes fixtures \
+.PHONY: all views svg test check signoff fit sizes prediction mc1000 fault-margin fit-size-time update-sizes fixtures \
 	$(BLOCKS:%=signoff-%) $(DRAWN:%=views-%) $(DRAWN:%=svg-%) $(BLOCKS:%=mc1000-%) update-views resolution crossings clean
 
 all: signoff
@@ -115,6 +115,21 @@ mc1000: $(BLOCKS:%=mc1000-%)
 $(BLOCKS:%=mc1000-%): mc1000-%: views-%
 	signoff sim signoff/$*.toml offset --samples 1000 --corner tt
 	$(THURL) collect $* 1000
+
+# FAULT MARGIN
+# The fourfold variant of the spread comparator, 200 samples at tt in a copy of the committed tree with the
+# fault's patch applied, into doc/fault_margin and doc/prediction.md, outside CI
+FOURFOLD := signoff/faults/m56_fourfold.patch
+fault-margin:
+	rm -rf build/fault-margin
+	mkdir -p build/fault-margin
+	git archive HEAD | tar -x -C build/fault-margin
+	patch -s -d build/fault-margin -p1 < $(FOURFOLD)
+	$(MAKE) -C build/fault-margin views-spread_comparator
+	cd build/fault-margin && signoff sim signoff/spread_comparator.toml offset --samples 200 --corner tt
+	$(THURL) collect spread_comparator 200 build/fault-margin/build/signoff/spread_comparator.sim.offset/spec/offset \
+		$(FOURFOLD) doc/fault_margin/spread_comparator.csv
+	$(THURL) report
 
 # CROSSINGS of every block's corners and wiring into doc/crossings.md, outside CI
 crossings: $(LAID:%=views-%)

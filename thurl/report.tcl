@@ -374,15 +374,21 @@ proc thurl::report::command {root path} {
 }
 
 # The samples of a signoff sim run, named by the commit that made them
-proc thurl::report::collect_command {block directory count} {
+proc thurl::report::collect_command {block directory count {patch {}} {path {}}} {
     set root $thurl::root
     set commit [thurl::design_commit $root "thurl report" samples]
     set design [thurl::sizing::read [file join $root designs $block.tcl]]
     set devices [dict get $design devices]
     set header "Written by thurl collect from signoff sim signoff/$block.toml offset --samples $count --corner tt"
+    if {$path eq ""} {
+        set path [file join $root doc mc1000 $block.csv]
+    }
     if {[dict get $design topology] eq "spread"} {
+        if {$patch ne ""} {
+            append header " with $patch applied"
+        }
         append header " on the schematic at commit $commit"
-        spread_collect $directory $count [file join $root doc mc1000 $block.csv] $header $devices
+        spread_collect $directory $count $path $header $devices
         return
     }
     append header " on the extracted netlist at commit $commit"
@@ -596,6 +602,11 @@ proc thurl::report::spread_collect {directory count path header devices} {
     close $channel
 }
 
+# The commit that made a sample file, as its header names it
+proc thurl::report::commit_line {path} {
+    format "at commit %s" [dict get [run_header $path] commit]
+}
+
 # The committed samples of the spread comparator: the offsets and hysteresis of each mode over the
 # samples that trip in it, and the count of samples stuck in each mode
 proc thurl::report::read_spread_samples {path} {
@@ -694,6 +705,17 @@ proc thurl::report::spread_section {block root} {
         W and L) is predicted at %.2f mV wide." \
         [dict get $samples count] [dict get $samples stuck_narrow] [dict get $samples stuck_wide] \
         [dict get $means narrow] [dict get $means wide] {*}$hysteresis [dict get $design prediction fourfold sigma_mv]]
+    set margin [file join $root doc fault_margin $block.csv]
+    if {[file exists $margin]} {
+        set fourfold [read_spread_samples $margin]
+        lassign [statistics [dict get $fourfold wide]] - sigma count
+        lappend lines "" [format "make fault-margin ran the fourfold variant with %d samples at tt: its wide sigma is %.2f mV over the %d\
+            samples that trip, against the 42 mV that the planted fault needs and the 50 mV limit, and %d samples never trip in\
+            wide mode (%s)." [dict get $fourfold count] $sigma $count [dict get $fourfold stuck_wide] \
+            [commit_line $margin]]
+    } else {
+        lappend lines "" "make fault-margin has not run the fourfold variant yet."
+    }
     foreach mode {narrow wide} {
         if {$mode in $misses} {
             lappend lines "" [format "Equation 14 misses the %s sigma by more than %.0f%%, so thurl:proof:spread_%s stays open." \

@@ -132,7 +132,7 @@ proc thurl::layout_command {name layout_directory gds_directory} {
 }
 
 proc thurl::main {arguments} {
-    set usage "usage: thurl fit ?DIR? | thurl size NAME ?DATA DIR? | thurl report ?FILE? | thurl proof | thurl collect NAME ?COUNT? | thurl crossings ?--delay-only? NAME ... | thurl schematic NAME ?DIR? | thurl layout NAME ?LAYOUT_DIR GDS_DIR?"
+    set usage "usage: thurl fit ?DIR? | thurl size NAME ?DATA DIR? | thurl report ?FILE? | thurl proof | thurl collect NAME ?COUNT RUNS PATCH FILE? | thurl crossings ?--delay-only? NAME ... | thurl schematic NAME ?DIR? | thurl layout NAME ?LAYOUT_DIR GDS_DIR?"
     lassign $arguments command name
     switch -- $command {
         fit {
@@ -169,12 +169,14 @@ proc thurl::main {arguments} {
     }
     switch -- $command {
         collect {
-            lassign $arguments - - count
+            lassign $arguments - - count runs patch path
             if {$count eq ""} {
                 set count 1000
             }
-            thurl::report::collect_command $name \
-                [file join $thurl::root build signoff $name.sim.offset spec offset] $count
+            if {$runs eq ""} {
+                set runs [file join $thurl::root build signoff $name.sim.offset spec offset]
+            }
+            thurl::report::collect_command $name $runs $count $patch $path
         }
         size {
             lassign $arguments - - data directory

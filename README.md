@@ -8,9 +8,9 @@ Thurl sizes StrongARM comparators for the comparator bank of a stochastic flash 
 |---|---|---|
 | latch_10mv | built | plain StrongARM latch sized for a 10 mV offset sigma |
 | latch_30mv | built | the same latch sized for a 30 mV offset sigma |
-| spread_comparator | not built yet | the latch with the spread-control bit S |
+| spread_comparator | sized and signed off on its schematic, no layout yet | the latch with the cross-coupled triode pair M5/M6, the series pair M7/M8 and two switches set by the spread-control bit S |
 
-The measured figures of each latch and the run that made them are in doc/latch_10mv.md and doc/latch_30mv.md, and its predicted offset against 1000 Monte Carlo samples in doc/prediction.md. Items that are not met or not built yet are listed in signoff/pending, and failing test cases in tests/misses.
+The measured figures of each block and the run that made them are in doc/latch_10mv.md, doc/latch_30mv.md and doc/spread_comparator.md, and the predicted offset against 1000 Monte Carlo samples in doc/prediction.md. Items that are not met or not built yet are listed in signoff/pending, and failing test cases in tests/misses.
 
 ## Ports
 
@@ -21,6 +21,7 @@ The measured figures of each latch and the run that made them are in doc/latch_1
 | INN | input | reference input, 0.9 V |
 | OUTP | output | high after evaluation when INP exceeds INN plus the offset; drives 5 fF |
 | OUTN | output | high after evaluation when INP is below INN plus the offset; drives 5 fF |
+| S | input | spread comparator only: high selects the wide offset distribution, low the narrow one; may change only while CLK is low |
 | VDD, VSS | supply | 1.8 V nominal |
 
 OUTP and OUTN are complements only while CLK is high and the decision has been made. A decision can be captured from the clock edge plus the delay (tdec) until CLK falls. While CLK is low the latch nodes are precharged and both outputs are low, so a register that samples OUTP at the next rising edge of CLK reads 0. The decision must be captured on the falling edge of CLK or by a latch that is transparent while CLK is high.
@@ -47,10 +48,10 @@ Thurl is a Tcl package with the front end `tclsh bin/thurl`. Each step reads the
 | command | reads | writes |
 |---|---|---|
 | `thurl fit ?DIR?` | the combined sky130 library | DIR/mismatch.tcl (data/ by default): threshold mismatch of nfet_01v8 and pfet_01v8 on a grid of unit sizes, and square-law points at tt, ss and ff |
-| `thurl size NAME ?DATA DIR?` | designs/NAME.targets, data/mismatch.tcl | DIR/NAME.tcl (designs/ by default): sizes, weights of the latch devices, operating point and the predicted sigma term by term |
+| `thurl size NAME ?DATA DIR?` | designs/NAME.targets, data/mismatch.tcl | DIR/NAME.tcl (designs/ by default): sizes, weights of the latch devices, operating point and the predicted sigma term by term; for the spread comparator both modes by equation 14 and by simulated weights, the fourfold variant, the margins and every deck of the search |
 | `thurl schematic NAME ?DIR?` | designs/NAME.tcl | the schematic, symbol and testbenches in xschem/ |
 | `thurl layout NAME` | designs/NAME.tcl | build/layout/NAME and build/gds |
-| `thurl collect NAME ?COUNT?` | the runs of `signoff sim ... offset --samples COUNT`, designs/NAME.tcl | doc/mc1000/NAME.csv, with the command, the commit and the devices of designs/NAME.tcl |
+| `thurl collect NAME ?COUNT RUNS PATCH FILE?` | the runs of `signoff sim ... offset --samples COUNT`, designs/NAME.tcl | doc/mc1000/NAME.csv (or FILE), with the command, the commit, the patch that made a variant and the devices of designs/NAME.tcl; a spread sample that never trips in a mode is kept as stuck in that mode |
 | `thurl report ?FILE?` | designs/*.tcl, data/mismatch.tcl, doc/mc1000, doc/fit_size_time.txt | the prediction table, doc/prediction.md by default |
 | `thurl crossings ?--delay-only? NAME ...` | signoff/crossings/NAME.toml and the runs of `signoff sim` on it | doc/crossings.md: tdec, band and tau of each block at every corner and crossing, and with the extracted wiring scaled at the slowest and fastest case, with the command and the commit |
 | `thurl proof` | data/mismatch.tcl, designs/*.tcl, build/signoff/*/report.json, doc/mc1000, signoff/pending | a line for each device type's fit and for each block with both errors, each with its verdict, and exit status 1 on any failure |
@@ -65,6 +66,8 @@ The prediction table is built from committed files only, so CI rebuilds it into 
 - an input is missing or cannot be read.
 
 `thurl proof` holds the fit in the same way. A device type whose fit in data/mismatch.tcl misses a grid point by more than 15% fails unless thurl:fit:TYPE is a row of signoff/pending, and one that misses no point fails while that row is listed.
+
+For the spread comparator each mode is held on its own, as thurl:proof:spread_narrow and thurl:proof:spread_wide: the prediction is equation 14 (equation14_mv of the mode in designs/spread_comparator.tcl), the 40-sample sigma is the mode's row at tt in build/signoff/spread_comparator/spec/values.csv, and the 1000-sample sigma is taken over the samples of doc/mc1000/spread_comparator.csv that trip in that mode.
 
 A row of signoff/pending is a line whose first word is its key, followed by a reason. Lines that begin with '#' and blank lines are not rows.
 
@@ -87,8 +90,9 @@ The drawing of each topology is a table in thurl/schematic.tcl: the row, slot, g
     make proof                   # sign-off runs of every block, then thurl proof
     make views NAME=latch_10mv   # schematic, netlist and layout of one block only
     make update-sizes            # fit and sizing into data/ and designs/
-    make mc1000                  # 1000 offset samples of each extracted latch at tt into doc/mc1000 and doc/prediction.md, outside CI
-    make fit-size-time           # time of the fit and both sizings into doc/fit_size_time.txt
+    make mc1000                  # 1000 offset samples of each block at tt into doc/mc1000 and doc/prediction.md, outside CI
+    make fault-margin            # the spread comparator with M5/M6 fourfold, 200 samples at tt, into doc/fault_margin and doc/prediction.md
+    make fit-size-time           # time of the fit and every sizing into doc/fit_size_time.txt
     make resolution              # trip point, unresolved band and regeneration time constant of both extracted latches at tt, ss, ff and slow_cold, outside CI
     make crossings               # delay and resolution benches at the crossings and wiring cases into doc/crossings.md, outside CI
     make svg                     # renderings of the committed schematics into doc/schematics
