@@ -1,0 +1,2 @@
+* offset sample
+.option seed=12
