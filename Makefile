@@ -112,8 +112,10 @@ proof: signoff
 mc1000: $(BLOCKS:%=mc1000-%)
 	$(THURL) report
 
+# signoff sim exits 1 when a row misses at these samples; thurl collect reads every run itself and fails on
+# one that gave no figure and names no mode that never trips
 $(BLOCKS:%=mc1000-%): mc1000-%: views-%
-	signoff sim signoff/$*.toml offset --samples 1000 --corner tt
+	signoff sim signoff/$*.toml offset --samples 1000 --corner tt || test $$? -eq 1
 	$(THURL) collect $* 1000
 
 # FAULT MARGIN
@@ -126,7 +128,7 @@ fault-margin:
 	git archive HEAD | tar -x -C build/fault-margin
 	patch -s -d build/fault-margin -p1 < $(FOURFOLD)
 	$(MAKE) -C build/fault-margin views-spread_comparator
-	cd build/fault-margin && signoff sim signoff/spread_comparator.toml offset --samples 200 --corner tt
+	cd build/fault-margin && { signoff sim signoff/spread_comparator.toml offset --samples 200 --corner tt || test $$? -eq 1; }
 	$(THURL) collect spread_comparator 200 build/fault-margin/build/signoff/spread_comparator.sim.offset/spec/offset \
 		$(FOURFOLD) doc/fault_margin/spread_comparator.csv
 	$(THURL) report
