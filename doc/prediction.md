@@ -51,7 +51,7 @@ Thurl predicts each mode by equation 14, linearised at the decision instant with
 
 Of the 1000 samples, 0 never trip in narrow mode and 0 never trip in wide mode between 0.2 and 1.6 V; those are left out of the sigma of their mode and of every mode after it in the run. The mean offset is -0.12 mV narrow and -1.12 mV wide. The largest hysteresis is 1.00 mV narrow and 1.00 mV wide. The fourfold variant (M5 and M6 of twice W and L) is predicted at 34.04 mV wide.
 
-make fault-margin has not run the fourfold variant yet.
+make fault-margin ran the fourfold variant with 200 samples at tt: its wide sigma is 39.34 mV over the 200 samples that trip, against the 42 mV that the planted fault needs and the 50 mV limit, and 0 samples never trip in wide mode (at commit f03f5a792949).
 
 Equation 14 misses the narrow sigma by more than 30%, so thurl:proof:spread_narrow stays open.
 
