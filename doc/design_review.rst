@@ -24,7 +24,7 @@ First review
      - An offset row with samples and no corner list runs at tt only, so a narrow sigma of 27 mV at ss would have passed unseen.
      - high
      - The locked offset rows of spread_comparator list tt, ss and ff.
-     - Not covered yet: spread_comparator is not built.
+     - The offset rows of signoff/spread_comparator.toml run 40 samples at tt, ss and ff on the schematic; the sign-off run at commit 66aeef5 reports each corner (doc/spread_comparator.md).
    * - DR3
      - The 10 mV pair sized as one 1.2 um device and split four ways gave 0.30 um units, under the 0.42 um minimum. Each unit is also its own mismatch draw.
      - high
@@ -34,12 +34,12 @@ First review
      - Equation 14 with equal current factors put the M5/M6 term of the wide mode 1.43 times too high, and six times too high with S low, and took its operating point from a schematic written only after sizing.
      - high
      - Each device's own current factor or gm, operating points from a nominal deck of every candidate in both settings of S.
-     - Not covered yet: the equation 14 sizer is not built.
+     - ``thurl size spread_comparator`` runs a nominal deck of every candidate in both modes and linearises equations 8 and 9 with every device's own gm, gds and gmbs (tests/spread_sizer.test: spread-equation14-1 against a hand calculation). tests/sensitivity.test holds the weights against a second simulation; equation 14 misses it for M5 and M7 (listed in tests/misses), the simulated weights do not.
    * - DR5
      - The fourfold M5/M6 fault rested on 44 mV from 20 samples; at a true 48 mV a 40-sample run misses it a third of the time.
      - high
      - Search margins (wide at 62 mV or more, fourfold variant at 42 mV or less) and a 200-sample fault-margin run.
-     - Not covered yet: spread_comparator is not built.
+     - The sizer holds the fourfold variant at 42 mV or less (34.04 mV predicted) and the switches under 10% (3.1%). ``make fault-margin`` gave 39.34 mV wide from 200 samples at tt (doc/prediction.md). The wide row itself misses 50 mV, so the fault margin is not the binding figure (doc/spread_comparator.md).
    * - DR6
      - A 40-sample sigma has an 11% standard error, so an accurate latch can fail its window by chance and a poor one can pass.
      - high
@@ -49,7 +49,7 @@ First review
      - A 5 mV gate source with the 1 mV ramp read M5's 0.8 mV shift as 0 or 1 mV, and the expected sign was wrong.
      - medium
      - A dedicated bench with a 0.05 mV final ramp, plus and minus delta, the expected change -delta times dVos/dVth.
-     - Partly: the sign convention is tested on the latch by offset-shift-1 and offset-shift-2 (a source with V(gate) = V(pin) + 20 mV moves vos by -20 mV on INP and +20 mV on INN). The sensitivity bench is not built yet.
+     - Partly: the sign convention is tested on the latch by offset-shift-1 and offset-shift-2 (a source with V(gate) = V(pin) + 20 mV moves vos by -20 mV on INP and +20 mV on INN). tests/sensitivity.test runs the dedicated check on the spread comparator: plus and minus delta sized for 2 mV, a final ramp of 0.05 mV a cycle, Mn1 and M5 in wide mode and M7 in narrow mode, and sensitivity-swap-1 fails a copy of Thurl patched to swap the M5 and M6 terms.
    * - DR8
      - An ideal pulse source takes back the clock energy on its falling edge, and ngspice gives a delivering supply a negative current, so the literal integral was about -45 fJ.
      - medium
@@ -213,3 +213,32 @@ Both latches were run at the crossings that the specification's ranges allow, on
      - medium
      - The resolution check sets INP from a coarse source on the 1 uV grid and a fine source in series with it, and bisects the trip point to 1 nV.
      - tests/resolution.test: the resolution-settings cases.
+
+Reference model of the spread comparator
+----------------------------------------
+
+The spread comparator was first built outside Thurl on latch_10mv's core of commit 135a878 with the plan's first-cut M5 to M8. These are its cases and what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - failing case
+     - covered by
+   * - SM1
+     - Narrow sigma 48 mV at tt (93 samples) with the first cut, twice the 25 mV limit.
+     - The sizer predicts each candidate from its own nominal decks and searches M7/M8 for the narrow target (18.67 mV predicted). The offset rows at tt, ss and ff, and ``make mc1000`` (20.35 mV from 1000 samples at tt).
+   * - SM2
+     - In wide mode 48 of 93 samples never tripped between 0.2 and 1.6 V, and 43 of 95 of the fourfold variant.
+     - The offset bench voids a run that never trips (tests/spread_offset.test), and thurl collect keeps such a sample as stuck (tests/spread_report.test: spread-runs-1). The sizer's sticking run holds four sigma to the limit (tests/spread_sizer.test: spread-stuck-1 to spread-stuck-5). One sample of 120 still sticks at ff in the sign-off run, none of 1000 at tt.
+   * - SM3
+     - A bench that read the first decisions after the operating point voided 143 of 280 samples, and with two warm-up decisions a hysteresis of a few mV remained in 4 to 7 of 100.
+     - Every window of the offset bench begins with two unread decisions and the bench ramps down as well as up (tests/spread_offset.test: warm-up and memory cases); the hysteresis rows of our own hold every sample within a tenth of the predicted narrow sigma, and the 1000 samples at tt lie within the 1 mV ramp step.
+   * - SM4
+     - Energy at the trip point plus or minus 0.1 mV was 108 fJ narrow and 115 fJ wide on the schematic.
+     - The energy bench takes the worst input near each mode's own trip point (tests/spread_benches.test); 131.9 fJ narrow and 137.8 fJ wide on the schematic at commit 66aeef5.
+   * - SM5
+     - In wide mode Mn3/Mn4 weighed 1.5 to 4 at the input, so the wide spread came mostly from the latch, and a sample stuck once its M5 term passed about I_in/gm_in.
+     - The sizer weighs the latch devices in both modes and prints every term (designs/spread_comparator.tcl). Its sticking run measures the limit instead of taking I_in/gm_in, which it prints beside (158 mV against 127 mV measured).
+
