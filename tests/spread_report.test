@@ -119,4 +119,17 @@ test spread-proof-5 {a missing sign-off run fails both modes} -body {
     lmap {passed line} [thurl::report::proof_spread spread_comparator $root] {set passed}
 } -result {0 0}
 
+test spread-proof-6 {a sign-off run with no sigma of a mode leaves that mode open while it is pending, and fails it otherwise} -body {
+    set root [spread_root proof8 $narrow $wide $narrow $wide "thurl:proof:spread_wide  a void run"]
+    set channel [open $root/build/signoff/spread_comparator/spec/values.csv w]
+    puts $channel "row,where,value,unit,netlist\noffset_sigma_narrow,\"tt, sigma of 40 samples\",$narrow,mV,schematic"
+    close $channel
+    set open [lmap {passed line} [thurl::report::proof_spread spread_comparator $root] {set passed}]
+    set root [spread_root proof9 $narrow $wide $narrow $wide ""]
+    set channel [open $root/build/signoff/spread_comparator/spec/values.csv w]
+    puts $channel "row,where,value,unit,netlist\noffset_sigma_narrow,\"tt, sigma of 40 samples\",$narrow,mV,schematic"
+    close $channel
+    list $open [lmap {passed line} [thurl::report::proof_spread spread_comparator $root] {set passed}]
+} -result {{1 1} {1 0}}
+
 cleanupTests

@@ -763,7 +763,16 @@ proc thurl::report::proof_spread {block root} {
                 fail "designs/$block.tcl predicts no $mode equation14_mv"
             }
             set values build/signoff/$block/spec/values.csv
-            lassign [signoff_row_sigma [file join $root $values] offset_sigma_$mode] signoff signoff_count
+            set pending [pending_rows [file join $root signoff pending]]
+            if {[catch {signoff_row_sigma [file join $root $values] offset_sigma_$mode} signoff_sigma]} {
+                # A void run leaves a row without a figure; the proof is then open, never met
+                if {[string match "*gives 0 values of offset_sigma_$mode at tt*" $signoff_sigma] && $key in $pending} {
+                    lappend results 1 "$block $mode: $values gives no 40-sample sigma, so the proof is open and $key is pending: PASS"
+                    continue
+                }
+                error $signoff_sigma
+            }
+            lassign $signoff_sigma signoff signoff_count
             if {$signoff_count != $signoff_samples} {
                 fail "$values gives the $mode sigma of $signoff_count samples, not $signoff_samples"
             }
@@ -773,7 +782,6 @@ proc thurl::report::proof_spread {block root} {
             }
             lassign [statistics [dict get $samples $mode]] - sigma count
             set header [run_header [file join $root $sample_file]]
-            set pending [pending_rows [file join $root signoff pending]]
         } on error {message} {
             lappend results 0 "$block $mode: [input_failure $message $root]: FAIL"
             continue

@@ -67,7 +67,7 @@ The prediction table is built from committed files only, so CI rebuilds it into 
 
 `thurl proof` holds the fit in the same way. A device type whose fit in data/mismatch.tcl misses a grid point by more than 15% fails unless thurl:fit:TYPE is a row of signoff/pending, and one that misses no point fails while that row is listed.
 
-For the spread comparator each mode is held on its own, as thurl:proof:spread_narrow and thurl:proof:spread_wide: the prediction is equation 14 (equation14_mv of the mode in designs/spread_comparator.tcl), the 40-sample sigma is the mode's row at tt in build/signoff/spread_comparator/spec/values.csv, and the 1000-sample sigma is taken over the samples of doc/mc1000/spread_comparator.csv that trip in that mode.
+For the spread comparator each mode is held on its own, as thurl:proof:spread_narrow and thurl:proof:spread_wide: the prediction is equation 14 (equation14_mv of the mode in designs/spread_comparator.tcl), the 40-sample sigma is the mode's row at tt in build/signoff/spread_comparator/spec/values.csv, and the 1000-sample sigma is taken over the samples of doc/mc1000/spread_comparator.csv that trip in that mode. A sign-off run with a void sample gives that row no figure; the mode is then reported open, which passes only while its row is pending.
 
 A row of signoff/pending is a line whose first word is its key, followed by a reason. Lines that begin with '#' and blank lines are not rows.
 
