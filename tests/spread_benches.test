@@ -14,6 +14,15 @@ proc m5_shift {delta} {
     list {XM5_1 B Ap C VSS} "Vg5 G5 Ap $delta\nXM5_1 B G5 C VSS"
 }
 
+# The M5 gate source (V) that sets the two modes' trip points a given gap (mV) apart, by the weights of
+# the sizing, so that the gap cases follow the sizes
+source [file join [file dirname $here] thurl thurl.tcl]
+proc m5_for_gap {gap} {
+    set weights [dict get [thurl::design spread_comparator] weights simulated]
+    set difference [expr {abs([dict get $weights wide M5] - [dict get $weights narrow M5])}]
+    format %.3gu [expr {$gap / $difference * 1e3}]
+}
+
 # DELAY
 lassign [spread spread_delay_nominal delay {}] code output
 set delay_values [bench::figures $output]
@@ -260,13 +269,13 @@ foreach {name delta} {up 0.02 down -0.02} {
 }
 
 test spread-mode-gap-1 {a gap just over 50 uV is tested} -body {
-    lassign [mode_run spread_mode_gap_over [m5_shift 50u]] code output values
+    lassign [mode_run spread_mode_gap_over [m5_shift [m5_for_gap 0.075]]] code output values
     set gap [dict get $values mode_gap_mv]
     list $code [dict get $values mode_errors] [expr {$gap >= 0.05 && $gap < 0.15}]
 } -result {0 0 1}
 
 test spread-mode-gap-2 {a gap just under 50 uV voids the run with no mode_errors} -body {
-    lassign [mode_run spread_mode_gap_under [m5_shift 20u]] code output values
+    lassign [mode_run spread_mode_gap_under [m5_shift [m5_for_gap 0.03]]] code output values
     set gap [dict get $values mode_gap_mv]
     list $code [expr {$gap > 0.01 && $gap < 0.05}] [bench::printed $output {^mode_errors$}]
 } -result {1 1 {}}
