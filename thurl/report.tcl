@@ -767,7 +767,7 @@ proc thurl::report::proof_spread {block root} {
             if {[catch {signoff_row_sigma [file join $root $values] offset_sigma_$mode} signoff_sigma]} {
                 # A void run leaves a row without a figure; the proof is then open, never met
                 if {[string match "*gives 0 values of offset_sigma_$mode at tt*" $signoff_sigma] && $key in $pending} {
-                    lappend results 1 "$block $mode: $values gives no 40-sample sigma, so the proof is open and $key is pending: PASS"
+                    lappend results 1 "$block $mode: $values gives no 40-sample sigma, so the proof is open and $key is pending: OPEN"
                     continue
                 }
                 error $signoff_sigma
