@@ -95,10 +95,16 @@ proc bench::run {label text} {
     file mkdir $work
 
     # ngspice sets its own thread count for the BSIM4 devices, two unless num_threads is set, whatever
-    # OMP_NUM_THREADS says. It reads the .spiceinit of the folder it runs in.
-    set init [open [file join $work .spiceinit] w]
-    puts $init "set num_threads=1"
-    close $init
+    # OMP_NUM_THREADS says. It reads the .spiceinit of the folder it runs in before the one of
+    # SPICE_USERINIT_DIR, so a run that names the sign-off's init gets a copy of it.
+    set init [file join $work .spiceinit]
+    if {[info exists ::env(SPICE_USERINIT_DIR)]} {
+        file copy -force [file join $::env(SPICE_USERINIT_DIR) .spiceinit] $init
+    } else {
+        set channel [open $init w]
+        puts $channel "set num_threads=1"
+        close $channel
+    }
     set path [file join $work $label.spice]
     set channel [open $path w]
     puts $channel $text
