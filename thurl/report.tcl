@@ -421,6 +421,41 @@ proc thurl::report::input_failure {message root} {
     string map [list $root/ ""] $message
 }
 
+# Whether a prediction passes (1) or fails (0) against its two errors, and the words of the verdict. A miss
+# passes only while its key is pending, and a sample file made from other sizes never passes.
+proc thurl::report::verdict {errors key pending header design sample_file block} {
+    variable proof_limit
+    set met 1
+    foreach miss $errors {
+        if {abs($miss) > $proof_limit} {
+            set met 0
+        }
+    }
+    set listed [expr {$key in $pending}]
+    set passed [expr {$met != $listed}]
+    set window [format %.0f%% [expr {100 * $proof_limit}]]
+    if {$met && $listed} {
+        set verdict "within $window but $key is still in signoff/pending"
+    } elseif {$met} {
+        set verdict "within $window"
+    } elseif {$listed} {
+        set verdict "more than $window and $key is pending"
+    } else {
+        set verdict "more than $window and $key is not in signoff/pending"
+    }
+    if {![dict exists $header devices]} {
+        append verdict ", $sample_file names no devices"
+        set passed 0
+    } else {
+        set changed [size_changes [dict get $header devices] [dict get $design devices]]
+        if {[llength $changed]} {
+            append verdict ", $sample_file was made from other sizes than designs/$block.tcl ([join $changed {, }])"
+            set passed 0
+        }
+    }
+    list $passed $verdict
+}
+
 # Whether one block passes (1) or fails (0), and its line
 proc thurl::report::proof_block {block root} {
     variable proof_limit
@@ -458,34 +493,7 @@ proc thurl::report::proof_block {block root} {
 
     # VERDICT
     set errors [list [error_of $total $signoff] [error_of $total $sigma]]
-    set met 1
-    foreach miss $errors {
-        if {abs($miss) > $proof_limit} {
-            set met 0
-        }
-    }
-    set listed [expr {$key in $pending}]
-    set passed [expr {$met != $listed}]
-    set window [format %.0f%% [expr {100 * $proof_limit}]]
-    if {$met && $listed} {
-        set verdict "within $window but $key is still in signoff/pending"
-    } elseif {$met} {
-        set verdict "within $window"
-    } elseif {$listed} {
-        set verdict "more than $window and $key is pending"
-    } else {
-        set verdict "more than $window and $key is not in signoff/pending"
-    }
-    if {![dict exists $header devices]} {
-        append verdict ", $sample_file names no devices"
-        set passed 0
-    } else {
-        set changed [size_changes [dict get $header devices] [dict get $design devices]]
-        if {[llength $changed]} {
-            append verdict ", $sample_file was made from other sizes than designs/$block.tcl ([join $changed {, }])"
-            set passed 0
-        }
-    }
+    lassign [verdict $errors $key $pending $header $design $sample_file $block] passed verdict
     set line [format "%s: prediction %.2f mV, %s against %d samples (%.2f mV), %s against %d samples (%.2f mV), %s: %s" \
         $block $total [percent [lindex $errors 0]] $signoff_count $signoff [percent [lindex $errors 1]] $count $sigma \
         $verdict [expr {$passed ? "PASS" : "FAIL"}]]
@@ -579,8 +587,11 @@ proc thurl::report::spread_samples {directory count} {
             }]
             lappend rows [list $sample $seed stuck_$mode {*}$measured]
         } else {
-            fail "[file join $folder run.log] gives no [join [lmap name $spread_figures {
-                expr {[dict exists $values $name] ? [continue] : $name}}] {, }] and no mode that never trips"
+            set missing [lmap name $spread_figures {
+                if {[dict exists $values $name]} continue
+                set name
+            }]
+            fail "[file join $folder run.log] gives no [join $missing {, }] and no mode that never trips"
         }
     }
     if {[llength [glob -nocomplain -directory $directory tt_sample_*]] != $count} {
@@ -787,29 +798,7 @@ proc thurl::report::proof_spread {block root} {
             continue
         }
         set errors [list [error_of $total $signoff] [error_of $total $sigma]]
-        set met [expr {abs([lindex $errors 0]) <= $proof_limit && abs([lindex $errors 1]) <= $proof_limit}]
-        set listed [expr {$key in $pending}]
-        set passed [expr {$met != $listed}]
-        set window [format %.0f%% [expr {100 * $proof_limit}]]
-        if {$met && $listed} {
-            set verdict "within $window but $key is still in signoff/pending"
-        } elseif {$met} {
-            set verdict "within $window"
-        } elseif {$listed} {
-            set verdict "more than $window and $key is pending"
-        } else {
-            set verdict "more than $window and $key is not in signoff/pending"
-        }
-        if {![dict exists $header devices]} {
-            append verdict ", $sample_file names no devices"
-            set passed 0
-        } else {
-            set changed [size_changes [dict get $header devices] [dict get $design devices]]
-            if {[llength $changed]} {
-                append verdict ", $sample_file was made from other sizes than designs/$block.tcl ([join $changed {, }])"
-                set passed 0
-            }
-        }
+        lassign [verdict $errors $key $pending $header $design $sample_file $block] passed verdict
         lappend results $passed [format "%s %s: equation 14 %.2f mV, %s against %d samples (%.2f mV), %s against %d samples that trip (%.2f mV), %s: %s" \
             $block $mode $total [percent [lindex $errors 0]] $signoff_count $signoff [percent [lindex $errors 1]] $count $sigma \
             $verdict [expr {$passed ? "PASS" : "FAIL"}]]

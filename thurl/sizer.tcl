@@ -366,12 +366,13 @@ proc thurl::sizer::driver {suffix} {
     return $lines
 }
 
-# One copy of the latch with its nets renamed; gate names a device whose gate takes a series source
-proc thurl::sizer::copy {devices suffix input {gate {}}} {
+# One copy of a comparator with its nets renamed. A copy that names a device takes a source in series
+# with every gate of that device, V(gate) = V(driving net) + gate_step.
+proc thurl::sizer::copy {devices suffix input {gate {}} {topology latch}} {
     variable gate_step
     set lines [driver $suffix]
-    set local {CLK A Ap B Bp tail OUTP OUTN}
-    foreach unit [thurl::circuit::units latch $devices] {
+    set local {CLK A Ap B Bp C Cp tail OUTP OUTN}
+    foreach unit [thurl::circuit::units $topology $devices] {
         set nets {}
         foreach pin {d g s b} {
             set net [dict get $unit $pin]
@@ -384,16 +385,20 @@ proc thurl::sizer::copy {devices suffix input {gate {}}} {
             }
             lappend nets $net
         }
-        set device [dict get $unit device]
-        if {$device eq $gate} {
+        if {[dict get $unit device] eq $gate} {
             lset nets 1 G_$suffix
         }
         lappend lines [fet_line [dict get $unit name]_$suffix [dict get $unit type] {*}$nets \
             [dict get $unit w] [dict get $unit l]]
     }
     if {$gate ne ""} {
-        set driving [dict get [thurl::circuit::devices latch] $gate g]
-        lappend lines "Vg_$suffix G_$suffix ${driving}_$suffix $gate_step"
+        set driving [dict get [thurl::circuit::devices $topology] $gate g]
+        if {$driving eq "INP"} {
+            set driving $input
+        } elseif {$driving in $local} {
+            set driving ${driving}_$suffix
+        }
+        lappend lines "Vg_$suffix G_$suffix $driving $gate_step"
     }
     lappend lines "Cp_$suffix OUTP_$suffix 0 5f" "Cn_$suffix OUTN_$suffix 0 5f"
     return $lines

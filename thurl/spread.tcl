@@ -37,9 +37,8 @@ namespace eval thurl::spread {
     variable agreement 0.15             ;# equation 14 against the simulated weights, a mode's sigma
 
     # Perturbations of the nominal deck (V), the warm-up input below INN, and the level of the input
-    # step's A' - A at which every copy is read
+    # step's A' - A at which every copy is read; the gate sources take the latch sizer's step
     variable input_step 1e-5
-    variable gate_step 1e-4
     variable warm_up 0.02
     variable read_level 0.03
 }
@@ -49,42 +48,8 @@ proc thurl::spread::fail {message} {
 }
 
 # NOMINAL DECK
-# One copy of the comparator with its nets renamed. A copy that names a device takes a source in series
-# with every gate of that device, V(gate) = V(driving net) + gate_step.
 proc thurl::spread::copy {devices suffix input {gate {}}} {
-    variable gate_step
-    set lines [thurl::sizer::driver $suffix]
-    set local {CLK A Ap B Bp C Cp tail OUTP OUTN}
-    foreach unit [thurl::circuit::units spread $devices] {
-        set nets {}
-        foreach pin {d g s b} {
-            set net [dict get $unit $pin]
-            if {$net eq "INP"} {
-                set net $input
-            } elseif {$net eq "VSS"} {
-                set net 0
-            } elseif {$net in $local} {
-                set net ${net}_$suffix
-            }
-            lappend nets $net
-        }
-        if {[dict get $unit device] eq $gate} {
-            lset nets 1 G_$suffix
-        }
-        lappend lines [thurl::sizer::fet_line [dict get $unit name]_$suffix [dict get $unit type] {*}$nets \
-            [dict get $unit w] [dict get $unit l]]
-    }
-    if {$gate ne ""} {
-        set driving [dict get [thurl::circuit::devices spread] $gate g]
-        if {$driving eq "INP"} {
-            set driving $input
-        } elseif {$driving in $local} {
-            set driving ${driving}_$suffix
-        }
-        lappend lines "Vg_$suffix G_$suffix $driving $gate_step"
-    }
-    lappend lines "Cp_$suffix OUTP_$suffix 0 5f" "Cn_$suffix OUTN_$suffix 0 5f"
-    return $lines
+    thurl::sizer::copy $devices $suffix $input $gate spread
 }
 
 # The small-signal figures of a unit at the decision instant, by the model that the unit uses
@@ -234,12 +199,11 @@ proc thurl::spread::run {fit devices mode work} {
 proc thurl::spread::simulated {values} {
     variable terms
     variable input_step
-    variable gate_step
     variable read_level
     set ratio_input [expr {$read_level / $input_step}]
     set weights {}
     foreach device [dict keys $terms] {
-        set ratio [expr {[dict get $values r_[string tolower $device]] / $gate_step / $ratio_input}]
+        set ratio [expr {[dict get $values r_[string tolower $device]] / $thurl::sizer::gate_step / $ratio_input}]
         dict set weights $device [expr {-$ratio}]
     }
     return $weights
