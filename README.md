@@ -21,7 +21,7 @@ The measured figures of each block and the run that made them are in doc/latch_1
 | INN | input | reference input, 0.9 V |
 | OUTP | output | high after evaluation when INP exceeds INN plus the offset; drives 5 fF |
 | OUTN | output | high after evaluation when INP is below INN plus the offset; drives 5 fF |
-| S | input | spread comparator only: high selects the wide offset distribution, low the narrow one; may change only while CLK is low |
+| S | input | spread comparator only: high selects the wide offset distribution, low the narrow one; may change only while CLK is low; the first decision after a change can still follow the previous mode for an input near the trip point |
 | VDD, VSS | supply | 1.8 V nominal |
 
 OUTP and OUTN are complements only while CLK is high and the decision has been made. A decision can be captured from the clock edge plus the delay (tdec) until CLK falls. While CLK is low the latch nodes are precharged and both outputs are low, so a register that samples OUTP at the next rising edge of CLK reads 0. The decision must be captured on the falling edge of CLK or by a latch that is transparent while CLK is high.

@@ -10,7 +10,7 @@ The spread comparator is the StrongARM latch of latch_10mv with the devices of F
 |---|---|---|
 | CLK | input | evaluate while high, reset while low; 100 MHz, 50% duty |
 | INP, INN | input | signal and reference (0.9 V) inputs |
-| S | input | high selects the wide distribution, low the narrow one; it may change only while CLK is low |
+| S | input | high selects the wide distribution, low the narrow one; it may change only while CLK is low; the first decision after a change can still follow the previous mode for an input near the trip point |
 | OUTP, OUTN | output | as on the latches, 5 fF each |
 | VDD, VSS | supply | 1.8 V nominal |
 
@@ -62,7 +62,7 @@ The sign-off run is `signoff run signoff/spread_comparator.toml` at commit 66aee
 | tdec narrow / wide (ns) | 1.212 / 1.148 | 1.771 / 1.692 | 0.883 / 0.838 | at most 2.5 |
 | energy narrow / wide (fJ) | 131.9 / 137.8 | | | at most 150 at tt |
 | kickback on Vref (mV) | 1.77 | 1.67 | 1.85 | at most 1.0 (stretch) |
-| mode change, errors in 5 samples | 0 | 0 | 0 | 0 |
+| mode change, errors in 5 samples (INP halfway between the two modes' trip points) | 0 | 0 | 0 | 0 |
 
 At tt the 1000 samples give 20.35 mV narrow and 37.93 mV wide, with a mean of -0.12 mV and -1.12 mV, and no sample that never trips. The ratio of wide to narrow is 1.90 at tt, 1.77 at ss and 1.89 at ff over the samples that trip. Sample 13 at ff never trips in wide mode, so its run is void and the offset rows have no figure. The narrow row at ff lies 2.6% under its limit. The hysteresis is the ramp step of 1 mV at most, so C and C' keep no memory that the bench can resolve. Energy is the worst of inputs 10 mV to 0.1 mV from each mode's own trip point.
 
